@@ -1,0 +1,115 @@
+# HRLB mode of the reconfigurable biopotential modulator: ENOB 16 in 256 Hz
+# (thesis Section 4.2.2, Table XI), so SNDR = 6.02 * 16 + 1.76 dB.
+
+[spec]
+sndr = "98.08 dB"
+bandwidth = "256 Hz"
+supply = "1.0 V"
+reference = "1.0 V"         # Vref equals the supply in both topologies
+swing = "30 %"
+temperature = "300 K"
+min_capacitor = "50 fF"     # Cs,i for i > 1
+gate_energy = "5 fJ"        # minimum inverter, 10 fF per logic node
+cap_matching = "2.5 %um"
+cap_density = "2 fF/um2"
+
+[sweep]
+topologies = ["feedback", "feed-forward"]
+order = [2, 4]
+bits = [1, 5]
+osr = [16, 128]
+
+# NTF INFINITY NORMS
+# Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The
+# multi-bit values come from docs/hinf-study.md: the highest predicted SQNR at
+# the overload level among norms whose overload level is 0.8 or more.
+
+[[ntf]]
+order = 2
+bits = 1
+hinf = 1.5
+reason = "Lee's criterion for a single-bit loop"
+
+[[ntf]]
+order = 3
+bits = 1
+hinf = 1.5
+reason = "Lee's criterion for a single-bit loop"
+
+[[ntf]]
+order = 4
+bits = 1
+hinf = 1.5
+reason = "Lee's criterion for a single-bit loop"
+
+[[ntf]]
+order = 2
+bits = 2
+hinf = 3.5
+reason = "docs/hinf-study.md, OL 0.905"
+
+[[ntf]]
+order = 2
+bits = 3
+hinf = 3.5
+reason = "docs/hinf-study.md, OL 0.958"
+
+[[ntf]]
+order = 2
+bits = 4
+hinf = 3.5
+reason = "docs/hinf-study.md, OL 0.981"
+
+[[ntf]]
+order = 2
+bits = 5
+hinf = 3.5
+reason = "docs/hinf-study.md, OL 0.993"
+
+[[ntf]]
+order = 3
+bits = 2
+hinf = 2.0
+reason = "docs/hinf-study.md, OL 0.848"
+
+[[ntf]]
+order = 3
+bits = 3
+hinf = 4.0
+reason = "docs/hinf-study.md, OL 0.824"
+
+[[ntf]]
+order = 3
+bits = 4
+hinf = 6.0
+reason = "docs/hinf-study.md, OL 0.891"
+
+[[ntf]]
+order = 3
+bits = 5
+hinf = 6.0
+reason = "docs/hinf-study.md, OL 0.940"
+
+[[ntf]]
+order = 4
+bits = 2
+hinf = 1.5
+reason = "docs/hinf-study.md, OL 0.918"
+
+[[ntf]]
+order = 4
+bits = 3
+hinf = 2.5
+reason = "docs/hinf-study.md, OL 0.824"
+
+[[ntf]]
+order = 4
+bits = 4
+hinf = 4.0
+reason = "docs/hinf-study.md, OL 0.842"
+
+[[ntf]]
+order = 4
+bits = 5
+hinf = 5.0
+reason = "docs/hinf-study.md, OL 0.902"

@@ -1,0 +1,327 @@
+import difflib
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+TOPOLOGIES = ("feedback", "feed-forward")
+ORDER_LIMITS = (1, 6)
+BITS_LIMITS = (1, 8)
+OSR_MINIMUM = 2
+
+PREFIXES = {
+    "": 0, "f": -15, "p": -12, "n": -9, "u": -6, "\u00b5": -6, "\u03bc": -6,
+    "m": -3, "k": 3, "M": 6, "G": 9,
+}
+PREFIX_PATTERN = "(f|p|n|u|\u00b5|\u03bc|m|k|M|G)?"
+
+EXAMPLES = {
+    "voltage": 'a voltage such as "1.0 V"',
+    "frequency": 'a frequency such as "256 Hz"',
+    "capacitance": 'a capacitance such as "50 fF"',
+    "energy": 'an energy such as "5 fJ"',
+    "temperature": 'a temperature such as "300 K" or "27 C"',
+    "decibel": 'a level in dB such as "98.08 dB"',
+    "percent": 'a share in % such as "30 %"',
+    "matching": 'a matching constant such as "2.5 %um"',
+    "density": 'a capacitance density such as "2 fF/um2"',
+}
+SI_UNITS = {"voltage": "V", "frequency": "Hz", "capacitance": "F", "energy": "J"}
+
+NUMBER = re.compile(r"\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(.*?)\s*")
+MATCHING_UNIT = re.compile(f"%\\s*{PREFIX_PATTERN}m")
+DENSITY_UNIT = re.compile(f"{PREFIX_PATTERN}F/{PREFIX_PATTERN}m(?:2|\\^2)")
+CELSIUS_OFFSET = Decimal("273.15")
+
+# SPEC KEYS
+# Every lower limit is an exclusive zero. Upper limits are inclusive and in SI units.
+SPEC_KEYS = {
+    "sndr": ("decibel", Decimal(200), "above 0 dB and at most 200 dB"),
+    "bandwidth": ("frequency", None, "above 0 Hz"),
+    "supply": ("voltage", Decimal(5), "above 0 V and at most 5 V"),
+    "reference": ("voltage", Decimal(5), "above 0 V and at most 5 V"),
+    "swing": ("percent", Decimal(1), "above 0 % and at most 100 %"),
+    "temperature": ("temperature", Decimal(500), "above 0 K and at most 500 K"),
+    "min_capacitor": ("capacitance", Decimal("1e-9"), "above 0 F and at most 1 nF"),
+    "gate_energy": ("energy", Decimal("1e-9"), "above 0 J and at most 1 nJ"),
+    "cap_matching": ("matching", Decimal("1e-7"), "above 0 and at most 10 %um"),
+    "cap_density": ("density", Decimal("0.1"), "above 0 and at most 100 fF/um2"),
+}
+SWEEP_KEYS = ("topologies", "order", "bits", "osr")
+NTF_KEYS = ("order", "bits", "hinf", "reason")
+TOP_KEYS = ("spec", "sweep", "ntf")
+
+
+class CaseError(ValueError):
+    def __init__(self, detail, key=None, path=None):
+        self.detail = detail
+        self.key = key
+        self.path = path
+        parts = [str(part) for part in (path, key) if part is not None]
+        super().__init__(": ".join(parts + [detail]))
+
+    def at(self, path):
+        return CaseError(self.detail, self.key, path)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    path: Path
+    sndr_db: float
+    bandwidth_hz: float
+    supply_v: float
+    reference_v: float
+    swing: float
+    temperature_k: float
+    min_capacitor_f: float
+    gate_energy_j: float
+    cap_matching_m: float
+    cap_density_f_m2: float
+    topologies: tuple[str, ...]
+    orders: tuple[int, ...]
+    bits: tuple[int, ...]
+    osrs: tuple[int, ...]
+    hinf: dict[tuple[int, int], float] = field(hash=False)
+    hinf_reason: dict[tuple[int, int], str] = field(hash=False)
+
+
+def _show(value):
+    return json.dumps(value, ensure_ascii=False, default=str)
+
+
+# QUANTITIES
+def _quantity(text, kind, key):
+    if kind not in EXAMPLES:
+        raise ValueError(f"unknown quantity kind {kind!r}")
+    wrong = CaseError(f"expected {EXAMPLES[kind]}, got {_show(text)}", key)
+    if not isinstance(text, str):
+        raise wrong
+    match = NUMBER.fullmatch(text)
+    if match is None:
+        raise wrong
+    number, unit = Decimal(match.group(1)), match.group(2)
+
+    if kind in SI_UNITS:
+        base = SI_UNITS[kind]
+        prefix = unit[: -len(base)]
+        if unit.endswith(base) and prefix in PREFIXES:
+            return number.scaleb(PREFIXES[prefix])
+    elif kind == "temperature":
+        if unit == "K":
+            return number
+        if unit in ("C", "\u00b0C"):
+            return number + CELSIUS_OFFSET
+    elif kind == "decibel":
+        if unit == "dB":
+            return number
+    elif kind == "percent":
+        if unit == "%":
+            return number.scaleb(-2)
+    elif kind == "matching":
+        units = MATCHING_UNIT.fullmatch(unit)
+        if units:
+            return number.scaleb(-2 + PREFIXES[units.group(1) or ""])
+    elif kind == "density":
+        units = DENSITY_UNIT.fullmatch(unit)
+        if units:
+            charge, length = (PREFIXES[group or ""] for group in units.groups())
+            return number.scaleb(charge - 2 * length)
+    raise wrong
+
+
+def parse_quantity(text, kind, key):
+    return float(_quantity(text, kind, key))
+
+
+# TABLE HELPERS
+def _table(value, key):
+    if not isinstance(value, dict):
+        raise CaseError(f"expected a table, got {_show(value)}", key)
+    return value
+
+
+def _check_keys(table, allowed, prefix):
+    for name in table:
+        if name not in allowed:
+            detail = "unknown key"
+            close = difflib.get_close_matches(name, allowed, n=1)
+            if close:
+                detail += f", did you mean {_join(prefix, close[0])}?"
+            raise CaseError(detail, _join(prefix, name))
+    for name in allowed:
+        if name not in table:
+            raise CaseError("required key is missing", _join(prefix, name))
+
+
+def _join(prefix, name):
+    return f"{prefix}.{name}" if prefix else name
+
+
+def _integer(value, key, low, high=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CaseError(f"expected an integer, got {_show(value)}", key)
+    if value < low or (high is not None and value > high):
+        allowed = f"{low} to {high}" if high is not None else f"{low} or more"
+        raise CaseError(f"out of range, allowed {allowed}, got {value}", key)
+    return value
+
+
+def _range(value, key, low, high=None):
+    if not isinstance(value, list) or len(value) != 2:
+        raise CaseError(f"expected [min, max], got {_show(value)}", key)
+    first = _integer(value[0], f"{key}[0]", low, high)
+    last = _integer(value[1], f"{key}[1]", low, high)
+    if first > last:
+        raise CaseError(f"min {first} is above max {last}", key)
+    return first, last
+
+
+# SECTIONS
+def _spec(table):
+    _check_keys(table, tuple(SPEC_KEYS), "spec")
+    values = {}
+    for name, (kind, high, allowed) in SPEC_KEYS.items():
+        key = f"spec.{name}"
+        value = _quantity(table[name], kind, key)
+        outside = value <= 0 or (high is not None and value > high)
+        if outside or not 0 < float(value) < math.inf:
+            raise CaseError(f"out of range, allowed {allowed}, got {_show(table[name])}", key)
+        values[name] = value
+
+    if values["reference"] > values["supply"]:
+        raise CaseError(
+            f"impossible target, reference {_show(table['reference'])} "
+            f"is above supply {_show(table['supply'])}",
+            "spec.reference",
+        )
+    return values
+
+
+def _sweep(table):
+    _check_keys(table, SWEEP_KEYS, "sweep")
+
+    topologies = table["topologies"]
+    if not isinstance(topologies, list):
+        raise CaseError(f"expected a list of topologies, got {_show(topologies)}", "sweep.topologies")
+    if not topologies:
+        raise CaseError("expected at least one topology", "sweep.topologies")
+    for index, name in enumerate(topologies):
+        key = f"sweep.topologies[{index}]"
+        if name not in TOPOLOGIES:
+            raise CaseError(
+                f'unknown topology {_show(name)}, expected "feedback" or "feed-forward"', key
+            )
+        if name in topologies[:index]:
+            raise CaseError(f"topology {_show(name)} is listed twice", key)
+
+    order_low, order_high = _range(table["order"], "sweep.order", *ORDER_LIMITS)
+    bits_low, bits_high = _range(table["bits"], "sweep.bits", *BITS_LIMITS)
+    osr_low, osr_high = _range(table["osr"], "sweep.osr", OSR_MINIMUM)
+
+    osrs = []
+    osr = OSR_MINIMUM
+    while osr <= osr_high:
+        if osr >= osr_low:
+            osrs.append(osr)
+        osr *= 2
+    if not osrs:
+        raise CaseError(f"the range [{osr_low}, {osr_high}] holds no power of two", "sweep.osr")
+
+    return (
+        tuple(topologies),
+        tuple(range(order_low, order_high + 1)),
+        tuple(range(bits_low, bits_high + 1)),
+        tuple(osrs),
+    )
+
+
+def _ntf(rows, orders, bits):
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise CaseError(f"expected an array of tables [[ntf]], got {_show(rows)}", "ntf")
+
+    hinf, reasons, first_row = {}, {}, {}
+    for index, row in enumerate(rows):
+        prefix = f"ntf[{index}]"
+        _check_keys(row, NTF_KEYS, prefix)
+        order = _integer(row["order"], f"{prefix}.order", *ORDER_LIMITS)
+        row_bits = _integer(row["bits"], f"{prefix}.bits", *BITS_LIMITS)
+
+        value = row["hinf"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CaseError(f"expected a number, got {_show(value)}", f"{prefix}.hinf")
+        if not 1 < value < 2**order:
+            raise CaseError(
+                f"out of range, allowed above 1 and below {2**order} for order {order}, "
+                f"got {_show(value)}",
+                f"{prefix}.hinf",
+            )
+
+        reason = row["reason"]
+        if not isinstance(reason, str) or not reason.strip():
+            raise CaseError(f"expected a non-empty string, got {_show(reason)}", f"{prefix}.reason")
+
+        pair = (order, row_bits)
+        if pair in first_row:
+            raise CaseError(
+                f"order {order}, bits {row_bits} is already given by ntf[{first_row[pair]}]", prefix
+            )
+        first_row[pair] = index
+        hinf[pair] = float(value)
+        reasons[pair] = reason
+
+    for order in orders:
+        for row_bits in bits:
+            if (order, row_bits) not in hinf:
+                raise CaseError(f"no row for order {order}, bits {row_bits}", "ntf")
+    return hinf, reasons
+
+
+# LOADING
+def load_case(path):
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise CaseError("no such file", path=path) from None
+    except OSError as error:
+        raise CaseError(f"cannot read file, {error.strerror or error}", path=path) from None
+    except UnicodeDecodeError as error:
+        raise CaseError(f"not UTF-8 text, {error.reason} at byte {error.start}", path=path) from None
+
+    try:
+        document = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"invalid TOML, {error}", path=path) from None
+
+    try:
+        _check_keys(document, TOP_KEYS, "")
+        spec = _spec(_table(document["spec"], "spec"))
+        topologies, orders, bits, osrs = _sweep(_table(document["sweep"], "sweep"))
+        hinf, reasons = _ntf(document["ntf"], orders, bits)
+    except CaseError as error:
+        raise error.at(path) from None
+
+    return Case(
+        name=path.stem,
+        path=path,
+        sndr_db=float(spec["sndr"]),
+        bandwidth_hz=float(spec["bandwidth"]),
+        supply_v=float(spec["supply"]),
+        reference_v=float(spec["reference"]),
+        swing=float(spec["swing"]),
+        temperature_k=float(spec["temperature"]),
+        min_capacitor_f=float(spec["min_capacitor"]),
+        gate_energy_j=float(spec["gate_energy"]),
+        cap_matching_m=float(spec["cap_matching"]),
+        cap_density_f_m2=float(spec["cap_density"]),
+        topologies=topologies,
+        orders=orders,
+        bits=bits,
+        osrs=osrs,
+        hinf=hinf,
+        hinf_reason=reasons,
+    )

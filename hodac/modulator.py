@@ -1,0 +1,260 @@
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+
+import numpy as np
+from scipy import integrate, signal
+
+TOPOLOGIES = ("feedback", "feed-forward")
+
+# OVERLOAD SEARCH SETTINGS
+SEARCH_OSR = 64
+SEARCH_SAMPLES = 16384
+SEARCH_WARMUP = 512
+SEARCH_TONE_BIN = 43
+SEARCH_GRID_DB = tuple(float(value) for value in np.round(np.arange(-24.0, 2.01, 0.5), 2))
+SEARCH_BISECTIONS = 8
+OVERLOAD_DROP_DB = 6.0
+CUT_MARGIN_DB = 10.0
+
+
+class ModulatorError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Overload:
+    level: float  # share of full scale
+    peak_db: float
+    peak_level: float
+    bound: float
+
+
+@dataclass(frozen=True)
+class Point:
+    topology: str
+    order: int
+    bits: int
+    osr: int
+    hinf: float
+    overload: float
+    overload_bound: float
+    sqnr_db: float
+    eq12_db: float
+    target_db: float
+    kept: bool
+    reason: str
+
+    @property
+    def margin_db(self):
+        return self.sqnr_db - self.target_db
+
+
+def levels(bits):
+    return 2**bits - 1
+
+
+# NTF
+@lru_cache(maxsize=None)
+def synthesize(order, hinf):
+    from pydsm.delsig import synthesizeNTF
+
+    if not 1.0 < hinf < 2.0**order:
+        raise ModulatorError(f"infinity norm {hinf} is outside (1, {2 ** order}) for order {order}")
+    zeros, poles, gain = synthesizeNTF(order, SEARCH_OSR, 0, float(hinf), 0)
+    return (tuple(complex(z) for z in zeros), tuple(complex(p) for p in poles), float(gain))
+
+
+def ntf_response(ntf, omega):
+    zeros, poles, gain = ntf
+    z = np.exp(1j * np.asarray(omega, dtype=float))
+    response = np.full(z.shape, gain, dtype=complex)
+    for zero in zeros:
+        response *= z - zero
+    for pole in poles:
+        response /= z - pole
+    return response
+
+
+def ntf_polynomials(ntf):
+    zeros, poles, gain = ntf
+    numerator = gain * np.real(np.poly(zeros))
+    denominator = np.real(np.poly(poles))
+    return numerator, denominator
+
+
+def impulse_response(ntf, length=4096):
+    numerator, denominator = ntf_polynomials(ntf)
+    impulse = np.zeros(length)
+    impulse[0] = 1.0
+    return signal.lfilter(numerator, denominator, impulse)
+
+
+# QUANTISATION NOISE
+def inband_noise_gain(ntf, osr):
+    """(1/pi) times the integral of |NTF|^2 from 0 to pi/OSR."""
+    value, error = integrate.quad(
+        lambda w: float(np.abs(ntf_response(ntf, w)) ** 2), 0.0, math.pi / osr, epsabs=0.0, epsrel=1e-10, limit=200
+    )
+    return value / math.pi
+
+
+def predicted_sqnr_db(ntf, bits, osr, amplitude):
+    full_scale = levels(bits)
+    step = 2.0
+    noise = step**2 / 12.0 * inband_noise_gain(ntf, osr)
+    signal = (amplitude * full_scale) ** 2 / 2.0
+    return 10.0 * math.log10(signal / noise)
+
+
+def eq12_sqnr_db(order, bits, osr):
+    value = 1.5 * (2 * order + 1) * osr ** (2 * order + 1) * levels(bits) ** 2 / math.pi ** (2 * order)
+    return 10.0 * math.log10(value)
+
+
+# OVERLOAD LEVEL
+def overload_bound(ntf, bits):
+    full_scale = levels(bits)
+    norm = float(np.sum(np.abs(impulse_response(ntf))))
+    return (full_scale + 2.0 - norm) / full_scale
+
+
+def simulated_sqnr_db(ntf, bits, amplitude):
+    from pydsm.delsig import simulateDSM
+
+    full_scale = levels(bits)
+    total = SEARCH_SAMPLES + SEARCH_WARMUP
+    n = np.arange(total)
+    tone = amplitude * full_scale * np.sin(2.0 * math.pi * SEARCH_TONE_BIN / SEARCH_SAMPLES * n)
+    zeros, poles, gain = ntf
+    output = simulateDSM(tone, (np.array(zeros), np.array(poles), gain), full_scale + 1)[0]
+    record = np.asarray(output[SEARCH_WARMUP:], dtype=float)
+    if not np.all(np.isfinite(record)):
+        return -math.inf
+
+    # A Hann window keeps sub-bin idle tones of the loop from leaking over the band.
+    taper = 0.5 - 0.5 * np.cos(2.0 * math.pi * np.arange(SEARCH_SAMPLES) / SEARCH_SAMPLES)
+    power = np.abs(np.fft.rfft(record * taper)) ** 2
+    band = SEARCH_SAMPLES // (2 * SEARCH_OSR)
+    signal = power[SEARCH_TONE_BIN - 1 : SEARCH_TONE_BIN + 2].sum()
+    noise = power[2 : band + 1].sum() - signal
+    if signal <= 0.0:
+        return -math.inf
+    if noise <= 0.0:
+        return math.inf
+    return 10.0 * math.log10(signal / noise)
+
+
+def find_overload(sqnr_at, grid_db=SEARCH_GRID_DB, bisections=SEARCH_BISECTIONS, drop_db=OVERLOAD_DROP_DB):
+    """Amplitude above the SQNR peak at which the SQNR first falls drop_db below that peak.
+
+    sqnr_at maps an amplitude (share of full scale) to an SQNR in dB. Returns
+    (level, peak_db, peak_level), where level is the largest amplitude found
+    still within drop_db of the peak.
+    """
+    amplitudes = [10.0 ** (value / 20.0) for value in grid_db]
+    curve = [sqnr_at(amplitude) for amplitude in amplitudes]
+    if any(math.isnan(value) for value in curve):
+        raise ModulatorError("simulated SQNR is not a number on the amplitude grid")
+    peak_index = int(np.argmax(curve))
+    peak_db = curve[peak_index]
+    if not math.isfinite(peak_db):
+        raise ModulatorError("simulated SQNR has no finite peak on the amplitude grid")
+    floor = peak_db - drop_db
+    first_bad = next((k for k in range(peak_index + 1, len(curve)) if curve[k] < floor), None)
+    if first_bad is None:
+        raise ModulatorError(
+            f"SQNR does not fall {drop_db:g} dB below its peak of {peak_db:.1f} dB up to {grid_db[-1]:+g} dBFS"
+        )
+    good, bad = amplitudes[first_bad - 1], amplitudes[first_bad]
+    for _ in range(bisections):
+        middle = math.sqrt(good * bad)
+        if sqnr_at(middle) >= floor:
+            good = middle
+        else:
+            bad = middle
+    return float(good), float(peak_db), float(amplitudes[peak_index])
+
+
+@lru_cache(maxsize=None)
+def overload_level(order, bits, hinf):
+    ntf = synthesize(order, hinf)
+    level, peak_db, peak_level = find_overload(lambda amplitude: simulated_sqnr_db(ntf, bits, amplitude))
+    return Overload(level=level, peak_db=peak_db, peak_level=peak_level, bound=overload_bound(ntf, bits))
+
+
+# LOOP COEFFICIENTS
+def loop_coefficients(ntf, topology):
+    """Coefficients of a chain of delaying integrators that realises the NTF.
+
+    feedback: DAC weights a[0..N-1] into integrators 1..N, input weight a[0],
+    output y = x_N. feed-forward: DAC and input into integrator 1 only,
+    y = u + sum(c[i] x_{i+1}).
+    """
+    zeros, poles, gain = ntf
+    if not np.allclose(zeros, 1.0, atol=1e-9):
+        raise ModulatorError("loop coefficients need every NTF zero at z = 1")
+    order = len(poles)
+    denominator = np.polynomial.Polynomial(np.real(np.poly(poles))[::-1])
+    shifted = denominator(np.polynomial.Polynomial([1.0, 1.0])).coef
+    shifted = np.concatenate([shifted, np.zeros(order + 1 - len(shifted))])
+    if topology == "feedback":
+        return tuple(float(shifted[i]) for i in range(order))
+    if topology == "feed-forward":
+        return tuple(float(shifted[order - 1 - i]) for i in range(order))
+    raise ModulatorError(f"unknown topology {topology!r}")
+
+
+def quantise(value, bits):
+    full_scale = levels(bits)
+    return float(min(max(2.0 * math.floor(value / 2.0 + 1e-9) + 1.0, -full_scale), full_scale))
+
+
+def simulate_loop(inputs, coefficients, topology, bits, quantiser=None):
+    """Difference equations of the delaying-integrator chain, one output code per input sample.
+
+    quantiser(y, n) replaces the quantiser, for linear checks of the loop.
+    """
+    order = len(coefficients)
+    state = [0.0] * order
+    codes = np.empty(len(inputs))
+    for n, u in enumerate(inputs):
+        if topology == "feedback":
+            y = state[-1]
+        else:
+            y = u + sum(c * x for c, x in zip(coefficients, state))
+        v = quantise(y, bits) if quantiser is None else quantiser(y, n)
+        codes[n] = v
+        if topology == "feedback":
+            nxt = [state[0] + coefficients[0] * (u - v)]
+            nxt += [state[i] + state[i - 1] - coefficients[i] * v for i in range(1, order)]
+        else:
+            nxt = [state[0] + u - v] + [state[i] + state[i - 1] for i in range(1, order)]
+        state = nxt
+    return codes
+
+
+# SWEEP
+def evaluate(case, topology, order, bits, osr):
+    hinf = case.hinf[(order, bits)]
+    ntf = synthesize(order, hinf)
+    target = case.sndr_db + CUT_MARGIN_DB
+    eq12 = eq12_sqnr_db(order, bits, osr)
+    if topology == "feed-forward" and bits < order:
+        return Point(topology, order, bits, osr, hinf, math.nan, math.nan, math.nan, eq12, target, False,
+                     "feed-forward needs B >= N")
+    overload = overload_level(order, bits, hinf)
+    sqnr = predicted_sqnr_db(ntf, bits, osr, overload.level)
+    kept = sqnr >= target
+    reason = "" if kept else f"SQNR {sqnr:.1f} dB below {target:.1f} dB"
+    return Point(topology, order, bits, osr, hinf, overload.level, overload.bound, sqnr, eq12, target, kept, reason)
+
+
+def sweep(case):
+    return [
+        evaluate(case, topology, order, bits, osr)
+        for topology in case.topologies
+        for order in case.orders
+        for bits in case.bits
+        for osr in case.osrs
+    ]

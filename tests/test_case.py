@@ -1,0 +1,182 @@
+from pathlib import Path
+
+import pytest
+
+from hodac.case import CaseError, load_case, parse_quantity
+
+GOOD = Path(__file__).parent / "cases" / "case" / "good.toml"
+
+
+def edited(tmp_path, *changes):
+    text = GOOD.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "edited.toml"
+    path.write_text(text)
+    return path
+
+
+def rejected(path, key):
+    with pytest.raises(CaseError) as caught:
+        load_case(path)
+    assert str(caught.value).startswith(f"{path}: {key}: "), str(caught.value)
+    return str(caught.value)
+
+
+def ntf_rows(orders, bits):
+    return "".join(
+        f'\n[[ntf]]\norder = {order}\nbits = {row_bits}\nhinf = 1.4\nreason = "test row"\n'
+        for order in orders
+        for row_bits in bits
+    )
+
+
+# GOOD CASE
+def test_good_case_converts_every_field():
+    case = load_case(GOOD)
+    assert case.name == "good"
+    assert case.path == GOOD
+    assert case.sndr_db == 98.08
+    assert case.bandwidth_hz == 256.0
+    assert case.supply_v == 1.0
+    assert case.reference_v == 0.9
+    assert case.swing == 0.3
+    assert case.temperature_k == 300.15
+    assert case.min_capacitor_f == 50e-15
+    assert case.gate_energy_j == 5e-15
+    assert case.cap_matching_m == 2.5e-8
+    assert case.cap_density_f_m2 == 2e-3
+    assert case.topologies == ("feedback", "feed-forward")
+    assert case.orders == (2, 3)
+    assert case.bits == (1, 2)
+    assert case.osrs == (16, 32, 64, 128)
+    assert case.hinf == {(2, 1): 1.5, (2, 2): 2.5, (3, 1): 1.45, (3, 2): 3.0, (4, 5): 7.5}
+    assert case.hinf_reason[(2, 1)] == "Lee's criterion for a single-bit loop"
+    assert isinstance(case.hinf[(3, 2)], float)
+
+
+@pytest.mark.parametrize(
+    "text, kind, value",
+    [
+        ("1.2V", "voltage", 1.2),
+        ("300 mV", "voltage", 0.3),
+        ("2 kHz", "frequency", 2e3),
+        ("1 MHz", "frequency", 1e6),
+        ("3 pF", "capacitance", 3e-12),
+        ("2 \u00b5F", "capacitance", 2e-6),
+        ("1 nJ", "energy", 1e-9),
+        ("310 K", "temperature", 310.0),
+        ("2.5 % um", "matching", 2.5e-8),
+        ("2 fF/um^2", "density", 2e-3),
+        ("0.002 F/m2", "density", 2e-3),
+    ],
+)
+def test_quantity_forms(text, kind, value):
+    assert parse_quantity(text, kind, "spec.x") == value
+
+
+# FILE ERRORS
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(CaseError, match="no such file") as caught:
+        load_case(path)
+    assert str(caught.value).startswith(str(path))
+
+
+def test_invalid_toml(tmp_path):
+    path = edited(tmp_path, ('bandwidth = "256 Hz"', "bandwidth = 256 Hz"))
+    with pytest.raises(CaseError, match=r"invalid TOML.*line 3, column") as caught:
+        load_case(path)
+    assert str(caught.value).startswith(str(path))
+
+
+# REJECTIONS
+@pytest.mark.parametrize(
+    "old, new, key, words",
+    [
+        ('gate_energy = "5 fJ"\n', "", "spec.gate_energy", "missing"),
+        ('bandwidth = "256 Hz"', 'bandwith = "256 Hz"', "spec.bandwith", "spec.bandwidth"),
+        ("[[ntf]]\norder = 2\nbits = 1\n", "[[ntf]]\norder = 2\nbits = 1\nnote = 1\n",
+         "ntf[0].note", "unknown"),
+        ('bandwidth = "256 Hz"', 'bandwidth = "256 V"', "spec.bandwidth", '"256 Hz", got "256 V"'),
+        ('bandwidth = "256 Hz"', 'bandwidth = "256"', "spec.bandwidth", "frequency"),
+        ('bandwidth = "256 Hz"', "bandwidth = 256", "spec.bandwidth", "frequency"),
+        ('bandwidth = "256 Hz"', 'bandwidth = "256 xHz"', "spec.bandwidth", "frequency"),
+        ('sndr = "98.08 dB"', 'sndr = "98.08"', "spec.sndr", "dB"),
+        ('swing = "30 %"', 'swing = "0.3"', "spec.swing", "%"),
+        ("order = [2, 3]", "order = [2.0, 3]", "sweep.order[0]", "integer"),
+        ("order = [2, 3]", "order = [true, 3]", "sweep.order[0]", "integer"),
+        ("order = [2, 3]", "order = [3, 2]", "sweep.order", "above max"),
+        ("order = [2, 3]", "order = [2, 7]", "sweep.order[1]", "1 to 6"),
+        ("order = [2, 3]", "order = [0, 3]", "sweep.order[0]", "1 to 6"),
+        ("bits = [1, 2]", "bits = [1, 9]", "sweep.bits[1]", "1 to 8"),
+        ('reference = "900 mV"', 'reference = "1.1 V"', "spec.reference", "impossible target"),
+        ('supply = "1.0 V"', 'supply = "5.1 V"', "spec.supply", "at most 5 V"),
+        ('swing = "30 %"', 'swing = "100.1 %"', "spec.swing", "at most 100 %"),
+        ('swing = "30 %"', 'swing = "0 %"', "spec.swing", "above 0 %"),
+        ('sndr = "98.08 dB"', 'sndr = "200.1 dB"', "spec.sndr", "200 dB"),
+        ('temperature = "27 C"', 'temperature = "500.1 K"', "spec.temperature", "500 K"),
+        ('temperature = "27 C"', 'temperature = "-273.15 C"', "spec.temperature", "above 0 K"),
+        ('min_capacitor = "50fF"', 'min_capacitor = "1001 pF"', "spec.min_capacitor", "1 nF"),
+        ('gate_energy = "5 fJ"', 'gate_energy = "-5 fJ"', "spec.gate_energy", "above 0 J"),
+        ('cap_matching = "2.5 %um"', 'cap_matching = "10.1 %um"', "spec.cap_matching", "10 %um"),
+        ('cap_density = "2 fF/um2"', 'cap_density = "101 fF/um2"', "spec.cap_density", "100 fF/um2"),
+        ("hinf = 1.5", "hinf = 4", "ntf[0].hinf", "below 4"),
+        ("hinf = 1.5", "hinf = 1", "ntf[0].hinf", "above 1"),
+        ("hinf = 1.5", 'hinf = "1.5"', "ntf[0].hinf", "number"),
+        ('reason = "multi-bit third-order loop"', 'reason = " "', "ntf[3].reason", "non-empty"),
+        ("osr = [12, 128]", "osr = [17, 31]", "sweep.osr", "no power of two"),
+        ("osr = [12, 128]", "osr = [1, 128]", "sweep.osr[0]", "2 or more"),
+        ("bits = 2\nhinf = 2.5", "bits = 3\nhinf = 2.5", "ntf", "order 2, bits 2"),
+        ("order = 4\nbits = 5", "order = 3\nbits = 1", "ntf[4]", "ntf[2]"),
+        ('["feedback", "feed-forward"]', "[]", "sweep.topologies", "at least one"),
+        ('["feedback", "feed-forward"]', '["feedback", "feedforward"]', "sweep.topologies[1]",
+         "unknown topology"),
+        ('["feedback", "feed-forward"]', '["feedback", "feedback"]', "sweep.topologies[1]",
+         "twice"),
+    ],
+)
+def test_rejection(tmp_path, old, new, key, words):
+    path = edited(tmp_path, (old, new))
+    assert words in rejected(path, key)
+    assert list(tmp_path.iterdir()) == [path]
+
+
+def test_missing_section(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text(GOOD.read_text().split("[sweep]")[0])
+    rejected(path, "sweep")
+
+
+# LIMITS THAT PASS
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ('swing = "30 %"', 'swing = "100 %"'),
+        ('reference = "900 mV"', 'reference = "1000 mV"'),
+        ('supply = "1.0 V"', 'supply = "5 V"'),
+        ('sndr = "98.08 dB"', 'sndr = "200 dB"'),
+        ('temperature = "27 C"', 'temperature = "500 K"'),
+        ('min_capacitor = "50fF"', 'min_capacitor = "1000 pF"'),
+        ('gate_energy = "5 fJ"', 'gate_energy = "1 nJ"'),
+        ('cap_matching = "2.5 %um"', 'cap_matching = "10 % um"'),
+        ('cap_density = "2 fF/um2"', 'cap_density = "100 fF/um^2"'),
+        ("hinf = 1.5", "hinf = 3.999"),
+        ("hinf = 1.5", "hinf = 1.001"),
+        ("osr = [12, 128]", "osr = [2, 2]"),
+    ],
+)
+def test_limit_passes(tmp_path, old, new):
+    load_case(edited(tmp_path, (old, new)))
+
+
+def test_order_six_passes_and_seven_fails(tmp_path):
+    rows = ntf_rows(range(4, 7), (1, 2))
+    path = edited(tmp_path, ("order = [2, 3]", "order = [2, 6]"))
+    path.write_text(path.read_text() + rows)
+    assert load_case(path).orders == (2, 3, 4, 5, 6)
+
+    path = edited(tmp_path, ("order = [2, 3]", "order = [2, 7]"))
+    path.write_text(path.read_text() + rows + ntf_rows([7], (1, 2)))
+    rejected(path, "sweep.order[1]")

@@ -1,0 +1,143 @@
+import dataclasses
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import GATE_RESULTS, ROOT
+from hodac import behavioural, modulator, spectrum
+from hodac import case as case_file
+from hodac.spice import SpiceError, run_ngspice
+
+RUNS = ROOT / "build" / "tests" / "sqnr_gate"
+
+# GATE POINTS
+# Each (topology, N, B, OSR) runs with its tone at OL and 6 dB below it.
+COMBINATIONS = [
+    ("feed-forward", 2, 3, 32),
+    ("feedback", 2, 1, 64),
+    ("feedback", 3, 2, 32),
+    ("feedback", 2, 5, 64),
+]
+LEVELS = {"at_ol": 1.0, "ol_minus_6db": 0.5}
+
+
+def point_id(topology, order, bits, osr, level):
+    prefix = "ff" if topology == "feed-forward" else "fb"
+    return f"{prefix}_n{order}_b{bits}_osr{osr}_{level}"
+
+
+def gate_points():
+    case = case_file.load_case(ROOT / "cases" / "hrlb.toml")
+    points = {}
+    for topology, order, bits, osr in COMBINATIONS:
+        hinf = case.hinf[(order, bits)]
+        overload = modulator.overload_level(order, bits, hinf).level
+        for level, scale in LEVELS.items():
+            label = point_id(topology, order, bits, osr, level)
+            points[label] = behavioural.GatePoint(topology, order, bits, osr, hinf, overload * scale, label)
+    return points
+
+
+IDS = [point_id(*combination, level) for combination in COMBINATIONS for level in LEVELS]
+
+
+@pytest.fixture(scope="module")
+def gate_results(request):
+    points = gate_points()
+    workers = max(1, min(len(points), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {label: pool.submit(behavioural.run_point, point, RUNS / label) for label, point in points.items()}
+    results = {label: future.result() for label, future in futures.items()}
+    summary = request.config.stash[GATE_RESULTS]
+    for label, result in results.items():
+        summary.append(
+            f"sqnr {label}: amplitude {20 * math.log10(result.point.amplitude):+.2f} dBFS, "
+            f"simulated {result.simulated_db:.2f} dB, predicted {result.predicted_db:.2f} dB, "
+            f"error {result.error_db:+.2f} dB")
+    return results
+
+
+@pytest.mark.parametrize("label", IDS)
+def test_sqnr_gate(gate_results, label):
+    behavioural.judge(gate_results[label])
+
+
+def test_gate_catches_3db(gate_results):
+    result = gate_results["ff_n2_b3_osr32_ol_minus_6db"]
+    behavioural.judge(result)
+    for offset in (3.0, -3.0):
+        shifted = dataclasses.replace(result, predicted_db=result.predicted_db + offset)
+        with pytest.raises(behavioural.GateMiss):
+            behavioural.judge(shifted)
+
+
+# JUDGE LIMITS
+def synthetic(error_db, band_bins=256):
+    point = behavioural.GatePoint("feedback", 2, 3, 32, 3.5, 0.5, "synthetic")
+    return behavioural.GateResult(point, 80.0 + error_db, 80.0, band_bins)
+
+
+@pytest.mark.parametrize("error_db", [1.49, -1.49])
+def test_judge_passes_inside_tolerance(error_db):
+    behavioural.judge(synthetic(error_db))
+
+
+@pytest.mark.parametrize("error_db", [1.51, -1.51, math.nan])
+def test_judge_fails_outside_tolerance(error_db):
+    with pytest.raises(behavioural.GateMiss):
+        behavioural.judge(synthetic(error_db))
+
+
+def test_judge_needs_256_bins():
+    behavioural.judge(synthetic(0.0, band_bins=256))
+    with pytest.raises(behavioural.GateMiss, match="255 in-band bins"):
+        behavioural.judge(synthetic(0.0, band_bins=255))
+
+
+# DECK AGAINST THE DIFFERENCE EQUATIONS
+@pytest.mark.parametrize("topology,order,bits,hinf", [
+    ("feed-forward", 2, 3, 3.5),
+    ("feedback", 3, 2, 2.0),
+    ("feedback", 2, 1, 1.5),
+])
+def test_deck_follows_the_loop(tmp_path, topology, order, bits, hinf):
+    ntf = modulator.synthesize(order, hinf)
+    coefficients = modulator.loop_coefficients(ntf, topology)
+    level = 0.37 * modulator.levels(bits)
+    behavioural.write_deck(tmp_path / "dc.sp", coefficients, topology, bits, 64, 0, f"dc {level!r}", "dc input")
+    run_ngspice(tmp_path, "dc.sp")
+    codes = behavioural.read_codes(tmp_path / "codes.txt", 64, bits)
+    # the input hold starts empty, so the first sample sees zero
+    expected = modulator.simulate_loop([0.0] + [level] * 63, coefficients, topology, bits)
+    assert np.array_equal(codes, expected)
+
+
+# BROKEN RUNS
+def test_broken_deck_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text("* broken\nr1 a 0 1k\n.control\ntran 1n 10n\nlet x = v(nosuch)\n.endc\n.end\n")
+    with pytest.raises(SpiceError):
+        run_ngspice(tmp_path, "bad.sp")
+
+
+def test_missing_codes_fail(tmp_path):
+    with pytest.raises(spectrum.SpectrumError, match="not found"):
+        behavioural.read_codes(tmp_path / "codes.txt", 64, 3)
+
+
+def test_short_codes_fail(tmp_path):
+    (tmp_path / "codes.txt").write_text("".join(f"{k} 1\n" for k in range(63)))
+    with pytest.raises(spectrum.SpectrumError, match="63 codes, expected 64"):
+        behavioural.read_codes(tmp_path / "codes.txt", 64, 3)
+
+
+@pytest.mark.parametrize("bad", ["2", "9", "1.5", "abc"])
+def test_codes_off_the_levels_fail(tmp_path, bad):
+    lines = [f"{k} 1" for k in range(64)]
+    lines[10] = f"10 {bad}"
+    (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(spectrum.SpectrumError):
+        behavioural.read_codes(tmp_path / "codes.txt", 64, 3)

@@ -1,0 +1,47 @@
+# HODAC
+
+HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel switched-capacitor delta-sigma modulators for CMOS image sensors. It follows the three-step power optimisation of the reconfigurable biopotential ADC thesis (Chapter 3, Section 3.2) and proves each sizing on blocks drawn in IHP SG13G2 with 1.2 V core devices.
+
+The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Steps 2 and 3 (capacitor sizing and the power model) and the transistor-level integrator are not built yet, and `signoff/pending` lists them.
+
+## Running
+
+Two commands do all set-up on a fresh Debian machine, as root. The first runs Step 1 on the thesis HRLB case (`cases/hrlb.toml`), the second runs the tests.
+
+```
+make optimise
+make test
+```
+
+`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE --step 1`. The kept combinations are printed and written to `build/optimise/CASE/step1.csv`, and every combination with the reason it was dropped goes to `step1_sweep.csv`. A bad case file is rejected with the offending key and nothing is written.
+
+The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
+
+## Sign-off
+
+The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. `.ci/run` installs, runs the tests and the whole sign-off, and prints that list.
+
+## Case files
+
+| key | unit | meaning |
+| --- | --- | --- |
+| `spec.sndr` | dB | SNDR target |
+| `spec.bandwidth` | Hz | signal band |
+| `spec.supply`, `spec.reference` | V | supply and DAC reference, reference not above supply |
+| `spec.swing` | % | integrator output swing as a share of the reference |
+| `spec.temperature` | K or C | for kT/C |
+| `spec.min_capacitor` | F | smallest capacitor |
+| `spec.gate_energy` | J | switching energy of a minimum gate |
+| `spec.cap_matching` | %um | capacitor matching constant |
+| `spec.cap_density` | F/m2 (fF/um2) | capacitance per area |
+| `sweep.topologies` | | `feedback`, `feed-forward` |
+| `sweep.order`, `sweep.bits`, `sweep.osr` | | inclusive ranges, OSR over the powers of two inside |
+| `[[ntf]]` | | `order`, `bits`, `hinf` and a written `reason`, one row per (N, B) |
+
+Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`. Every key is required and an unknown key is an error.
+
+## Documents
+
+- `docs/optimiser.md`: Step 1, the SQNR gate and its results.
+- `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
+- `docs/review.md`: the design-review findings and the test that covers each.
