@@ -167,3 +167,27 @@ def test_sqnr_grows_with_osr(small_case):
     high = modulator.evaluate(small_case, "feedback", 2, 3, 64)
     # about 15 dB an octave for a second-order loop
     assert high.sqnr_db - low.sqnr_db == pytest.approx(15.05, abs=0.3)
+
+
+def test_overload_level_against_second_simulation():
+    # The Python loop is a second simulator of the same NTF: 10 % under OL the SQNR
+    # must still be within 6 dB of the peak, 10 % over it must have fallen further.
+    from hodac import spectrum
+
+    hinf, bits = 3.5, 3
+    ntf = modulator.synthesize(2, hinf)
+    overload = modulator.overload_level(2, bits, hinf)
+    coefficients = modulator.loop_coefficients(ntf, "feed-forward")
+    samples, warmup, tone = modulator.SEARCH_SAMPLES, modulator.SEARCH_WARMUP, modulator.SEARCH_TONE_BIN
+    phase = 2 * math.pi * tone / samples * np.arange(samples + warmup)
+
+    def sqnr(amplitude):
+        codes = modulator.simulate_loop(amplitude * 7 * np.sin(phase), coefficients, "feed-forward", bits)
+        try:
+            return spectrum.analyse(codes[warmup:], 1.0, tone / samples, 1 / (2 * modulator.SEARCH_OSR),
+                                    window="hann").sndr_db
+        except spectrum.SpectrumError:
+            return -math.inf
+
+    assert sqnr(overload.level / 1.1) >= overload.peak_db - 6.0
+    assert sqnr(overload.level * 1.1) < overload.peak_db - 6.0

@@ -1,0 +1,48 @@
+# Optimiser
+
+## Step 1, architecture sweep
+
+Step 1 finds every (topology, N, B, OSR) whose quantisation noise alone clears the SNDR target by 10 dB (the reconfigurable biopotential ADC thesis, Sections 3.2.1 and 3.2.2).
+
+For each (N, B) the NTF comes from `synthesizeNTF` of pydsm with every zero at DC and the infinity norm of the case's `[[ntf]]` row. Zeros at DC match the plain feedback and feed-forward loops of the thesis (Fig. 9), which have no resonators, and they make the NTF independent of the OSR. The overload level and the NTF are therefore computed once per (N, B), as the thesis does when it neglects the weak OSR dependence of OL.
+
+The overload level OL is the amplitude, as a share of full scale, above the SQNR peak at which the simulated SQNR first falls 6 dB below that peak. We simulate with `simulateDSM` on a grid from -24 dBFS to +2 dBFS in 0.5 dB steps and bisect the last interval eight times. Each point is 16384 samples after 512 samples of warm-up, with the tone at bin 43 and the SQNR taken in the band of OSR 64 under a Hann window. The window matters because a multi-bit second-order loop with a rectangular window showed in-band floors up to 26 dB high at some amplitudes, from slow idle tones that do not sit on a bin. The bound OL = (M + 2 - |h|1)/M from the NTF impulse response is reported beside it as a check. It is a sufficient condition only and lies below the simulated OL for every row of `docs/hinf-study.md`.
+
+The SQNR at OL is the tone power (OL M)^2/2 over the quantisation noise (Delta^2/12) (1/pi) times the integral of |NTF|^2 from 0 to pi/OSR, with levels at odd integers up to M = 2^B - 1, so Delta = 2. Equation (12), the same figure for the pure differentiator NTF at OL = 1, is printed beside it. Feed-forward is kept only where B >= N (thesis Section 3.2.10), so single-bit feed-forward is always dropped.
+
+### Infinity norms
+
+Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The values that the thesis takes from its reference [41] did not survive in our copy, so the multi-bit norms come from our own study in `docs/hinf-study.md`. For each (N, B) it picks, among the norms whose OL is 0.8 or more, the one with the highest SQNR at OL. The floor on OL keeps the kT/C capacitor of Step 2, which grows as 1/OL^2, within a factor of 1.6 of its full-swing value.
+
+### HRLB case
+
+`make optimise` (Step 1 on `cases/hrlb.toml`) keeps 39 of 120 combinations at a cut of 108.1 dB. The published choice of the thesis (N = 2, B = 5, OSR = 64, Table XII) is among them for both topologies, with 108.2 dB and a margin of 0.1 dB. The margin is that small because the study chose Hinf = 3.5 for (2, 5). At Hinf = 3 the same point predicts 107.1 dB and would be dropped.
+
+## SQNR gate
+
+The SQNR prediction is held to ngspice runs of ideal behavioural modulators (`tests/test_sqnr_gate.py`). The deck (`hodac/behavioural.py` with the cells of `hodac/spice/behavioural.lib`) builds each integrator as a unit delay of two track-and-hold stages, an XSPICE `aswitch` into 1 pF with a B-source buffer, clocked by two non-overlapping phases. The loop arithmetic and the quantiser are B-sources. The input is held in the same way, so every state and the quantiser input are constant during PH1 and the code is read once per period. The feedback loop uses distributed DAC feedback with the input weighted as the first DAC coefficient, and the feed-forward loop feeds the input forward to the quantiser. The coefficients come from the NTF denominator written in powers of (z - 1), and `tests/test_modulator.py` shows that both loops give the synthesised NTF impulse response and a unit-DC signal transfer.
+
+Each run has its own folder under `build/tests/sqnr_gate/`, one thread, 512 OSR samples (at least 256 in-band bins) after 256 periods of warm-up, and a coherent odd tone bin near a third of the band. The SQNR is read under a Hann window with `hodac.spectrum`. A point passes when the simulated SQNR lies within 1.5 dB of the prediction. `test_gate_catches_3db` feeds a passing point a prediction 3 dB high and 3 dB low, and both fail.
+
+Results of `.venv/bin/python -m pytest tests/test_sqnr_gate.py -rxX` (19 passed, 6 listed misses, 79 s on 8 cores):
+
+| point | tone (dBFS) | simulated (dB) | predicted (dB) | error (dB) | result |
+| --- | --- | --- | --- | --- | --- |
+| feed-forward, N = 2, B = 3, OSR 32, at OL | -0.38 | 69.54 | 79.89 | -10.34 | miss |
+| the same, 6 dB below OL | -6.40 | 73.26 | 73.87 | -0.61 | pass |
+| feedback, N = 2, B = 1, OSR 64, at OL | -1.22 | 55.43 | 64.66 | -9.23 | miss |
+| the same, 6 dB below OL | -7.24 | 64.01 | 58.64 | +5.37 | miss |
+| feedback, N = 3, B = 2, OSR 32, at OL | -1.43 | 71.54 | 78.04 | -6.50 | miss |
+| the same, 6 dB below OL | -7.45 | 67.74 | 72.02 | -4.28 | miss |
+| feedback, N = 2, B = 5, OSR 64, at OL | -0.06 | 96.12 | 108.18 | -12.06 | miss |
+| the same, 6 dB below OL | -6.08 | 102.14 | 102.16 | -0.01 | pass |
+
+Three limits of the model show here, and each failing point stays in as a `hodac:miss` row of `signoff/pending`:
+
+- At OL the prediction cannot hold. By its definition OL lies where the simulated SQNR has already fallen 6 dB from its peak, while the linear model still rises with the tone, so the tone at OL reads 6.5 dB to 12 dB under the prediction. Step 1 therefore overstates the SQNR at OL by at least 6 dB. The 10 dB margin of the cut covers it, but the margin left for thermal noise and distortion is smaller than the thesis assumes.
+- A single-bit quantiser is not a gain of one with white noise of Delta^2/12. The prediction is 5.4 dB pessimistic at OSR 64.
+- A four-level quantiser under an aggressive NTF (N = 3, B = 2, Hinf = 2) is partly overloaded well below OL, and its noise grows with the tone. The prediction is 4.3 dB optimistic 6 dB below OL. The difference-equation model of the same loop in Python gives the same figure, so the deck is not the cause.
+
+With five levels or more and the tone 6 dB below OL, the prediction holds to 0.6 dB.
+
+The deck is checked against the difference equations with a DC input (`test_deck_follows_the_loop`). The first 64 codes agree exactly for both topologies. Longer records part after a few hundred periods, because a decision that falls within the solver's error of a threshold can go either way.
