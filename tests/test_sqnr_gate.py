@@ -75,6 +75,22 @@ def test_gate_catches_3db(gate_results):
             behavioural.judge(shifted)
 
 
+# SECOND SIMULATION
+# The difference equations of the same loop, with the input sampled at another
+# phase, must read within the gate tolerance of the deck. Where the formula
+# misses, this places the miss on the formula and not on the deck.
+@pytest.mark.parametrize("label", [label for label in IDS if label.endswith("ol_minus_6db")])
+def test_deck_agrees_with_the_difference_equations(gate_results, label):
+    point = gate_results[label].point
+    ntf = modulator.synthesize(point.order, point.hinf)
+    coefficients = modulator.loop_coefficients(ntf, point.topology)
+    phase = 2 * math.pi * point.tone_bin / point.samples * np.arange(point.samples + behavioural.WARMUP)
+    tone = point.amplitude * modulator.levels(point.bits) * np.sin(phase)
+    codes = modulator.simulate_loop(tone, coefficients, point.topology, point.bits)[behavioural.WARMUP:]
+    loop = spectrum.analyse(codes, 1.0, point.tone_bin / point.samples, 1 / (2 * point.osr), window="hann")
+    assert loop.sndr_db == pytest.approx(gate_results[label].simulated_db, abs=behavioural.TOLERANCE_DB)
+
+
 # JUDGE LIMITS
 def synthetic(error_db, band_bins=256):
     point = behavioural.GatePoint("feedback", 2, 3, 32, 3.5, 0.5, "synthetic")

@@ -6,7 +6,7 @@ Step 1 finds every (topology, N, B, OSR) whose quantisation noise alone clears t
 
 For each (N, B) the NTF comes from `synthesizeNTF` of pydsm with every zero at DC and the infinity norm of the case's `[[ntf]]` row. Zeros at DC match the plain feedback and feed-forward loops of the thesis (Fig. 9), which have no resonators, and they make the NTF independent of the OSR. The overload level and the NTF are therefore computed once per (N, B), as the thesis does when it neglects the weak OSR dependence of OL.
 
-The overload level OL is the amplitude, as a share of full scale, above the SQNR peak at which the simulated SQNR first falls 6 dB below that peak. We simulate with `simulateDSM` on a grid from -24 dBFS to +2 dBFS in 0.5 dB steps and bisect the last interval eight times. Each point is 16384 samples after 512 samples of warm-up, with the tone at bin 43 and the SQNR taken in the band of OSR 64 under a Hann window. The window matters because a multi-bit second-order loop with a rectangular window showed in-band floors up to 26 dB high at some amplitudes, from slow idle tones that do not sit on a bin. The bound OL = (M + 2 - |h|1)/M from the NTF impulse response is reported beside it as a check. It is a sufficient condition only and lies below the simulated OL for every row of `docs/hinf-study.md`.
+The overload level OL is the amplitude, as a share of full scale, above the SQNR peak at which the simulated SQNR first falls 6 dB below that peak. We simulate with `simulateDSM` on a grid from -24 dBFS to +2 dBFS in 0.5 dB steps and bisect the last interval eight times. Each point is 16384 samples after 512 samples of warm-up, with the tone at bin 43 and the SQNR taken in the band of OSR 64 under a Hann window. The window matters because slow idle tones of the loop do not sit on a bin, and with a rectangular window their leakage raises the whole in-band floor (`test_hann_stops_leakage_of_sub_bin_tone` shows the effect on a synthetic record, 52.7 dB with a rectangular window against 98.5 dB with Hann). The bound OL = (M + 2 - |h|1)/M from the NTF impulse response is reported beside it as a check. It is a sufficient condition only and lies below the simulated OL for every row of `docs/hinf-study.md`.
 
 The SQNR at OL is the tone power (OL M)^2/2 over the quantisation noise (Delta^2/12) (1/pi) times the integral of |NTF|^2 from 0 to pi/OSR, with levels at odd integers up to M = 2^B - 1, so Delta = 2. Equation (12), the same figure for the pure differentiator NTF at OL = 1, is printed beside it. Feed-forward is kept only where B >= N (thesis Section 3.2.10), so single-bit feed-forward is always dropped.
 
@@ -41,8 +41,17 @@ Three limits of the model show here, and each failing point stays in as a `hodac
 
 - At OL the prediction cannot hold. By its definition OL lies where the simulated SQNR has already fallen 6 dB from its peak, while the linear model still rises with the tone, so the tone at OL reads 6.5 dB to 12 dB under the prediction. Step 1 therefore overstates the SQNR at OL by at least 6 dB. The 10 dB margin of the cut covers it, but the margin left for thermal noise and distortion is smaller than the thesis assumes.
 - A single-bit quantiser is not a gain of one with white noise of Delta^2/12. The prediction is 5.4 dB pessimistic at OSR 64.
-- A four-level quantiser under an aggressive NTF (N = 3, B = 2, Hinf = 2) is partly overloaded well below OL, and its noise grows with the tone. The prediction is 4.3 dB optimistic 6 dB below OL. The difference-equation model of the same loop in Python gives the same figure, so the deck is not the cause.
+- A four-level quantiser under an aggressive NTF (N = 3, B = 2, Hinf = 2) is partly overloaded well below OL, and its noise grows with the tone. The prediction is 4.3 dB optimistic 6 dB below OL.
 
 With five levels or more and the tone 6 dB below OL, the prediction holds to 0.6 dB.
+
+The misses belong to the formula and not to the deck. `test_deck_agrees_with_the_difference_equations` runs the same four points 6 dB below OL through the difference equations of `hodac.modulator`, with the input sampled at another phase, and each lies within 1.5 dB of ngspice:
+
+| point, 6 dB below OL | ngspice (dB) | difference equations (dB) |
+| --- | --- | --- |
+| feed-forward, N = 2, B = 3, OSR 32 | 73.26 | 72.82 |
+| feedback, N = 2, B = 1, OSR 64 | 64.01 | 65.00 |
+| feedback, N = 3, B = 2, OSR 32 | 67.74 | 66.46 |
+| feedback, N = 2, B = 5, OSR 64 | 102.14 | 101.91 |
 
 The deck is checked against the difference equations with a DC input (`test_deck_follows_the_loop`). The first 64 codes agree exactly for both topologies. Longer records part after a few hundred periods, because a decision that falls within the solver's error of a threshold can go either way.
