@@ -111,5 +111,5 @@ reason = "docs/hinf-study.md, OL 0.842"
 [[ntf]]
 order = 4
 bits = 5
-hinf = 5.0
-reason = "docs/hinf-study.md, OL 0.902"
+hinf = 8.0
+reason = "docs/hinf-study.md, OL 0.840"

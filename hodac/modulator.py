@@ -5,6 +5,8 @@ from functools import lru_cache
 import numpy as np
 from scipy import integrate, signal
 
+from hodac import spectrum
+
 TOPOLOGIES = ("feedback", "feed-forward")
 
 # OVERLOAD SEARCH SETTINGS
@@ -133,16 +135,10 @@ def simulated_sqnr_db(ntf, bits, amplitude):
         return -math.inf
 
     # A Hann window keeps sub-bin idle tones of the loop from leaking over the band.
-    taper = 0.5 - 0.5 * np.cos(2.0 * math.pi * np.arange(SEARCH_SAMPLES) / SEARCH_SAMPLES)
-    power = np.abs(np.fft.rfft(record * taper)) ** 2
-    band = SEARCH_SAMPLES // (2 * SEARCH_OSR)
-    signal = power[SEARCH_TONE_BIN - 1 : SEARCH_TONE_BIN + 2].sum()
-    noise = power[2 : band + 1].sum() - signal
-    if signal <= 0.0:
-        return -math.inf
-    if noise <= 0.0:
-        return math.inf
-    return 10.0 * math.log10(signal / noise)
+    # Past overload the tone need not be the largest line, so that check is off.
+    result = spectrum.analyse(record, 1.0, SEARCH_TONE_BIN / SEARCH_SAMPLES, 1.0 / (2 * SEARCH_OSR),
+                              window="hann", check_tone=False)
+    return result.sndr_db
 
 
 def find_overload(sqnr_at, grid_db=SEARCH_GRID_DB, bisections=SEARCH_BISECTIONS, drop_db=OVERLOAD_DROP_DB):

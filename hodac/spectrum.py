@@ -88,7 +88,7 @@ def _is_float(field):
 
 # ANALYSIS
 
-def analyse(samples, fs, tone_hz, band_hz, harmonics=7, window="rect"):
+def analyse(samples, fs, tone_hz, band_hz, harmonics=7, window="rect", check_tone=True):
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1:
         raise SpectrumError(f"record must be one-dimensional, got shape {record.shape}")
@@ -145,7 +145,7 @@ def analyse(samples, fs, tone_hz, band_hz, harmonics=7, window="rect"):
     tone = np.arange(tone_bin - spread, tone_bin + spread + 1)
     in_band = power[first:band_bins + 1]
     largest = int(np.argmax(in_band)) + first
-    if power[largest] > power[tone_bin]:
+    if check_tone and power[largest] > power[tone_bin]:
         raise SpectrumError(
             f"tone not found at bin {tone_bin}, largest in-band bin is {largest}")
     signal_power = float(power[tone].sum())

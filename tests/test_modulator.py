@@ -182,7 +182,8 @@ def test_overload_level_against_second_simulation():
     phase = 2 * math.pi * tone / samples * np.arange(samples + warmup)
 
     def sqnr(amplitude):
-        codes = modulator.simulate_loop(amplitude * 7 * np.sin(phase), coefficients, "feed-forward", bits)
+        codes = modulator.simulate_loop(amplitude * modulator.levels(bits) * np.sin(phase), coefficients,
+                                      "feed-forward", bits)
         try:
             return spectrum.analyse(codes[warmup:], 1.0, tone / samples, 1 / (2 * modulator.SEARCH_OSR),
                                     window="hann").sndr_db

@@ -239,3 +239,14 @@ def test_hann_usable_band_edges():
 def test_rejects_unknown_window():
     with pytest.raises(SpectrumError, match="window must be one of rect, hann, got 'blackman'"):
         analyse(tones(1024, (13, 1.0)), 1024.0, 13.0, 64.0, window="blackman")
+
+
+def test_tone_check_can_be_turned_off():
+    # An overloaded modulator may bury its tone; the overload search still needs a figure.
+    n = 1024
+    index = np.arange(n)
+    record = 0.01 * np.sin(2 * np.pi * 13 * index / n) + 0.1 * np.sin(2 * np.pi * 20 * index / n)
+    with pytest.raises(SpectrumError, match="tone not found"):
+        analyse(record, 1024.0, 13.0, 64.0)
+    result = analyse(record, 1024.0, 13.0, 64.0, check_tone=False)
+    assert result.sndr_db == pytest.approx(-20.0, abs=1e-6)
