@@ -2,8 +2,21 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CASE ?= cases/hrlb.toml
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
 
-.PHONY: install system optimise test signoff clean
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+XSCHEMRC := $(KIT)/xschem/xschemrc
+MAGICRC := $(KIT)/magic/ihp-sg13g2.magicrc
+BLOCK := build/integrator1
+DESIGN := design/integrator1
+SCHEMATICS := $(wildcard $(DESIGN)/*.sch $(DESIGN)/*.sym)
+LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
+
+.DELETE_ON_ERROR:
+
+.PHONY: install system optimise test netlists layout build char signoff clean
 
 install: system $(BIN)/hodac
 
@@ -24,8 +37,49 @@ optimise: install
 test: install
 	$(BIN)/python -m pytest -rxX
 
-signoff:
+# PARAMETERS
+$(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py | install
+	$(BIN)/python -m hodac.params $< $@
+
+# NETLISTS
+netlists: $(BLOCK)/integrator1.spice
+
+$(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS)
+	mkdir -p $(HOME)/.xschem $(BLOCK)
+	cd $(DESIGN) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'source $(abspath $(BLOCK)/params.tcl); set top_is_subckt 1' \
+		-o $(abspath $(BLOCK)) -N integrator1.spice integrator1.sch
+	@grep -q '^.subckt integrator1 ' $@ || { echo "netlist has no integrator1 subcircuit"; exit 1; }
+	@! grep -n 'IS MISSING' $@
+
+# LAYOUT
+layout: $(BLOCK)/integrator1.gds
+
+$(BLOCK)/integrator1.gds: $(BLOCK)/params.tcl $(LAYOUT_SCRIPTS)
+	rm -rf $(BLOCK)/layout && mkdir -p $(BLOCK)/layout
+	cd $(BLOCK)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath $(DESIGN)/layout.tcl) </dev/null
+	test -s $@
+
+build: netlists layout
+
+signoff: build
 	signoff run signoff/integrator1.toml
 
 clean:
 	rm -rf build
+
+# CHARACTERISATION
+# The OTA's open-loop gain and operating point behind docs/integrator1.md.
+CHAR_POINTS := tt:27:1.2 ss:85:1.2 ss:85:1.08 ss:-20:1.08 ff:-20:1.32
+
+char: netlists
+	mkdir -p $(BLOCK)/char
+	cp $(KIT)/ngspice/.spiceinit $(BLOCK)/char/
+	for point in $(CHAR_POINTS); do \
+		set -- $$(echo $$point | tr ':' ' '); \
+		sed -e "s/CORNER/$$1/; s/^.temp TEMP/.temp $$2/; s/^.param vdd=VDD/.param vdd=$$3/" \
+			$(DESIGN)/char/ota_openloop.sp > $(BLOCK)/char/ota_openloop_$$1_$$2_$$3.sp; \
+		(cd $(BLOCK)/char && ngspice -b ota_openloop_$$1_$$2_$$3.sp > ota_openloop_$$1_$$2_$$3.out 2>&1) || exit 1; \
+		printf '%s ' $$point; grep -E '^(a0|gm1|gmid1) ' $(BLOCK)/char/ota_openloop_$$1_$$2_$$3.out | tr -s ' ' | tr '\n' ' '; echo; \
+	done
