@@ -1,0 +1,72 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "loopgain"
+IDEAL = CASES / "ideal.spice"
+HEADER = CASES / "header.spice"
+BETA = 0.5
+
+
+def netlist(folder, name, a0=1000, old=None, new=None):
+    text = IDEAL.read_text().replace(".param a0=1000", f".param a0={a0}")
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def loopgain(folder, netlist_path, run="run"):
+    # An empty start-up file keeps the kit's models out of these runs.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = os.environ | {
+        "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_HEADER": str(HEADER), "SIGNOFF_DIR": str(folder / run),
+        "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(folder),
+    }
+    done = subprocess.run([sys.executable, "-m", "hodac.loopgain"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, figures
+
+
+@pytest.mark.parametrize("gains", [(1000, 300), (300, 1000)], ids=["high_first", "low_first"])
+def test_ideal_loop_gain(tmp_path, gains):
+    for a0 in gains:
+        done, figures = loopgain(tmp_path, netlist(tmp_path, "ideal.spice", a0))
+        assert done.returncode == 0, done.stderr
+        assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(a0 * BETA), abs=0.5)
+        assert abs(figures["icm_error_mv"]) < 1
+        assert abs(figures["ocm_error_mv"]) < 1
+
+
+def test_no_gate_on_xp(tmp_path):
+    path = netlist(tmp_path, "ungated.spice", old="XOTA XP XN", new="XOTA XQ XN")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode != 0
+    assert "XP" in done.stderr
+    assert not figures
+
+
+def test_missing_netlist(tmp_path):
+    done, figures = loopgain(tmp_path, tmp_path / "absent.spice")
+    assert done.returncode != 0
+    assert not figures
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RP VON VCMO {rout}\nRN VOP VCMO {rout}\n.ends\n", "RP VON VCMO {rout}\n"),
+    ("CIP XP OUTP 1p", "CIP XP OUTP one_pico"),
+    (".subckt ota VIP", "subckt ota VIP"),
+], ids=["no_ends", "bad_value", "no_dot"])
+def test_garbled_netlist(tmp_path, old, new):
+    done, figures = loopgain(tmp_path, netlist(tmp_path, "garbled.spice", old=old, new=new))
+    assert done.returncode != 0
+    assert "loop_gain_db" not in figures

@@ -2,7 +2,9 @@
 
 HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel switched-capacitor delta-sigma modulators for CMOS image sensors. It follows the three-step power optimisation of the reconfigurable biopotential ADC thesis (Chapter 3, Section 3.2) and proves each sizing on blocks drawn in IHP SG13G2 with 1.2 V core devices.
 
-The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Steps 2 and 3 (capacitor sizing and the power model) and the transistor-level integrator are not built yet, and `signoff/pending` lists them.
+The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Steps 2 and 3 (capacitor sizing and the power model) are not built yet, and `signoff/pending` lists them.
+
+The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized by hand (`docs/integrator1.md`), drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
 
 ## Running
 
@@ -17,9 +19,13 @@ make test
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
+The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners.
+
+The plan lists pandas, matplotlib and spicelib as well. Nothing imports them yet, so they are not installed, and ngspice runs as a subprocess.
+
 ## Sign-off
 
-The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. `.ci/run` installs, runs the tests and the whole sign-off, and prints that list.
+The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. `.ci/run` installs, builds the netlists and the layout, runs the tests and the whole sign-off, and prints that list.
 
 ## Case files
 
@@ -44,4 +50,5 @@ Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`.
 
 - `docs/optimiser.md`: Step 1, the SQNR gate and its results.
 - `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
+- `docs/integrator1.md`: the first cut of integrator1, its hand sizing and its results.
 - `docs/review.md`: the design-review findings and the test that covers each.
