@@ -38,8 +38,9 @@ test: install
 	$(BIN)/python -m pytest -rxX
 
 # PARAMETERS
-$(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py | install
-	$(BIN)/python -m hodac.params $< $@
+# hodac.params needs only the standard library, so the layout builds without the venv
+$(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py
+	PYTHONPATH=. $(PYTHON) -m hodac.params $< $@
 
 # NETLISTS
 netlists: $(BLOCK)/integrator1.spice
