@@ -155,9 +155,9 @@ proc ota_place_row {row x y} {
 # LOCAL WIRING
 
 # Terminals are M3 bars with the span where a vertical M4 stub may land.
-proc ota_terminal {net y xa xb {layer metal3}} {
+proc ota_terminal {net y xa xb} {
     global ota_terminals
-    lappend ota_terminals [list $net [ota_snap $y] [ota_snap $xa] [ota_snap $xb] $layer]
+    lappend ota_terminals [list $net [ota_snap $y] [ota_snap $xa] [ota_snap $xb]]
 }
 
 proc ota_wire_mos {inst} {
@@ -250,9 +250,10 @@ proc ota_wire_mos {inst} {
 
 # Both plates are brought up to M4 above the capacitor: the bottom plate
 # by an M5 tab at the left, the top plate by a TopMetal1 tab over an M5
-# island at the right.
+# island at the right. Each tab then steps down to an M3 bar along its half
+# of the top edge, so that its stub may take any free column of the bar.
 proc ota_wire_cap {inst} {
-    global ota_items
+    global ota_items ota_stubs
     set item [dict get $ota_items $inst]
     lassign [dict get $item nets] plus minus
     lassign [ota_label_point $inst/C1] cx cy
@@ -261,24 +262,35 @@ proc ota_wire_cap {inst} {
     set hx [expr {$w / 2.0 + 0.6}]
     set hy [expr {$l / 2.0 + 0.6}]
     set top [expr {$cy + $hy}]
+    set left [expr {$cx - $hx}]
+    set right [expr {$cx + $hx}]
+    set ybar [expr {$top + 0.4}]
+    set split [expr {min($cx, $right - 1.9)}]
 
     # The inputs keep their M4 from under the plates
     global ota_keepout
-    lappend ota_keepout [list [list $plus $minus] [expr {$cx - $hx}] [expr {$cy - $hy}] \
-        [expr {$cx + $hx}] [expr {$top + 3.3}]]
+    lappend ota_keepout [list [list $plus $minus] $left [expr {$cy - $hy}] \
+        $right [expr {$top + 3.3}]]
 
-    ota_rect metal5 [expr {$cx - $hx}] [expr {$top - 0.2}] [expr {$cx - $hx + 0.6}] [expr {$top + 1.6}]
-    ota_rect metal4 [expr {$cx - $hx + 0.2}] [expr {$top + 0.9}] [expr {$cx - $hx + 0.4}] [expr {$top + 1.7}]
-    ota_via via4 [expr {$cx - $hx + 0.3}] [expr {$top + 1.3}]
-    ota_terminal $minus [expr {$top + 1.3}] [expr {$cx - $hx + 0.3}] [expr {$cx - $hx + 0.3}] metal4
+    set xtab [expr {$left + 0.3}]
+    ota_rect metal5 $left [expr {$top - 0.2}] [expr {$left + 0.6}] [expr {$top + 1.6}]
+    ota_rect metal4 [expr {$xtab - 0.1}] [expr {$ybar - 0.15}] [expr {$xtab + 0.1}] [expr {$top + 1.7}]
+    ota_via via4 $xtab [expr {$top + 1.3}]
+    ota_via via3 $xtab $ybar
+    ota_rect metal3 [expr {$left + 0.15}] [expr {$ybar - 0.15}] [expr {$split - 0.3}] [expr {$ybar + 0.15}]
+    lappend ota_stubs [list $minus $xtab $ybar [expr {$top + 1.55}]]
+    ota_terminal $minus $ybar [expr {$left + 0.15}] [expr {$split - 0.3}]
 
-    set right [expr {$cx + $hx}]
+    set xtab [expr {$right - 1.5}]
     ota_rect metal6 [expr {$right - 1.8}] [expr {$cy - $l / 2.0 + 0.2}] $right [expr {$top + 3.3}]
     ota_rect metal5 [expr {$right - 1.8}] [expr {$top + 0.8}] $right [expr {$top + 3.3}]
     ota_rect via5 [expr {$right - 1.48}] [expr {$top + 1.9}] [expr {$right - 0.32}] [expr {$top + 2.98}]
-    ota_rect metal4 [expr {$right - 1.6}] [expr {$top + 0.7}] [expr {$right - 1.4}] [expr {$top + 1.5}]
-    ota_via via4 [expr {$right - 1.5}] [expr {$top + 1.1}]
-    ota_terminal $plus [expr {$top + 1.1}] [expr {$right - 1.5}] [expr {$right - 1.5}] metal4
+    ota_rect metal4 [expr {$xtab - 0.1}] [expr {$ybar - 0.15}] [expr {$xtab + 0.1}] [expr {$top + 1.5}]
+    ota_via via4 $xtab [expr {$top + 1.1}]
+    ota_via via3 $xtab $ybar
+    ota_rect metal3 [expr {$split + 0.3}] [expr {$ybar - 0.15}] [expr {$right - 0.15}] [expr {$ybar + 0.15}]
+    lappend ota_stubs [list $plus $xtab $ybar [expr {$top + 1.35}]]
+    ota_terminal $plus $ybar [expr {$split + 0.3}] [expr {$right - 0.15}]
 }
 
 # STUB ALLOCATION
@@ -458,7 +470,7 @@ proc draw_ota {} {
         {M3 M4 M5 M6} \
         {MS4 MS9 CS1 CS2 MB9 MB8 MB10 MB3 MB4}]
     set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
-        PH1B VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
+        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
 
     # FLOORPLAN
     set ring 1.2                 ;# guard ring side, also the VSS rail
@@ -547,17 +559,13 @@ proc draw_ota {} {
         lappend ranked [list [expr {$xb - $xa}] $terminal]
     }
     foreach entry [lsort -real -index 0 $ranked] {
-        lassign [lindex $entry 1] net y xa xb layer
-        set ends both
-        if {$layer eq "metal4"} {
-            set ends target
-        }
+        lassign [lindex $entry 1] net y xa xb
         if {$net eq "VSS"} {
-            ota_stub $net $xa $xb $y $vss_y $ends
+            ota_stub $net $xa $xb $y $vss_y
         } elseif {$net eq "VDD"} {
-            ota_stub $net $xa $xb $y $vdd_y $ends
+            ota_stub $net $xa $xb $y $vdd_y
         } else {
-            ota_stub $net $xa $xb $y [dict get $track_y $net] $ends
+            ota_stub $net $xa $xb $y [dict get $track_y $net]
         }
     }
 
@@ -575,14 +583,13 @@ proc draw_ota {} {
     foreach net $tracks {
         set y [dict get $track_y $net]
         if {![dict exists $ota_track_span $net]} {
-            # PH1B has no device in the OTA, only its port
-            dict set ota_track_span $net {1.5 1.5}
+            error "ota: channel track $net reaches no device"
         }
         lassign [dict get $ota_track_span $net] left right
         if {$right - $left < 1.0} {
             set right [expr {$left + 1.0}]
         }
-        if {$net in {IBIAS VCMO PH1 PH1B PH2 PH2B}} {
+        if {$net in {IBIAS VCMO PH1 PH2 PH2B}} {
             set left 0.15
         }
         ota_rect metal3 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
@@ -614,7 +621,7 @@ proc draw_ota {} {
         set x [dict get $drop_x $net]
         ota_port $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.5
     }
-    foreach net {IBIAS VCMO PH1 PH1B PH2 PH2B} {
+    foreach net {IBIAS VCMO PH1 PH2 PH2B} {
         set y [dict get $track_y $net]
         ota_port $net metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
     }

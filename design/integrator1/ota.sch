@@ -18,7 +18,6 @@ C {opin.sym} 150 -300 0 0 {name=p6 lab=VON}
 C {iopin.sym} 150 -280 0 0 {name=p7 lab=IBIAS}
 C {ipin.sym} 150 -260 0 0 {name=p8 lab=VCMO}
 C {ipin.sym} 300 -320 0 0 {name=p9 lab=PH1}
-C {ipin.sym} 300 -300 0 0 {name=p10 lab=PH1B}
 C {ipin.sym} 300 -280 0 0 {name=p11 lab=PH2}
 C {ipin.sym} 300 -260 0 0 {name=p12 lab=PH2B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l="tcleval([set p_in_l]u)" w="tcleval([set p_in_w]u)" ng="tcleval($p_in_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
