@@ -2,7 +2,6 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CASE ?= cases/hrlb.toml
-PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
@@ -16,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system optimise test netlists layout build char signoff clean
+.PHONY: install system kit optimise test netlists layout build char signoff clean
 
 install: system $(BIN)/hodac
 
@@ -37,6 +36,9 @@ optimise: install
 test: install
 	$(BIN)/python -m pytest -rxX
 
+kit:
+	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
+
 # PARAMETERS
 # hodac.params needs only the standard library, so the layout builds without the venv
 $(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py
@@ -45,7 +47,7 @@ $(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py
 # NETLISTS
 netlists: $(BLOCK)/integrator1.spice
 
-$(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS)
+$(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS) | kit
 	mkdir -p $(HOME)/.xschem $(BLOCK)
 	cd $(DESIGN) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'source $(abspath $(BLOCK)/params.tcl); set top_is_subckt 1' \
@@ -56,7 +58,7 @@ $(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS)
 # LAYOUT
 layout: $(BLOCK)/integrator1.gds
 
-$(BLOCK)/integrator1.gds: $(BLOCK)/params.tcl $(LAYOUT_SCRIPTS)
+$(BLOCK)/integrator1.gds: $(BLOCK)/params.tcl $(LAYOUT_SCRIPTS) | kit
 	rm -rf $(BLOCK)/layout && mkdir -p $(BLOCK)/layout
 	cd $(BLOCK)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(abspath $(DESIGN)/layout.tcl) </dev/null

@@ -4,7 +4,7 @@ HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel sw
 
 The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Steps 2 and 3 (capacitor sizing and the power model) are not built yet, and `signoff/pending` lists them.
 
-The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized by hand (`docs/integrator1.md`), drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
+The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized from the calculation in `docs/integrator1.md`, drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
 
 ## Running
 
@@ -19,7 +19,7 @@ make test
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
-The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners.
+The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners.
 
 The plan lists pandas, matplotlib and spicelib as well. Nothing imports them yet, so they are not installed, and ngspice runs as a subprocess.
 

@@ -47,62 +47,76 @@ The CMFB uses two sense capacitors of 6 um x 6 um (54 fF) from the outputs to th
 
 ## OTA
 
-The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 60 uA in the tail, 60 uA in each pmos source and 30 uA in each folded branch. The CMFB acts on a small part of the tail (M0C, 4 um / 1 um, about 15 uA), not on the output sinks, so the control node sees 4 um^2 of gate instead of the 160 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C at its share of the tail current, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error.
+The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 90 uA in the tail, 90 uA in each pmos source and 45 uA in each folded branch. The CMFB acts on half of the tail (M0C, 12 um / 1 um), not on the output sinks, so the control node sees 12 um^2 of gate instead of the 240 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error, which is the gate voltage that M0C needs less VCR.
 
 | device | role | W / L (um) | fingers | current |
 | --- | --- | --- | --- | --- |
-| M1, M2 | input pair | 16 / 0.5 | 4 | 30 uA each |
+| M1, M2 | input pair | 24 / 0.5 | 6 | 45 uA each |
 | M0 | tail, fixed part | 30 / 4 | 6 | 45 uA |
-| M0C | tail, CMFB part | 4 / 1 | 1 | 15 uA |
-| M3, M4 | pmos sources | 48 / 1 | 8 | 60 uA |
-| M5, M6 | pmos cascodes | 20 / 1 | 4 | 30 uA |
-| M7, M8 | nmos cascodes | 16 / 1 | 4 | 30 uA |
-| M9, M10 | nmos sinks | 20 / 4 | 4 | 30 uA |
+| M0C | tail, CMFB part | 12 / 1 | 3 | 45 uA |
+| M3, M4 | pmos sources | 72 / 1 | 12 | 90 uA |
+| M5, M6 | pmos cascodes | 45 / 1.5 | 6 | 45 uA |
+| M7, M8 | nmos cascodes | 24 / 1 | 6 | 45 uA |
+| M9, M10 | nmos sinks | 30 / 4 | 6 | 45 uA |
 
-The bias network takes IBIAS into a diode (MB1, 10 um / 4 um) that sets the gate of the tail and of the sinks, and mirrors 15 uA into three pmos branches. The cascode gates come from stacked diodes (MB5 on MB6 for the nmos cascodes, MB8 on MB9 for the pmos cascodes), whose foot devices set the drain voltage of the current sources. The foot of the nmos stack was chosen from a sweep of its width at tt, ss and ff in the sizing runs: at 1.5 um / 2 um the sinks keep 0.21 V to 0.29 V across them over the corners (the headroom table below, from `make char`), and the DC gain was highest there. A wider foot starves the sinks of drain voltage, and a narrower one the cascodes.
+The bias network takes IBIAS into a diode (MB1, 10 um / 4 um) that sets the gate of the tail and of the sinks, and mirrors 15 uA into three pmos branches. The cascode gates come from stacked diodes (MB5 on MB6 for the nmos cascodes, MB8 on MB9 for the pmos cascodes), whose foot devices set the drain voltage of the current sources. The foot of the nmos stack (1.5 um / 2 um) was chosen from a sweep of its width at tt, ss and ff during sizing, single ngspice operating points that were not kept. A wider foot starves the sinks of drain voltage, and a narrower one the cascodes.
+
+### Sizing history
+
+The first sizing ran the OTA at 60 uA with 1 um pmos cascodes and a CMFB share of a quarter of the tail. Three runs changed it:
+
+- Its output common mode sat 32 mV above VCMO at every corner on the schematic. The mirrors put each pmos source and sink at another drain voltage than its diode, so M0C carries whatever current the balance leaves, not its nominal share. Doubling M0C's share halved the gate-voltage error for the same current error, and the replica (MB11) was trimmed.
+- On the first extracted layout it settled in 21.87 ns at ss against the 22 ns row. A waveform of that run showed about 2 ns of slewing and then a single time constant of 2.9 ns, so the effective load was about 670 fF against the 370 fF of the first estimate. The extraction put 97 fF of wiring on each output and 51 fF on each summing node.
+- We raised every OTA current by 1.5 times at the same current densities, and lengthened the pmos cascodes to 1.5 um. The variants were compared with `signoff sim` of the settling and loopgain benches at ss on schematic netlists of each (not kept). On the schematic at ss the 1.5 times current alone took the settle time from 15.6 ns to 12.0 ns and cost 0.7 dB of loop gain, through the larger Miller capacitance of the wider input pair. The longer cascodes took it further to 9.0 ns and gave back 1.1 dB. A 2 um nmos cascode instead gave 0.7 dB but cost 1.3 ns, and a 0.7 um input pair cost both. Larger unit capacitors (4.5 um) gave 1 dB of loop gain but cost 3 ns of settling.
+
+The last step needed the OTA script to route other sizes than the first one. Its router now brings every capacitor plate to a metal3 bar, and it was checked clean at the present sizing, the 1.5 times sizing and the latter with smaller CMFB capacitors.
 
 ### Gain
 
-The folded-cascode gain is gm1 * (Rup || Rdown). The design review's runs give nmos gm/gds of only 18 to 27 at ss and 85 C for L of 0.5 um to 2 um, while the kit's pmos devices reach several times that, so the nmos side limits the gain. In the sizing runs (single ngspice operating points, not kept), lengthening the sinks to 4 um raised the gain far more than longer cascodes or input devices, and longer sinks also need no more headroom, so the sinks are 4 um long and the other nmos stay at 0.5 um and 1 um. An open-loop ac run of the OTA from the schematic netlist, with the CMFB replaced by a DC model (`make char`, deck `design/integrator1/char/ota_openloop.sp`), gave:
+The folded-cascode gain is gm1 * (Rup || Rdown). The design review's runs give nmos gm/gds of only 18 to 27 at ss and 85 C for L of 0.5 um to 2 um, while the kit's pmos devices reach several times that, so the nmos devices and the input pair's ro set the gain. An open-loop ac run of the OTA from the schematic netlist, with the CMFB replaced by a DC model (`make char`, deck `design/integrator1/char/ota_openloop.sp`), gave:
 
 | corner | VDD | A0 | gm1 | gm1/ID1 |
 | --- | --- | --- | --- | --- |
-| tt, 27 C | 1.2 V | 55.5 dB | 0.57 mS | 17.2 |
-| ss, 85 C | 1.2 V | 52.7 dB | 0.47 mS | 14.7 |
-| ss, 85 C | 1.08 V | 44.9 dB | 0.46 mS | 15.0 |
-| ss, -20 C | 1.08 V | 53.4 dB | 0.62 mS | 20.0 |
-| ff, -20 C | 1.32 V | 59.6 dB | 0.70 mS | 19.4 |
+| tt, 27 C | 1.2 V | 56.8 dB | 0.86 mS | 17.2 |
+| ss, 85 C | 1.2 V | 54.1 dB | 0.71 mS | 14.7 |
+| ss, 85 C | 1.08 V | 46.1 dB | 0.69 mS | 14.9 |
+| ss, -20 C | 1.08 V | 54.9 dB | 0.96 mS | 19.7 |
+| ff, -20 C | 1.32 V | 60.6 dB | 1.06 mS | 19.4 |
 
-The loop-gain row is judged at 1.2 V. In the integrating phase the feedback factor is
+The loop-gain row is judged at 1.2 V. In the integrating phase the feedback factor at DC is
 
-    beta = Ci / (Ci + Cs + Cp) = 265 / (265 + 133 + 55) = 0.585
+    beta = Ci / (Ci + Cs + Cp + Cin)
 
-with Cp of about 55 fF (33 fF of input-pair gate at tt from the same run, plus switch junctions and wiring). That costs 4.7 dB, so the predicted loop gain is 48.0 dB at ss and 85 C against the 45 dB row. At 1.08 V and 85 C the pmos stack runs short of headroom and the gain falls to 44.9 dB, which does not bind a row but does set the static integrator leak at that corner.
+where Cp is the wiring and switch capacitance of the summing node (51 fF in the extraction) and Cin is the input pair's capacitance at DC. Cin is not the 49 fF of gate capacitance of the operating point: the gate-drain overlap of M1 sees the full DC gain of about 10 from the gate to the folding node, so the Miller effect makes it several times larger. The loopgain bench reads 46.59 dB at ss on the extracted netlist against A0 = 54.1 dB from `make char`, so beta is 0.42, and Cin is about 180 fF, seventeen times the gate-drain overlap of the 24 um pair (about 10.6 fF, scaled from the 7.1 fF that an operating point of the 16 um pair of the first sizing gave). At 1.08 V and 85 C the pmos stack runs short of headroom and the gain falls to 46.1 dB, which does not bind a row but does set the static leak of the integrator at that corner.
 
 ### Settling
 
-The effective load in phase 2 is the next stage's sampling capacitor (100 fF) and the adder capacitor (50 fF) with 10 fF of wiring, which the benches attach as real switched capacitors (second review, case 1), the CMFB sense and switched capacitors (78 fF), Ci in series with Cs + Cp (110 fF) and about 20 fF of drain junctions, so CL,eff is about 370 fF. The closed-loop time constant is
+The effective load in phase 2 is the next stage's sampling capacitor (100 fF) and the adder capacitor (50 fF) with 10 fF of wiring, which the benches attach as real switched capacitors (second review, case 1), the CMFB sense and switched capacitors (78 fF), Ci in series with Cs, Cp and Cin, the drain junctions and the extracted wiring of the output (about 97 fF). The hand estimate of the first sizing (370 fF) left the wiring out and came to half the 670 fF that the waveform showed. With that load the closed-loop time constant at tt is
 
-    tau = CL,eff / (beta * gm1) = 370 fF / (0.585 * 0.46 mS) = 1.37 ns
+    tau = CL,eff / (beta * gm1) = 670 fF / (0.5 * 0.86 mS) = 1.6 ns
 
-at ss, 85 C and 1.08 V, the slowest corner, and 0.1 % takes 6.9 tau = 9.5 ns. The first differential error at the OTA input is about beta times the 0.3 V output step, 0.18 V, beyond the input pair's linear range of about 0.12 V, so the output first slews. The slew current is the 60 uA tail, which moves 370 fF at 160 V/us, and the slewing part lasts well under 1 ns. We expect 10 to 12 ns against the 22 ns window.
+with beta near 0.5 at the crossing frequency, where the Miller gain is small. 0.1 % takes 6.9 tau = 11 ns, plus the slewing, against 12.5 ns from the settling bench at tt (Results below).
 
-The folding-node pole sits at the pmos cascode's gm over about 100 fF, near 500 MHz, against a closed-loop crossing of beta * gm1 / (2 pi CL,eff), about 130 MHz, so the loop has about 75 degrees of phase margin.
+The first differential error at the OTA input is about beta times the 0.3 V output step, beyond the input pair's linear range, so the output first slews on the 90 uA tail.
 
 ### Current
 
-The supply carries the two pmos sources (120 uA), the three pmos bias branches (45 uA) and the pmos cascode bias branch (15 uA), 180 uA in all. The switches and the D inverters draw only dynamic current, and IBIAS comes from its own source. A transient of the schematic netlist at tt gave 187 uA, against the 350 uA row.
+The supply carries the two pmos sources (180 uA), the three pmos bias branches (45 uA) and the pmos cascode bias branch (15 uA), 240 uA in all. The switches and the D inverters draw only dynamic current, and IBIAS comes from its own source. The current bench reads 246.7 uA at tt.
 
 ### Headroom
 
+From `make char`:
+
 | corner | VDD | tail | sink drain | folding node | output CM |
 | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 1.2 V | 0.34 V | 0.25 V | 0.89 V | 0.56 V |
-| ss, 85 C | 1.08 V | 0.33 V | 0.29 V | 0.78 V | 0.56 V |
+| tt, 27 C | 1.2 V | 0.34 V | 0.25 V | 0.89 V | 0.55 V |
+| ss, 85 C | 1.08 V | 0.33 V | 0.29 V | 0.78 V | 0.55 V |
 | ss, -20 C | 1.08 V | 0.27 V | 0.21 V | 0.81 V | 0.56 V |
-| ff, -20 C | 1.32 V | 0.36 V | 0.22 V | 1.02 V | 0.56 V |
+| ff, -20 C | 1.32 V | 0.36 V | 0.22 V | 1.02 V | 0.55 V |
 
 VCMI = 0.7 V leaves the tail at least 0.27 V at ss and -20 C, where the input pair's VGS is largest. VCMO = 0.55 V was placed between the nmos and pmos stacks: at 0.5 V the nmos cascodes leave saturation at 85 C, and at 0.6 V the pmos cascodes do at 1.08 V.
+
+The replica's error (the gate voltage that M0C needs less VCR) is -1.5 mV to +15.1 mV over the five points of `make char`, largest at ss and -20 C, which is not a sign-off corner. The extraction moves the output common mode down by a few mV more (Results below).
 
 ## Switches
 
@@ -116,6 +130,56 @@ VCMI = 0.7 V leaves the tail at least 0.27 V at ss and -20 C, where the input pa
 
 All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alone is nearly off at ss and -20 C, so they are transmission gates. REFP (0.8 V) and REFN (0.4 V) are each passed by the device type that stays on at that level.
 
+## Layout
+
+`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 81.27 um wide and 202.75 um tall, which misses the 40 um stretch row by a factor of two, because the OTA alone is 75.1 um wide. From the bottom up it holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (39.7 um x 47.9 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (75.1 um x 84.9 um).
+
+| script | draws |
+| --- | --- |
+| `layout.tcl` | floorplan, routing between cells, ports, GDS |
+| `layout_base.tcl` | drawing helpers and device placement through `magic::gencell` |
+| `layout_ota.tcl` | the OTA with its bias and CMFB (`ota`) |
+| `layout_dac.tcl` | `dac_unit` and `dac_slice` |
+| `layout_array.tcl` | the capacitor array |
+| `layout_switch.tcl` | one side's top-plate gates (MT1 to MT4), placed twice |
+
+The capacitor array has 8 columns of 9 units, `VSS XP TP XP | XN TN XN VSS` from left to right. On each side Cs and Ci share a centroid, and the N half mirrors the P half. The outer columns and the bottom row are dummies with both plates on VSS. Each unit of the top row has both plates on its column's net and carries the column's top plate down to metal5, so it is a shorted dummy that adds its plate parasitic to that node. LVS drops every shorted dummy. Each sampling unit's bottom plate runs on its own metal4 track to its slice. The two sides meet in one place only, which holds the XP-XN coupling to 4.6 fF.
+
+The OTA's input pair is interdigitated (A B B A, two fingers a unit), and the matched pairs and mirrors sit side by side. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows, and the top-plate switches have their own ring. The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses. The extraction gives 51 fF on XP and 48 fF on XN, 17 fF on each top-plate node and under 0.4 fF from any clock line to a summing node.
+
+The generators needed some care:
+
+- The width of `magic::gencell` is per finger.
+- At full coverage the source and drain via strips end 0.15 um from the gate contact's metal2 (rule M2.b), so the OTA script shortens them, and the 0.5 um switches get their own pads.
+- With several fingers and separate gates, the gate pads of neighbouring fingers stand 0.08 um apart (metal1 needs 0.18 um), so the slices and top-plate switches use one-finger devices.
+- Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement.
+- Magic's own rules keep via4 0.81 um from a MIM (its MIM.i), which the kit's KLayout deck does not check. The array keeps it, at 3.6 um of height.
+
+## Results
+
+`signoff run signoff/integrator1.toml` on the RC-extracted netlist of the layout (run of 2026-12-21 on 8 cores, SIGNOFF OPEN with sndr and coefficient pending):
+
+| row | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| loop_gain (at 1.2 V) | >= 45 dB | 49.10 dB | 46.59 dB | 50.45 dB |
+| settling | <= 22 ns | 12.48 ns | 11.60 ns | 13.63 ns |
+| ota_current | <= 350 uA | 246.7 uA | 235.2 uA | 257.8 uA |
+| input_cm | -20 to 20 mV | 0 mV | 0 mV | 0 mV |
+| output_cm | -20 to 20 mV | +1.7 mV | -7.3 mV | +6.3 mV |
+| width (stretch) | <= 40 um | 81.27 um | | |
+| sndr, sndr_stretch | >= 60 dB, >= 66 dB | bench not built | | |
+| coefficient | <= 0.5 % | bench not built | | |
+
+DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults are caught: a short of the CMFB net to CMBP fails LVS, and a column pitch that puts the MIM plates 0.5 um apart fails DRC (MIM.b). The run took 6 s for DRC, 2 s for LVS, 5 s for extraction, 445 s for the benches at three corners and 9 s for the faults.
+
+The input common mode reads 0 by construction, because the loopgain bench holds the OTA inputs at VCMI through its DC paths. The output common mode is the real check of the CMFB and its replica. The loopgain bench needs the supply of the row (1.2 V) for the loop gain and the corner's own supply for the common-mode rows, so it runs twice at ss and ff.
+
+### Simulation
+
+The extracted netlist has about 2,000 resistors and 3,900 capacitors, and ngspice's default sparse solver spent 57 s of a 70 s run of two clock periods in factoring the matrix. The KLU solver (`options = "klu"` in the sign-off configuration) ran the same two periods in 13 s, with the supply current equal to 1 nA and the output equal to 7 uV. A 256-cycle transient of the extracted integrator of the first sizing at tt, on one thread with KLU, took 30.0 min, and 10.4 min with a capacitance-only extraction of the same layout. The sndr bench needs 4096 cycles after its warm-up, so at this netlist size it cannot fit signoff's 30 min run limit, and its netlist, step and length have to be settled first.
+
+The settling bench's first operating point falls back to ngspice's transient operating point after gmin and source stepping fail, which signoff notes. The cause is not found: a 1e15 ohm shunt on every node, which cured the loopgain bench's singular matrix, left it as it was. The figure is read 16 cycles later, after the integrator and the CMFB have settled from whatever point the run started at.
+
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic netlist above, not on the tool's gm/ID tables, which are not built yet (`hodac:gmid:tables`). The input-pair fault, the noise benches, the coefficient Monte Carlo and the sndr bench are later work, and each has its row in `signoff/pending`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables, which are not built yet (`hodac:gmid:tables`). The sndr and coefficient benches, the noise benches, the input-pair fault, the crossings of the specification ranges (including the input common mode 0.1 V off nominal) and the guard-ring rule are later work, and each has its row in `signoff/pending`. The width stretch row is missed, and a narrower block needs the OTA folded into two columns.

@@ -19,7 +19,7 @@ This is the project's copy of the design-review table. Each finding names the te
 
 ## Second review
 
-These cases were found by reading the plan. None of the parts they concern is built yet, so each rule has gone into the description of its row in `signoff/pending`, where it stays until the part is built and the case is run.
+These cases were found by reading the plan. Where the part a case concerns is not built yet, its rule has gone into the description of its row in `signoff/pending`, where it stays until the part is built and the case is run.
 
 | case | finding | held for the plan | rule and row |
 | --- | --- | --- | --- |
