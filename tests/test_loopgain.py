@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -70,3 +71,39 @@ def test_garbled_netlist(tmp_path, old, new):
     done, figures = loopgain(tmp_path, netlist(tmp_path, "garbled.spice", old=old, new=new))
     assert done.returncode != 0
     assert "loop_gain_db" not in figures
+
+
+
+def test_weakly_held_node_is_noted_not_fatal(tmp_path):
+    # The extraction ties some pieces of a net through resistors of up to 1e14 ohm,
+    # which ngspice may call singular before gmin stepping solves the point.
+    path = netlist(tmp_path, "weak.spice", old="RBIAS IBIAS VSS 10k",
+                   new="RBIAS IBIAS VSS 10k\nRWEAK WEAK IBIAS 1e14\nCWEAK WEAK VSS 1p")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.5)
+
+
+def test_singular_warning_is_noted_not_fatal(tmp_path, monkeypatch):
+    # This small network never draws the warning, so a wrapper adds ngspice's line
+    # to a real run, as the extracted block's runs print it before gmin stepping.
+    real = shutil.which("ngspice")
+    wrapper = tmp_path / "bin" / "ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f"#!/bin/sh\necho 'Warning: singular matrix:  check node weak'\nexec {real} \"$@\"\n")
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{wrapper.parent}{os.pathsep}{os.environ['PATH']}")
+    done, figures = loopgain(tmp_path, netlist(tmp_path, "ideal.spice"))
+    assert done.returncode == 0, done.stderr
+    assert "singular matrix 1 times" in done.stderr
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.5)
+
+
+def test_capacitor_only_node_fails(tmp_path):
+    # A node on capacitors alone has no operating point, which is what the DC paths
+    # of the OTA inputs and the CMFB net are there to prevent.
+    path = netlist(tmp_path, "floating.spice", old="RBIAS IBIAS VSS 10k",
+                   new="RBIAS IBIAS VSS 10k\nCF1 FLOAT VSS 1p\nCF2 FLOAT IBIAS 1p")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode != 0
+    assert "stepping failed" in done.stderr

@@ -172,13 +172,17 @@ The generators needed some care:
 
 DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults are caught: a short of the CMFB net to CMBP fails LVS, and a column pitch that puts the MIM plates 0.5 um apart fails DRC (MIM.b). The run took 6 s for DRC, 2 s for LVS, 5 s for extraction, 445 s for the benches at three corners and 9 s for the faults.
 
+The loopgain bench's figure was checked once against a second simulation: on the schematic of the first sizing at tt, an open-loop ac run of the OTA at the same operating point gave A0 = 54.96 dB, and with the DC feedback factor 0.497 (Miller capacitance included) A0 * beta is 48.88 dB, equal to the probe's reading. `tests/test_loopgain.py` holds the script to 20 log(A0 beta) within 0.5 dB on an ideal network at two gains. The current was checked against the bias currents (240 uA from the mirror ratios against 246.7 uA) and the settle time against the closed-loop time constant (Settling above).
+
 The input common mode reads 0 by construction, because the loopgain bench holds the OTA inputs at VCMI through its DC paths. The output common mode is the real check of the CMFB and its replica. The loopgain bench needs the supply of the row (1.2 V) for the loop gain and the corner's own supply for the common-mode rows, so it runs twice at ss and ff.
 
 ### Simulation
 
 The extracted netlist has about 2,000 resistors and 3,900 capacitors, and ngspice's default sparse solver spent 57 s of a 70 s run of two clock periods in factoring the matrix. The KLU solver (`options = "klu"` in the sign-off configuration) ran the same two periods in 13 s, with the supply current equal to 1 nA and the output equal to 7 uV. A 256-cycle transient of the extracted integrator of the first sizing at tt, on one thread with KLU, took 30.0 min, and 10.4 min with a capacitance-only extraction of the same layout. The sndr bench needs 4096 cycles after its warm-up, so at this netlist size it cannot fit signoff's 30 min run limit, and its netlist, step and length have to be settled first.
 
-The settling bench's first operating point falls back to ngspice's transient operating point after gmin and source stepping fail, which signoff notes. The cause is not found: a 1e15 ohm shunt on every node, which cured the loopgain bench's singular matrix, left it as it was. The figure is read 16 cycles later, after the integrator and the CMFB have settled from whatever point the run started at.
+The extraction ties some pieces of VSS, VDD and a few other nets through resistors of up to 5e14 ohm. In the loopgain bench ngspice then sometimes warns of a singular matrix at some such piece and solves the operating point by gmin stepping, and which piece it names changes between two extractions of the same layout. The loopgain script reports the warning and does not fail on it, because the point it reaches must still pass the script's own checks (every node within the supplies, the DC paths carrying no current, the differential output near zero and a flat loop gain around the read-out). It fails when source stepping fails too, which a node on capacitors alone causes (`tests/test_loopgain.py`).
+
+The settling bench's first operating point falls back to ngspice's transient operating point after gmin and source stepping fail, which signoff notes. The cause is not found: a 1e15 ohm shunt on every node left it as it was. The figure is read 16 cycles later, after the integrator and the CMFB have settled from whatever point the run started at.
 
 ## What is not in the first cut
 
