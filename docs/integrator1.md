@@ -154,6 +154,7 @@ The generators needed some care:
 - With several fingers and separate gates, the gate pads of neighbouring fingers stand 0.08 um apart (metal1 needs 0.18 um), so the slices and top-plate switches use one-finger devices.
 - Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement.
 - Magic's own rules keep via4 0.81 um from a MIM (its MIM.i), which the kit's KLayout deck does not check. The array keeps it, at 3.6 um of height.
+- In batch mode (`-dnull`) `magic::gencell` needs a box to be set first, and `port NAME make` hung at full load, so the scripts make ports with `select area label` and `port make`.
 
 ## Results
 
