@@ -8,6 +8,7 @@ from hodac.params import load_params
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "integrator1"
 BENCHES = sorted((DESIGN / "benches").glob("*.sp"))
+COPIES = sorted((DESIGN / "benches").glob("*.inc"))
 COPY = re.compile(r"^\.param\s+p_\w+\s*=\s*(\S+)\s+\$\s+(\w+)\.(\w+)(?:\.(\w+))?\s*$")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
@@ -39,9 +40,12 @@ def expected(params, devices, section, key, field):
 
 def test_benches_found():
     assert {path.name for path in BENCHES} >= {"current.sp", "settling.sp"}
+    assert {path.name for path in COPIES} == {"common.inc"}
+    for bench in BENCHES:
+        assert ".include $ROOT/design/integrator1/benches/common.inc" in bench.read_text(), bench.name
 
 
-@pytest.mark.parametrize("bench", BENCHES, ids=[path.stem for path in BENCHES])
+@pytest.mark.parametrize("bench", COPIES, ids=[path.stem for path in COPIES])
 def test_bench_copies_match_params(bench):
     params, devices = load_params(DESIGN / "params.toml")
     rows = copied_values(bench)

@@ -1,30 +1,7 @@
 * integrator1 supply current at mid-scale code
 
-* OPERATING POINT
-.param p_vcm=0.6                         $ operating.vcm
-.param p_refp=0.8                        $ operating.refp
-.param p_refn=0.4                        $ operating.refn
-.param p_vcmi=0.7                        $ operating.vcmi
-.param p_vcmo=0.55                       $ operating.vcmo
-.param p_ibias=15u                       $ operating.ibias
-.param p_fs=20e6                         $ operating.fs
-
-* NEXT-STAGE LOAD
-.param p_next_stage=100f                 $ load.next_stage
-.param p_adder=50f                       $ load.adder
-.param p_wiring=10f                      $ load.wiring
-.param p_sw_top_n_w=2.0u                 $ device.sw_top_n.w
-.param p_sw_top_n_l=0.13u                $ device.sw_top_n.l
-.param p_sw_top_p_w=4.0u                 $ device.sw_top_p.w
-.param p_sw_top_p_l=0.13u                $ device.sw_top_p.l
-.param p_sw_top_p_ng=2                   $ device.sw_top_p.ng
-
-* CLOCK
-.param tper={1/p_fs}
-.param half={tper/2}
-.param tedge=0.2n
-.param tgap=1n                           $ non-overlap, fall start to rise start
-.param tearly=1n
+* OPERATING POINT, LOAD AND DEVICE UNDER TEST
+.include $ROOT/design/integrator1/benches/common.inc
 
 * Mid-scale code (D0..D3 high) alone moves the output by -(refp-refn)/14 each
 * cycle, so this input cancels it and the output stays near zero.
@@ -32,15 +9,6 @@
 
 .param tstart={20*tper}
 .param tstop={28*tper}
-
-* SUPPLIES AND REFERENCES
-VVDD vdd 0 {vdd}
-VLOAD vddl 0 {vdd}
-VREFP refp 0 {p_refp}
-VREFN refn 0 {p_refn}
-VVCMI vcmi 0 {p_vcmi}
-VVCMO vcmo 0 {p_vcmo}
-IBIAS 0 ibias {p_ibias}
 
 * INPUTS AND CODE
 VINP inp 0 {p_vcm+vid/2}
@@ -63,41 +31,6 @@ VPH2 ph2 0 pulse(0 {vdd} {half+tgap/2} {tedge} {tedge} {half-tgap-tedge} {tper})
 VPH2B ph2b 0 pulse({vdd} 0 {half+tgap/2} {tedge} {tedge} {half-tgap-tedge} {tper})
 VPH2E ph2e 0 pulse(0 {vdd} {half+tgap/2} {tedge} {tedge} {half-tgap-tearly-tedge} {tper})
 VPH2EB ph2eb 0 pulse({vdd} 0 {half+tgap/2} {tedge} {tedge} {half-tgap-tearly-tedge} {tper})
-
-* DEVICE UNDER TEST
-XDUT vdd 0 inp inn outp outn refp refn vcmi vcmo ibias d6 d5 d4 d3 d2 d1 d0
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb integrator1
-
-* LOAD, PLUS SIDE
-CWP outp 0 {p_wiring}
-XTSPN outp ph2 lsp 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTSPP outp ph2b lsp vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRSPN vcmo ph1 lsp 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRSPP vcmo ph1b lsp vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CSP lsp 0 {p_next_stage}
-XTAPN outp ph2 lap 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTAPP outp ph2b lap vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRAPN vcmo ph1 lap 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRAPP vcmo ph1b lap vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CAP lap 0 {p_adder}
-
-* LOAD, MINUS SIDE
-CWN outn 0 {p_wiring}
-XTSNN outn ph2 lsn 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTSNP outn ph2b lsn vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRSNN vcmo ph1 lsn 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRSNP vcmo ph1b lsn vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CSN lsn 0 {p_next_stage}
-XTANN outn ph2 lan 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTANP outn ph2b lan vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRANN vcmo ph1 lan 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRANP vcmo ph1b lan vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CAN lan 0 {p_adder}
-
-* INITIAL STATE
-* The OTA inputs and the CMFB net are on capacitors alone, so the operating point
-* needs them set: a zero integrator state and the CMFB near its bias.
-.ic v(xdut.xp)={p_vcmi} v(xdut.xn)={p_vcmi} v(outp)={p_vcmo} v(outn)={p_vcmo} v(xdut.xota.cmfb)=0.4
 
 .options reltol=1e-4
 .tran 0.05n {tstop}

@@ -1,30 +1,8 @@
 * integrator1 settling of a 0.3 V differential output step
 
-* OPERATING POINT
-.param p_vcm=0.6                         $ operating.vcm
-.param p_refp=0.8                        $ operating.refp
-.param p_refn=0.4                        $ operating.refn
-.param p_vcmi=0.7                        $ operating.vcmi
-.param p_vcmo=0.55                       $ operating.vcmo
-.param p_ibias=15u                       $ operating.ibias
-.param p_fs=20e6                         $ operating.fs
+* OPERATING POINT, LOAD AND DEVICE UNDER TEST
+.include $ROOT/design/integrator1/benches/common.inc
 
-* NEXT-STAGE LOAD
-.param p_next_stage=100f                 $ load.next_stage
-.param p_adder=50f                       $ load.adder
-.param p_wiring=10f                      $ load.wiring
-.param p_sw_top_n_w=2.0u                 $ device.sw_top_n.w
-.param p_sw_top_n_l=0.13u                $ device.sw_top_n.l
-.param p_sw_top_p_w=4.0u                 $ device.sw_top_p.w
-.param p_sw_top_p_l=0.13u                $ device.sw_top_p.l
-.param p_sw_top_p_ng=2                   $ device.sw_top_p.ng
-
-* CLOCK
-.param tper={1/p_fs}
-.param half={tper/2}
-.param tedge=0.2n
-.param tgap=1n                           $ non-overlap, fall start to rise start
-.param tearly=1n
 .param tlong=100n                        $ extra length of the last phase 2
 .param tmax=20p
 
@@ -42,15 +20,6 @@
 .param tin2={(ncycles-1)*tper+half+half/4}
 .param tstep={ncycles*tper+half+tgap/2}  $ PH2 rising edge of the step
 .param tstop={tstep+half+tlong}
-
-* SUPPLIES AND REFERENCES
-VVDD vdd 0 {vdd}
-VLOAD vddl 0 {vdd}
-VREFP refp 0 {p_refp}
-VREFN refn 0 {p_refn}
-VVCMI vcmi 0 {p_vcmi}
-VVCMO vcmo 0 {p_vcmo}
-IBIAS 0 ibias {p_ibias}
 
 * INPUTS AND CODE
 VINP inp 0 pwl(0 {p_vcm+vid_pre/2} {tin1} {p_vcm+vid_pre/2} {tin1+tedge} {p_vcm+vid_hold/2}
@@ -82,41 +51,6 @@ BPH1EB ph1eb 0 v={vdd}-v(ph1e)
 BPH2B ph2b 0 v={vdd}-v(ph2)
 BPH2EB ph2eb 0 v={vdd}-v(ph2e)
 
-* DEVICE UNDER TEST
-XDUT vdd 0 inp inn outp outn refp refn vcmi vcmo ibias d6 d5 d4 d3 d2 d1 d0
-+ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb integrator1
-
-* LOAD, PLUS SIDE
-CWP outp 0 {p_wiring}
-XTSPN outp ph2 lsp 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTSPP outp ph2b lsp vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRSPN vcmo ph1 lsp 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRSPP vcmo ph1b lsp vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CSP lsp 0 {p_next_stage}
-XTAPN outp ph2 lap 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTAPP outp ph2b lap vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRAPN vcmo ph1 lap 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRAPP vcmo ph1b lap vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CAP lap 0 {p_adder}
-
-* LOAD, MINUS SIDE
-CWN outn 0 {p_wiring}
-XTSNN outn ph2 lsn 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTSNP outn ph2b lsn vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRSNN vcmo ph1 lsn 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRSNP vcmo ph1b lsn vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CSN lsn 0 {p_next_stage}
-XTANN outn ph2 lan 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XTANP outn ph2b lan vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-XRANN vcmo ph1 lan 0 sg13_lv_nmos w={p_sw_top_n_w} l={p_sw_top_n_l} ng=1 m=1
-XRANP vcmo ph1b lan vddl sg13_lv_pmos w={p_sw_top_p_w} l={p_sw_top_p_l} ng={p_sw_top_p_ng} m=1
-CAN lan 0 {p_adder}
-
-* INITIAL STATE
-* The OTA inputs and the CMFB net are on capacitors alone, so the operating point
-* needs them set: a zero integrator state and the CMFB near its bias.
-.ic v(xdut.xp)={p_vcmi} v(xdut.xn)={p_vcmi} v(outp)={p_vcmo} v(outn)={p_vcmo} v(xdut.xota.cmfb)=0.4
-
 * The 0.3 mV band is 1e-3 of the step, so the default reltol is too coarse.
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 .tran 10p {tstop} 0 {tmax}
@@ -132,6 +66,13 @@ let step_v = vod_final - vod_before
 let error = abs(vod - vod_final)
 meas tran tsettled when error=0.3m cross=last
 let settle_ns = (tsettled - $&tstep) * 1e9
-print step_v settle_ns
+print step_v
+* A step that misses 0.3 V by more than 15 mV means the precondition failed (a
+* drifting or ringing hold phase), so no figure is printed and the row fails.
+if abs(step_v - 0.3) <= 0.015
+  print settle_ns
+else
+  echo "settling: the step is $&step_v V, not 0.3 V, so settle_ns is not given"
+end
 .endc
 .end
