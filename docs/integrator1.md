@@ -33,15 +33,15 @@ The bus D[6:0] of the plan is written D0 to D6.
 
 ## Capacitors
 
-The unit is a 3.5 um x 3.5 um cap_cmim, 12.25 um^2. The kit's model gives 1.5 fF/um^2 over the area and 40 aF/um of edge, so a unit is 18.9 fF. Cs is 7 units (132.6 fF) and Ci is 14 units (265.2 fF) on each side.
+The unit is a 4 um x 4 um cap_cmim, 16 um^2. The kit's model gives 1.5 fF/um^2 over the area and 40 aF/um of edge, so a unit is 24.6 fF. Cs is 7 units (172.5 fF) and Ci is 14 units (345 fF) on each side.
 
-The unit is set by the coefficient row, not by noise. The kit's cap_cmim mismatch is 1 % um over the square root of the area, so the coefficient of one side has
+The coefficient row sets the smallest unit, and the loop gain (Sizing history below) made it larger. The kit's cap_cmim mismatch is 1 % um over the square root of the area, so the coefficient of one side has
 
-    sigma^2 = (1 %)^2 * (1/As + 1/Ai) = (1 %)^2 * (1/85.75 + 1/171.5)
+    sigma^2 = (1 %)^2 * (1/As + 1/Ai) = (1 %)^2 * (1/112 + 1/224)
 
-with the areas in um^2, which gives sigma = 0.132 % and a predicted 3 sigma of 0.397 %. The target is 0.42 %, below the 0.5 % limit, because a standard deviation from 40 samples exceeds the true one about half the time (DR-7). A 3.3 um unit would give 0.42 % exactly, so we keep 3.5 um.
+with the areas in um^2, which gives sigma = 0.116 % and a predicted 3 sigma of 0.35 %. The target is 0.42 %, below the 0.5 % limit, because a standard deviation from 40 samples exceeds the true one about half the time (DR-7). A 3.3 um unit would meet it exactly.
 
-Sampling noise with both phases counted is 4kT/(OSR * Cs) differential in band (second review, case 2), 3.9e-9 V^2 or 62 uV rms at 300 K. The full scale is +-0.4 V differential, and a tone at -3 dBFS has 0.04 V^2, so the kT/C limit on SNR is 70.1 dB. The OTA noise takes a few dB of that, so the 60 dB row has room and the 66 dB stretch row has little.
+Sampling noise with both phases counted is 4kT/(OSR * Cs) differential in band (second review, case 2), 3.0e-9 V^2 or 55 uV rms at 300 K. The full scale is +-0.4 V differential, and a tone at -3 dBFS has 0.04 V^2, so the kT/C limit on SNR is 71.3 dB. The OTA noise takes a few dB of that, so the 60 dB row has room and the 66 dB stretch row has little.
 
 The CMFB uses two sense capacitors of 6 um x 6 um (54 fF) from the outputs to the control node CMFB and two switched capacitors of 4 um x 4 um (24 fF).
 
@@ -55,7 +55,7 @@ The OTA is a folded cascode with an nmos input pair, because a pmos pair does no
 | M0 | tail, fixed part | 30 / 4 | 6 | 45 uA |
 | M0C | tail, CMFB part | 12 / 1 | 3 | 45 uA |
 | M3, M4 | pmos sources | 72 / 1 | 12 | 90 uA |
-| M5, M6 | pmos cascodes | 45 / 1.5 | 6 | 45 uA |
+| M5, M6 | pmos cascodes | 30 / 1 | 6 | 45 uA |
 | M7, M8 | nmos cascodes | 24 / 1 | 6 | 45 uA |
 | M9, M10 | nmos sinks | 30 / 4 | 6 | 45 uA |
 
@@ -63,13 +63,14 @@ The bias network takes IBIAS into a diode (MB1, 10 um / 4 um) that sets the gate
 
 ### Sizing history
 
-The first sizing ran the OTA at 60 uA with 1 um pmos cascodes and a CMFB share of a quarter of the tail. Three runs changed it:
+The first sizing ran the OTA at 60 uA with 3.5 um unit capacitors and a CMFB share of a quarter of the tail. Four runs changed it:
 
 - Its output common mode sat 32 mV above VCMO at every corner on the schematic. The mirrors put each pmos source and sink at another drain voltage than its diode, so M0C carries whatever current the balance leaves, not its nominal share. Doubling M0C's share halved the gate-voltage error for the same current error, and the replica (MB11) was trimmed.
 - On the first extracted layout it settled in 21.87 ns at ss against the 22 ns row. A waveform of that run showed about 2 ns of slewing and then a single time constant of 2.9 ns, so the effective load was about 670 fF against the 370 fF of the first estimate. The extraction put 97 fF of wiring on each output and 51 fF on each summing node.
 - We raised every OTA current by 1.5 times at the same current densities, and lengthened the pmos cascodes to 1.5 um. The variants were compared with `signoff sim` of the settling and loopgain benches at ss on schematic netlists of each (not kept). On the schematic at ss the 1.5 times current alone took the settle time from 15.6 ns to 12.0 ns and cost 0.7 dB of loop gain, through the larger Miller capacitance of the wider input pair. The longer cascodes took it further to 9.0 ns and gave back 1.1 dB. A 2 um nmos cascode instead gave 0.7 dB but cost 1.3 ns, and a 0.7 um input pair cost both. Larger unit capacitors (4.5 um) gave 1 dB of loop gain but cost 3 ns of settling.
+- The 1.5 um cascodes lowered the folding-node pole, and the loop rang in phase 1, when the OTA holds its output with only Ci in the feedback and the next stage disconnected, so its feedback factor is higher and its load lighter than in phase 2. On the schematic the ringing left the output 0.17 V off at the start of the step at tt and 0.11 V off at ff, which the settling bench did not notice because it only printed the step it reached. The bench now gives no settle time when the step misses 0.3 V by more than 15 mV. Back at 1 um the hold phase is quiet at every corner, 1.2 um still rang at ff, and the loop gain that 1.5 um had bought came back from 4 um unit capacitors (0.6 dB on the schematic at ss, for 1.4 ns of settling).
 
-The last step needed the OTA script to route other sizes than the first one. Its router now brings every capacitor plate to a metal3 bar, and it was checked clean at the present sizing, the 1.5 times sizing and the latter with smaller CMFB capacitors.
+The 1.5 times sizing needed the OTA script to route other sizes than the first one. Its router now brings every capacitor plate to a metal3 bar, and it was checked clean at the first sizing, the 1.5 times sizing and the latter with smaller CMFB capacitors, and the sign-off run checks the final one. A 2 um nmos cascode of 48 um does not route yet (DRC and LVS fail).
 
 ### Gain
 
@@ -77,17 +78,17 @@ The folded-cascode gain is gm1 * (Rup || Rdown). The design review's runs give n
 
 | corner | VDD | A0 | gm1 | gm1/ID1 |
 | --- | --- | --- | --- | --- |
-| tt, 27 C | 1.2 V | 56.8 dB | 0.86 mS | 17.2 |
-| ss, 85 C | 1.2 V | 54.1 dB | 0.71 mS | 14.7 |
-| ss, 85 C | 1.08 V | 46.1 dB | 0.69 mS | 14.9 |
-| ss, -20 C | 1.08 V | 54.9 dB | 0.96 mS | 19.7 |
-| ff, -20 C | 1.32 V | 60.6 dB | 1.06 mS | 19.4 |
+| tt, 27 C | 1.2 V | 55.7 dB | 0.86 mS | 17.2 |
+| ss, 85 C | 1.2 V | 53.0 dB | 0.71 mS | 14.7 |
+| ss, 85 C | 1.08 V | 45.7 dB | 0.69 mS | 14.9 |
+| ss, -20 C | 1.08 V | 53.7 dB | 0.91 mS | 20.3 |
+| ff, -20 C | 1.32 V | 59.7 dB | 1.06 mS | 19.4 |
 
 The loop-gain row is judged at 1.2 V. In the integrating phase the feedback factor at DC is
 
     beta = Ci / (Ci + Cs + Cp + Cin)
 
-where Cp is the wiring and switch capacitance of the summing node (51 fF in the extraction) and Cin is the input pair's capacitance at DC. Cin is not the 49 fF of gate capacitance of the operating point: the gate-drain overlap of M1 sees the full DC gain of about 10 from the gate to the folding node, so the Miller effect makes it several times larger. The loopgain bench reads 46.59 dB at ss on the extracted netlist against A0 = 54.1 dB from `make char`, so beta is 0.42, and Cin is about 180 fF, seventeen times the gate-drain overlap of the 24 um pair (about 10.6 fF, scaled from the 7.1 fF that an operating point of the 16 um pair of the first sizing gave). At 1.08 V and 85 C the pmos stack runs short of headroom and the gain falls to 46.1 dB, which does not bind a row but does set the static leak of the integrator at that corner.
+where Cp is the wiring and switch capacitance of the summing node (54 fF in the extraction) and Cin is the input pair's capacitance at DC. Cin is not the 49 fF of gate capacitance of the operating point: the gate-drain overlap of M1 sees the full DC gain of about 10 from the gate to the folding node, so the Miller effect makes it several times larger. The loopgain bench reads 46.14 dB at ss on the extracted netlist against A0 = 53.0 dB from `make char`, so beta is 0.45, and Cin is about 190 fF, eighteen times the gate-drain overlap of the 24 um pair (about 10.6 fF, scaled from the 7.1 fF that an operating point of the 16 um pair of the first sizing gave). At 1.08 V and 85 C the pmos stack runs short of headroom and the gain falls to 45.7 dB, which does not bind a row but does set the static leak of the integrator at that corner.
 
 ### Settling
 
@@ -95,7 +96,7 @@ The effective load in phase 2 is the next stage's sampling capacitor (100 fF) an
 
     tau = CL,eff / (beta * gm1) = 670 fF / (0.5 * 0.86 mS) = 1.6 ns
 
-with beta near 0.5 at the crossing frequency, where the Miller gain is small. 0.1 % takes 6.9 tau = 11 ns, plus the slewing, against 12.5 ns from the settling bench at tt (Results below).
+with beta near 0.5 at the crossing frequency, where the Miller gain is small. 0.1 % takes 6.9 tau = 11 ns, plus the slewing, against 9.2 ns from the settling bench at tt (Results below), so the estimate is pessimistic by about a fifth but not by a factor of two.
 
 The first differential error at the OTA input is about beta times the 0.3 V output step, beyond the input pair's linear range, so the output first slews on the 90 uA tail.
 
@@ -111,12 +112,12 @@ From `make char`:
 | --- | --- | --- | --- | --- | --- |
 | tt, 27 C | 1.2 V | 0.34 V | 0.25 V | 0.89 V | 0.55 V |
 | ss, 85 C | 1.08 V | 0.33 V | 0.29 V | 0.78 V | 0.55 V |
-| ss, -20 C | 1.08 V | 0.27 V | 0.21 V | 0.81 V | 0.56 V |
+| ss, -20 C | 1.08 V | 0.28 V | 0.21 V | 0.81 V | 0.55 V |
 | ff, -20 C | 1.32 V | 0.36 V | 0.22 V | 1.02 V | 0.55 V |
 
 VCMI = 0.7 V leaves the tail at least 0.27 V at ss and -20 C, where the input pair's VGS is largest. VCMO = 0.55 V was placed between the nmos and pmos stacks: at 0.5 V the nmos cascodes leave saturation at 85 C, and at 0.6 V the pmos cascodes do at 1.08 V.
 
-The replica's error (the gate voltage that M0C needs less VCR) is -1.5 mV to +15.1 mV over the five points of `make char`, largest at ss and -20 C, which is not a sign-off corner. The extraction moves the output common mode down by a few mV more (Results below).
+The replica's error (the gate voltage that M0C needs less VCR) is -1.6 mV to +10.0 mV over the five points of `make char`, largest at ff. The extraction moves the output common mode down by a few mV more (Results below).
 
 ## Switches
 
@@ -132,7 +133,7 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 
 ## Layout
 
-`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 81.27 um wide and 202.75 um tall, which misses the 40 um stretch row by a factor of two, because the OTA alone is 75.1 um wide. From the bottom up it holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (39.7 um x 47.9 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (75.1 um x 84.9 um).
+`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 81.27 um wide and 207.28 um tall, which misses the 40 um stretch row by a factor of two, because the OTA alone is 75.1 um wide. From the bottom up it holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (43.7 um x 56.0 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (75.2 um x 85.0 um).
 
 | script | draws |
 | --- | --- |
@@ -143,9 +144,9 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 | `layout_array.tcl` | the capacitor array |
 | `layout_switch.tcl` | one side's top-plate gates (MT1 to MT4), placed twice |
 
-The capacitor array has 8 columns of 9 units, `VSS XP TP XP | XN TN XN VSS` from left to right. On each side Cs and Ci share a centroid, and the N half mirrors the P half. The outer columns and the bottom row are dummies with both plates on VSS. Each unit of the top row has both plates on its column's net and carries the column's top plate down to metal5, so it is a shorted dummy that adds its plate parasitic to that node. LVS drops every shorted dummy. Each sampling unit's bottom plate runs on its own metal4 track to its slice. The two sides meet in one place only, which holds the XP-XN coupling to 4.6 fF.
+The capacitor array has 8 columns of 9 units, `VSS XP TP XP | XN TN XN VSS` from left to right. On each side Cs and Ci share a centroid, and the N half mirrors the P half. The outer columns and the bottom row are dummies with both plates on VSS. Each unit of the top row has both plates on its column's net and carries the column's top plate down to metal5, so it is a shorted dummy that adds its plate parasitic to that node. LVS drops every shorted dummy. Each sampling unit's bottom plate runs on its own metal4 track to its slice. The two sides meet in one place only, which holds the XP-XN coupling to 5.1 fF.
 
-The OTA's input pair is interdigitated (A B B A, two fingers a unit), and the matched pairs and mirrors sit side by side. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows, and the top-plate switches have their own ring. The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses. The extraction gives 51 fF on XP and 48 fF on XN, 17 fF on each top-plate node and under 0.4 fF from any clock line to a summing node.
+The OTA's input pair is interdigitated (A B B A, three fingers a unit), and the matched pairs and mirrors sit side by side. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows, and the top-plate switches have their own ring. The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses. The extracted netlist of the sign-off run gives 54 fF on XP and 56 fF on XN, 18 fF on each top-plate node, and under 0.5 fF from every clock line to a summing node but one: PH1 couples 3.15 fF to XP and nothing to XN, where a PH1 stub runs beside the VIP drop inside the OTA. In phase 1 XP is held by Ci alone, so the charge that the rising PH1 puts on it is taken back by the falling edge, and the output returns to its value by the end of the phase. It is still an asymmetry that the next layout should remove.
 
 The generators needed some care:
 
@@ -158,12 +159,12 @@ The generators needed some care:
 
 ## Results
 
-`signoff run signoff/integrator1.toml` on the RC-extracted netlist of the layout (run of 2026-12-21 on 8 cores, SIGNOFF OPEN with sndr and coefficient pending):
+`signoff run signoff/integrator1.toml` on the RC-extracted netlist of the layout, from `.ci/run` on a clean clone (run of 2026-12-21 on 8 cores, SIGNOFF OPEN with sndr and coefficient pending):
 
 | row | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| loop_gain (at 1.2 V) | >= 45 dB | 49.10 dB | 46.59 dB | 50.45 dB |
-| settling | <= 22 ns | 12.48 ns | 11.60 ns | 13.63 ns |
+| loop_gain (at 1.2 V) | >= 45 dB | 48.57 dB | 46.14 dB | 49.95 dB |
+| settling | <= 22 ns | 9.21 ns | 17.33 ns | 7.62 ns |
 | ota_current | <= 350 uA | 246.7 uA | 235.2 uA | 257.8 uA |
 | input_cm | -20 to 20 mV | 0 mV | 0 mV | 0 mV |
 | output_cm | -20 to 20 mV | +1.7 mV | -7.3 mV | +6.3 mV |
@@ -171,7 +172,7 @@ The generators needed some care:
 | sndr, sndr_stretch | >= 60 dB, >= 66 dB | bench not built | | |
 | coefficient | <= 0.5 % | bench not built | | |
 
-DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults are caught: a short of the CMFB net to CMBP fails LVS, and a column pitch that puts the MIM plates 0.5 um apart fails DRC (MIM.b). The run took 6 s for DRC, 2 s for LVS, 5 s for extraction, 445 s for the benches at three corners and 9 s for the faults.
+DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults are caught: a short of the CMFB net to CMBP fails LVS, and a column pitch that puts the MIM plates 0.5 um apart fails DRC (MIM.b). The run took STAGE_TIMES.
 
 The loopgain bench's figure was checked once against a second simulation: on the schematic of the first sizing at tt, an open-loop ac run of the OTA at the same operating point gave A0 = 54.96 dB, and with the DC feedback factor 0.497 (Miller capacitance included) A0 * beta is 48.88 dB, equal to the probe's reading. `tests/test_loopgain.py` holds the script to 20 log(A0 beta) within 0.5 dB on an ideal network at two gains. The current was checked against the bias currents (240 uA from the mirror ratios against 246.7 uA) and the settle time against the closed-loop time constant (Settling above).
 
