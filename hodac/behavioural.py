@@ -27,6 +27,8 @@ class GatePoint:
     hinf: float
     amplitude: float  # share of full scale
     label: str
+    noise: float = 0.0  # sigma of each sampled noise source, in quantiser units
+    seed: int = 1
 
     @property
     def samples(self):
@@ -62,8 +64,31 @@ def _sum(terms):
     return text.replace("+(-", "-(").replace("+-", "-")
 
 
-def write_deck(path, coefficients, topology, bits, samples, warmup, source, title):
-    """Deck of the delaying-integrator chain; codes are written to codes.txt, one per period."""
+def noise_lines(noise, seed):
+    """Four held samples of the first sampling capacitor, one per side in each phase.
+
+    trrandom holds each value for one period. The phase-1 pair is sampled with
+    the input, and the phase-2 pair changes half a period later, when the
+    charge moves onto Ci.
+    """
+    lines = ["", "* SAMPLED NOISE", f".options seed={seed}"]
+    for phase, delay in ((1, 0.0), (2, PERIOD / 2)):
+        for side in ("p", "n"):
+            lines.append(f"vn{phase}{side} n{phase}{side} 0 dc 0 trrandom(2 {PERIOD!r} {delay!r} {noise!r} 0)")
+    lines += [
+        "bnoise1 w1 0 v=v(n1p)-v(n1n)",
+        "xnoise1 w1 w1s ph1 ph2 unit_delay",
+        "bnoise w 0 v=v(w1s)+v(n2p)-v(n2n)",
+    ]
+    return lines
+
+
+def write_deck(path, coefficients, topology, bits, samples, warmup, source, title, noise=0.0, seed=1):
+    """Deck of the delaying-integrator chain; codes are written to codes.txt, one per period.
+
+    With noise > 0 the first integrator also takes the sampled noise of its
+    input capacitor, at the weight of the input.
+    """
     order = len(coefficients)
     lines = [
         f"* {title}",
@@ -72,18 +97,21 @@ def write_deck(path, coefficients, topology, bits, samples, warmup, source, titl
         f"vph2 ph2 0 pulse(0 1 {PERIOD / 2!r} {EDGE!r} {EDGE!r} {PHASE!r} {PERIOD!r})",
         f"vin u 0 {source}",
         "xinput u us ph1 ph2 unit_delay",
-        "",
-        "* LOOP FILTER",
     ]
+    if noise > 0.0:
+        lines += noise_lines(noise, seed)
+    weight = coefficients[0] if topology == "feedback" else 1.0
+    sampled = [(weight, "w")] if noise > 0.0 else []
+    lines += ["", "* LOOP FILTER"]
     for index in range(1, order + 1):
         if topology == "feedback":
             if index == 1:
-                update = _sum([(1.0, "x1"), (coefficients[0], "us"), (-coefficients[0], "v")])
+                update = _sum([(1.0, "x1"), (coefficients[0], "us"), (-coefficients[0], "v")] + sampled)
             else:
                 update = _sum([(1.0, f"x{index}"), (1.0, f"x{index - 1}"), (-coefficients[index - 1], "v")])
         else:
             if index == 1:
-                update = _sum([(1.0, "x1"), (1.0, "us"), (-1.0, "v")])
+                update = _sum([(1.0, "x1"), (1.0, "us"), (-1.0, "v")] + sampled)
             else:
                 update = _sum([(1.0, f"x{index}"), (1.0, f"x{index - 1}")])
         lines.append(f"bnext{index} next{index} 0 v={update}")
@@ -138,8 +166,10 @@ def simulate_point(point, folder):
     folder.mkdir(parents=True, exist_ok=True)
     title = (f"ideal {point.topology} modulator N={point.order} B={point.bits} OSR={point.osr}"
              f" at {20 * math.log10(point.amplitude):+.2f} dBFS")
+    if point.noise > 0.0:
+        title += f" with sampled noise of {point.noise:.4g} per source"
     write_deck(folder / "modulator.sp", coefficients, point.topology, point.bits,
-               point.samples, WARMUP, source, title)
+               point.samples, WARMUP, source, title, point.noise, point.seed)
     run_ngspice(folder, "modulator.sp")
     codes = read_codes(folder / "codes.txt", point.samples, point.bits)
     result = spectrum.analyse(codes, 1.0 / PERIOD, frequency, 1.0 / (2 * point.osr * PERIOD),
@@ -154,11 +184,29 @@ def run_point(point, folder):
     return GateResult(point, result.sndr_db, predicted, result.band_bins)
 
 
-def judge(result, tolerance_db=TOLERANCE_DB):
+def judge(result, tolerance_db=TOLERANCE_DB, figure="SQNR"):
     if result.band_bins < MIN_BAND_BINS:
         raise GateMiss(f"{result.point.label}: {result.band_bins} in-band bins, {MIN_BAND_BINS} needed")
     if not abs(result.error_db) <= tolerance_db:
         raise GateMiss(
-            f"{result.point.label}: simulated SQNR {result.simulated_db:.2f} dB, predicted "
+            f"{result.point.label}: simulated {figure} {result.simulated_db:.2f} dB, predicted "
             f"{result.predicted_db:.2f} dB, off by {result.error_db:+.2f} dB (limit {tolerance_db} dB)")
     return result
+
+
+# KT/C GATE
+KTC_RATIO = 3.0
+KTC_QUANTISATION_SHARE = 0.01
+
+
+def check_thermal_limited(capacitors, quantisation, thermal):
+    """A kT/C gate case needs its kT/C bound well above the others and little quantisation noise."""
+    for name, other in (("matching", capacitors.matching_f), ("minimum", capacitors.minimum_f)):
+        if not capacitors.ktc_f >= KTC_RATIO * other:
+            raise GateMiss(f"kT/C bound {capacitors.ktc_f:.4g} F is not {KTC_RATIO:g} times the {name} "
+                           f"bound {other:.4g} F")
+    share = quantisation / thermal
+    if not share <= KTC_QUANTISATION_SHARE:
+        raise GateMiss(f"quantisation noise is {100 * share:.3g} % of the thermal noise, "
+                       f"{100 * KTC_QUANTISATION_SHARE:g} % allowed")
+    return share

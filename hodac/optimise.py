@@ -3,9 +3,10 @@ import io
 import math
 import os
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
-from hodac import modulator
+from hodac import capacitors, modulator
 
 COLUMNS = (
     ("topology", "topology", "{}"),
@@ -19,6 +20,17 @@ COLUMNS = (
     ("eq12_db", "eq. (12) (dB)", "{:.1f}"),
     ("margin_db", "margin (dB)", "{:+.1f}"),
 )
+STEP2_COLUMNS = COLUMNS + (
+    ("ktc_ff", "kT/C (fF)", "{:.1f}"),
+    ("eq10_ff", "eq. (10) (fF)", "{:.1f}"),
+    ("matching_ff", "matching (fF)", "{:.3g}"),
+    ("minimum_ff", "minimum (fF)", "{:.1f}"),
+    ("binding", "binding", "{}"),
+    ("unit_ff", "Cu (fF)", "{:.2f}"),
+    ("cs1_ff", "Cs1 (fF)", "{:.1f}"),
+    ("later_ff", "Cs,i (fF)", "{}"),
+)
+FEMTO = 1e15
 
 
 class EmptySolutionSpace(ValueError):
@@ -40,22 +52,69 @@ def step1(case):
     return points, kept
 
 
-def format_table(points):
-    header = [title for _, title, _ in COLUMNS]
-    rows = [[style.format(getattr(point, name)) for name, _, style in COLUMNS] for point in points]
+@dataclass(frozen=True)
+class Sized:
+    point: modulator.Point
+    capacitors: capacitors.Capacitors
+
+    def __getattr__(self, name):
+        if name in ("point", "capacitors"):
+            raise AttributeError(name)
+        return getattr(self.point, name)
+
+    @property
+    def ktc_ff(self):
+        return self.capacitors.ktc_f * FEMTO
+
+    @property
+    def eq10_ff(self):
+        return self.capacitors.eq10_f * FEMTO
+
+    @property
+    def matching_ff(self):
+        return self.capacitors.matching_f * FEMTO
+
+    @property
+    def minimum_ff(self):
+        return self.capacitors.minimum_f * FEMTO
+
+    @property
+    def binding(self):
+        return self.capacitors.binding
+
+    @property
+    def unit_ff(self):
+        return self.capacitors.unit_f * FEMTO
+
+    @property
+    def cs1_ff(self):
+        return self.capacitors.cs1_f * FEMTO
+
+    @property
+    def later_ff(self):
+        return "/".join(f"{value * FEMTO:.1f}" for value in self.capacitors.later_f)
+
+
+def step2(case, kept):
+    return [Sized(point, capacitors.size(case, point)) for point in kept]
+
+
+def format_table(points, columns=COLUMNS):
+    header = [title for _, title, _ in columns]
+    rows = [[style.format(getattr(point, name)) for name, _, style in columns] for point in points]
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     lines = ["  ".join(cell.rjust(width) for cell, width in zip(header, widths))]
     lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
     return "\n".join(lines)
 
 
-def csv_text(points, with_reason=False):
+def csv_text(points, with_reason=False, columns=COLUMNS):
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
-    names = [name for name, _, _ in COLUMNS] + (["kept", "reason"] if with_reason else [])
+    names = [name for name, _, _ in columns] + (["kept", "reason"] if with_reason else [])
     writer.writerow(names)
     for point in points:
-        row = [getattr(point, name) for name, _, _ in COLUMNS]
+        row = [getattr(point, name) for name, _, _ in columns]
         row = [f"{value:.6g}" if isinstance(value, float) else value for value in row]
         if with_reason:
             row += [point.kept, point.reason]

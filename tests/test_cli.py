@@ -14,6 +14,8 @@ SWEEP_CASE = Path(__file__).resolve().parent / "cases" / "sweep.toml"
 KEPT_COLUMNS = ["topology", "order", "bits", "osr", "hinf", "overload", "overload_bound",
                 "sqnr_db", "eq12_db", "margin_db"]
 SWEEP_COLUMNS = KEPT_COLUMNS + ["kept", "reason"]
+STEP2_COLUMNS = KEPT_COLUMNS + ["ktc_ff", "eq10_ff", "matching_ff", "minimum_ff", "binding", "unit_ff",
+                                "cs1_ff", "later_ff"]
 
 
 def optimise(case, out, *extra):
@@ -41,18 +43,37 @@ def good_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("good") / "out"
     stdout, stderr = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-        code = optimise(SWEEP_CASE, out)
+        code = optimise(SWEEP_CASE, out, "--step", "2")
     return code, out, stdout.getvalue(), stderr.getvalue()
 
 
 # GOOD CASE
 
-def test_good_case_writes_both_files(good_run):
+def test_good_case_writes_every_file(good_run):
     code, out, _, stderr = good_run
     assert code == 0, stderr
-    assert sorted(path.name for path in out.iterdir()) == ["step1.csv", "step1_sweep.csv"]
+    assert sorted(path.name for path in out.iterdir()) == ["step1.csv", "step1_sweep.csv", "step2.csv"]
     assert read_rows(out / "step1.csv")[0] == KEPT_COLUMNS
     assert read_rows(out / "step1_sweep.csv")[0] == SWEEP_COLUMNS
+    assert read_rows(out / "step2.csv")[0] == STEP2_COLUMNS
+
+
+def test_step2_sizes_every_kept_row(good_run):
+    _, out, stdout, _ = good_run
+    case = load_case(SWEEP_CASE)
+    _, kept = read_rows(out / "step1.csv")
+    _, sized = read_rows(out / "step2.csv")
+    assert [{name: row[name] for name in KEPT_COLUMNS} for row in sized] == kept
+    for row in sized:
+        bounds = {"kT/C": float(row["ktc_ff"]), "matching": float(row["matching_ff"]),
+                  "minimum": float(row["minimum_ff"])}
+        assert bounds[row["binding"]] == max(bounds.values()), row
+        assert float(row["eq10_ff"]) == pytest.approx(bounds["kT/C"] / 2, rel=1e-5)
+        levels = 2 ** int(row["bits"]) - 1
+        assert float(row["cs1_ff"]) == pytest.approx(levels * float(row["unit_ff"]), rel=1e-5)
+        assert float(row["unit_ff"]) >= case.min_capacitor_f * 1e15 * (1 - 1e-9)
+        assert len(row["later_ff"].split("/")) == int(row["order"]) - 1
+    assert "binding" in stdout and "Cs1 (fF)" in stdout
 
 
 def test_kept_rows_clear_the_cut(good_run):
@@ -142,14 +163,29 @@ def test_impossible_target_names_best(good_run, tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("step", [2, 3])
-def test_unbuilt_step_writes_nothing(tmp_path, capsys, step):
+def test_unbuilt_step_writes_nothing(tmp_path, capsys):
     out = tmp_path / "out"
 
-    assert optimise(SWEEP_CASE, out, "--step", str(step)) == 2
+    assert optimise(SWEEP_CASE, out, "--step", "3") == 2
     captured = capsys.readouterr()
-    assert captured.err.startswith(f"hodac: Step {step} is not built yet")
+    assert captured.err.startswith("hodac: Step 3 is not built yet")
     assert captured.out == ""
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old,new,key", [
+    ('cap_density = "1.5 fF/um2"', 'cap_density = "1.5 fF"', "spec.cap_density"),
+    ('cap_matching = "1 %um"', 'cap_matching = "-1 %um"', "spec.cap_matching"),
+    ('min_capacitor = "50 fF"', 'min_capacitor = "50 fV"', "spec.min_capacitor"),
+    ('temperature = "300 K"', 'temperature = "0 K"', "spec.temperature"),
+])
+def test_step2_bad_case_names_key_and_writes_nothing(tmp_path, capsys, old, new, key):
+    case = edited_case(tmp_path, old, new)
+    out = tmp_path / "out"
+
+    assert optimise(case, out, "--step", "2") == 2
+    stderr = capsys.readouterr().err
+    assert stderr.startswith("hodac:") and key in stderr
     assert not out.exists()
 
 

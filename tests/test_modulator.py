@@ -71,6 +71,20 @@ def test_overload_on_a_cliff():
     assert peak == pytest.approx(78.0)
 
 
+def test_overload_on_a_slope():
+    # 1 dB a dB up to 76 dB at -4 dBFS, then down 20 dB a dB: 70 dB at -3.7 dBFS
+    sqnr_at = curve_from([(-40, 40), (-4, 76), (2, -44)])
+    level, peak, peak_level = modulator.find_overload(sqnr_at)
+    assert peak == pytest.approx(76.0)
+    assert peak_level == pytest.approx(10.0 ** (-4.0 / 20.0))
+
+    # The result is at or below the crossing, within the last bracket. -3.7 dBFS lies in
+    # the upper half of the bracket left after seven halvings, so the eighth must count.
+    step = modulator.SEARCH_GRID_DB[1] - modulator.SEARCH_GRID_DB[0]
+    bracket = step / 2**modulator.SEARCH_BISECTIONS
+    assert 0.0 <= -3.7 - 20.0 * math.log10(level) <= bracket
+
+
 def test_overload_after_the_higher_of_two_peaks():
     early_high = curve_from([(-30, 50), (-10, 80), (-8, 70), (-3, 78), (0, 10), (2, 0)])
     late_high = curve_from([(-30, 50), (-10, 78), (-8, 70), (-3, 80), (0, 10), (2, 0)])

@@ -1,0 +1,180 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from hodac import capacitors, modulator
+from hodac import case as case_file
+
+COLUMN = ROOT / "cases" / "column.toml"
+HRLB = ROOT / "cases" / "hrlb.toml"
+
+
+@pytest.fixture(scope="module")
+def column():
+    return case_file.load_case(COLUMN)
+
+
+@pytest.fixture(scope="module")
+def column_point(column):
+    return modulator.evaluate(column, "feed-forward", 2, 3, 32)
+
+
+# THE COLUMN CASE
+def test_column_keeps_its_modulator(column_point):
+    assert column_point.kept
+    assert column_point.overload == pytest.approx(0.958, abs=0.001)
+
+
+# KT/C BOUND BY HAND
+# 8 k T SNR / (OSR (OL Vref)^2) with T = 358.15 K, SNR = 1e6, OSR = 32, Vref = 0.4 V:
+# 8 * 1.380649e-23 * 358.15 * 1e6 = 3.95584e-14, and 32 * (0.958 * 0.4)^2 = 4.69895,
+# so 8.4185e-15 F at OL = 0.958, and 3.09050e-14 F at OL = 0.5.
+@pytest.mark.parametrize("overload,expected", [(0.958, 8.4185e-15), (0.5, 3.0905e-14)])
+def test_ktc_bound_by_hand(column, overload, expected):
+    assert capacitors.ktc_bound(column, 32, overload) == pytest.approx(expected, rel=1e-4)
+    assert capacitors.eq10_bound(column, 32, overload) == pytest.approx(expected / 2, rel=1e-4)
+
+
+def test_thermal_noise_by_hand(column):
+    # 4 k T / (OSR Cs1) at 358.15 K, OSR 32 and 15 fF: 1.97792e-20 / 4.8e-13
+    assert capacitors.thermal_noise(column, 32, 15e-15) == pytest.approx(4.1207e-8, rel=1e-4)
+
+
+def test_prediction_adds_thermal_and_quantisation_noise(column, column_point):
+    ntf = modulator.synthesize(2, column_point.hinf)
+    amplitude = 0.5
+    quantisation_only = capacitors.predicted_snr_db(column, ntf, 3, 32, 1.0, amplitude)
+    assert quantisation_only == pytest.approx(modulator.predicted_sqnr_db(ntf, 3, 32, amplitude), abs=1e-6)
+
+    # with Cs1 chosen so that thermal noise equals the quantisation noise, the SNR drops 3.01 dB
+    equal = 4 * capacitors.BOLTZMANN * column.temperature_k / (32 * capacitors.quantisation_noise(column, ntf, 3, 32))
+    both = capacitors.predicted_snr_db(column, ntf, 3, 32, equal, amplitude)
+    assert both == pytest.approx(quantisation_only - 10 * math.log10(2), abs=1e-6)
+
+
+# MATCHING BOUND BY HAND
+# 2 pi^2 SNR K^2 C_A (M^2 - 1) / (9 M^2 OSR^3 OL^2) with SNR = 1e6, K = 1e-8 m,
+# C_A = 1.5e-3 F/m^2, M = 7, OSR = 32, OL = 1: 19.7392 * 1e6 * 1.5e-19 * 48 / 14450688
+def test_matching_bound_by_hand(column):
+    assert capacitors.matching_bound(column, 3, 32, 1.0) == pytest.approx(9.835e-18, rel=1e-3)
+    assert capacitors.matching_bound(column, 3, 32, 0.5) == pytest.approx(4 * 9.835e-18, rel=1e-3)
+
+
+def test_single_bit_dac_needs_no_matching(column):
+    assert capacitors.matching_bound(column, 1, 32, 0.9) == 0.0
+
+
+# DWA AGAINST A MONTE CARLO
+# The bound takes the DWA pointer error as white before its first-order
+# shaping. On the codes of a busy loop the pointer moves by about M/2 a
+# sample, so most of the error lies near fs/2 and the model reads high.
+def dwa_inband_error(codes, bits, osr, sigma, draws, seed):
+    levels = modulator.levels(bits)
+    counts = np.rint((codes + levels) / 2).astype(int)
+    selected = np.zeros((codes.size, levels))
+    pointer = 0
+    for n, count in enumerate(counts):
+        selected[n, (pointer + np.arange(count)) % levels] = 1.0
+        pointer = (pointer + count) % levels
+    generator = np.random.default_rng(seed)
+    positive, negative = (generator.normal(0.0, sigma, (levels, draws)) for _ in range(2))
+    element = (positive - positive.mean(axis=0) + negative - negative.mean(axis=0)) / 2
+    error = 2.0 / levels * selected @ element
+    window = np.hanning(codes.size)
+    spectrum = np.fft.rfft(error * window[:, None], axis=0)
+    band = codes.size // (2 * osr)
+    power = 2 * np.sum(np.abs(spectrum[1:band + 1]) ** 2, axis=0) / (codes.size * np.sum(window**2))
+    return float(power.mean())
+
+
+def test_dwa_model_against_monte_carlo(column_point):
+    ntf = modulator.synthesize(2, column_point.hinf)
+    coefficients = modulator.loop_coefficients(ntf, "feed-forward")
+    samples, warmup = 16384, 256
+    phase = 2 * math.pi * 85 / samples * np.arange(samples + warmup)
+    tone = column_point.overload / 2 * modulator.levels(3) * np.sin(phase)
+    codes = modulator.simulate_loop(tone, coefficients, "feed-forward", 3)[warmup:]
+    simulated = dwa_inband_error(codes, 3, 32, 0.01, draws=400, seed=7)
+    ratio = simulated / capacitors.dwa_error_power(3, 32, 0.01)
+    # measured 0.21; a factor of 2 either way leaves the window
+    assert 0.15 <= ratio <= 0.30
+
+
+# BINDING BOUND
+@pytest.mark.parametrize("values,expected", [
+    ({"kT/C": 2.0, "matching": 1.0, "minimum": 0.5}, "kT/C"),
+    ({"kT/C": 0.5, "matching": 1.0, "minimum": 2.0}, "minimum"),
+    ({"kT/C": 1.0, "matching": 2.0, "minimum": 0.5}, "matching"),
+    ({"kT/C": 0.5, "matching": 2.0, "minimum": 1.0}, "matching"),
+])
+def test_binding_is_the_largest(values, expected):
+    assert capacitors.binding_bound(values) == expected
+
+
+def test_tie_goes_to_the_first_listed():
+    assert capacitors.binding_bound({"kT/C": 1.0, "matching": 0.5, "minimum": 1.0}) == "kT/C"
+    assert capacitors.binding_bound({"kT/C": 0.5, "matching": 1.0, "minimum": 1.0}) == "matching"
+
+
+def test_binding_changes_where_the_bounds_cross(column, column_point):
+    # the kT/C bound is 8.42e-15 F at OL 0.958 and 85 C, so it meets 7 units at 1.2026 fF each
+    crossing = capacitors.ktc_bound(column, 32, column_point.overload) / 7
+    below = capacitors.size(dataclasses.replace(column, min_capacitor_f=crossing * 0.999), column_point)
+    above = capacitors.size(dataclasses.replace(column, min_capacitor_f=crossing * 1.001), column_point)
+    assert below.binding == "kT/C"
+    assert below.cs1_f == pytest.approx(below.ktc_f)
+    assert above.binding == "minimum"
+    assert above.cs1_f == pytest.approx(7 * crossing * 1.001)
+
+
+# CS1 AND THE LATER INTEGRATORS
+def test_column_is_set_by_the_minimum_capacitor(column, column_point):
+    sizes = capacitors.size(column, column_point)
+    assert sizes.binding == "minimum"
+    assert sizes.unit_f == pytest.approx(2.15e-15)
+    assert sizes.cs1_f == pytest.approx(7 * 2.15e-15)
+    assert sizes.later_f == (pytest.approx(2.15e-15),)
+
+
+def test_hrlb_is_set_by_kt_over_c():
+    case = case_file.load_case(HRLB)
+    point = modulator.evaluate(case, "feed-forward", 2, 5, 64)
+    sizes = capacitors.size(case, point)
+    assert sizes.binding == "kT/C"
+    assert sizes.cs1_f == pytest.approx(sizes.ktc_f)
+    assert sizes.unit_f == pytest.approx(sizes.ktc_f / 31)
+
+
+def test_later_capacitor_by_hand():
+    # equation (18) for i = 2: Cs1 pi^2 / (3 OSR^2 a1^2), 15 fF at OSR 32 and a1 = 0.5 gives 0.19277 fF
+    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 0.0) == (pytest.approx(1.92766e-16, rel=1e-4),)
+    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 2e-16) == (pytest.approx(2e-16),)
+
+
+def test_third_integrator_by_hand():
+    # i = 3: Cs1 pi^4 / (5 OSR^4 (a1 a2)^2) = 1e-12 * 97.409 / (5 * 65536 * 0.25) = 1.18907e-15
+    values = capacitors.later_capacitors(1e-12, 16, (0.5, 1.0), 0.0)
+    assert values[1] == pytest.approx(1.18907e-15, rel=1e-4)
+
+
+def test_stage_gains_follow_the_topology():
+    assert capacitors.stage_gains((0.4, 1.1, 0.7), "feedback") == (0.4, 1.0)
+    assert capacitors.stage_gains((2.0, 1.0), "feed-forward") == (1.0,)
+    with pytest.raises(capacitors.CapacitorError, match="unknown topology"):
+        capacitors.stage_gains((1.0, 1.0), "ring")
+
+
+# BAD INPUT
+def test_point_that_step1_drops_is_refused(column):
+    point = modulator.evaluate(column, "feed-forward", 2, 1, 32)
+    with pytest.raises(capacitors.CapacitorError, match="not kept"):
+        capacitors.size(column, point)
+
+
+def test_garbled_overload_is_refused(column, column_point):
+    point = dataclasses.replace(column_point, overload=math.nan)
+    with pytest.raises(capacitors.CapacitorError, match="kT/C bound is nan"):
+        capacitors.size(column, point)

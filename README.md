@@ -2,20 +2,20 @@
 
 HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel switched-capacitor delta-sigma modulators for CMOS image sensors. It follows the three-step power optimisation of the reconfigurable biopotential ADC thesis (Chapter 3, Section 3.2) and proves each sizing on blocks drawn in IHP SG13G2 with 1.2 V core devices.
 
-The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Steps 2 and 3 (capacitor sizing and the power model) are not built yet, and `signoff/pending` lists them.
+The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Step 2 sizes the first sampling capacitor Cs1 of each kept combination as the largest of three bounds: kT/C noise of both clock phases at the overload level, DAC matching with first-order DWA, and the case's minimum capacitor for each of the 2^B - 1 units. The later integrators follow from Cs1 by equation (18) of the thesis. Step 3 (the power model) is not built yet, and `signoff/pending` lists it.
 
 The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized from the calculation in `docs/integrator1.md`, drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
 
 ## Running
 
-Two commands do all set-up on a fresh Debian machine, as root. The first runs Step 1 on the thesis HRLB case (`cases/hrlb.toml`), the second runs the tests.
+Two commands do all set-up on a fresh Debian machine, as root. The first runs Steps 1 and 2 on the thesis HRLB case (`cases/hrlb.toml`), the second runs the tests.
 
 ```
 make optimise
 make test
 ```
 
-`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE --step 1`. The kept combinations are printed and written to `build/optimise/CASE/step1.csv`, and every combination with the reason it was dropped goes to `step1_sweep.csv`. A bad case file is rejected with the offending key and nothing is written.
+`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE --step 2` (`--step 1` stops after the sweep). The kept combinations are printed and written to `build/optimise/CASE/step1.csv`, every combination with the reason it was dropped goes to `step1_sweep.csv`, and the capacitor bounds, the binding one, Cs1 and Cs,i of each kept combination go to `step2.csv`. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written.
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
@@ -33,10 +33,10 @@ The project is signed off with `signoff`, a tool that must be on PATH (`make sig
 | --- | --- | --- |
 | `spec.sndr` | dB | SNDR target |
 | `spec.bandwidth` | Hz | signal band |
-| `spec.supply`, `spec.reference` | V | supply and DAC reference, reference not above supply |
+| `spec.supply`, `spec.reference` | V | supply, and the DAC reference as the differential full scale (not above supply) |
 | `spec.swing` | % | integrator output swing as a share of the reference |
 | `spec.temperature` | K or C | for kT/C |
-| `spec.min_capacitor` | F | smallest capacitor |
+| `spec.min_capacitor` | F | smallest capacitor, for a DAC unit and for Cs,i |
 | `spec.gate_energy` | J | switching energy of a minimum gate |
 | `spec.cap_matching` | %um | capacitor matching constant |
 | `spec.cap_density` | F/m2 (fF/um2) | capacitance per area |
@@ -48,7 +48,8 @@ Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`.
 
 ## Documents
 
-- `docs/optimiser.md`: Step 1, the SQNR gate and its results.
+- `docs/optimiser.md`: Steps 1 and 2, the SQNR and kT/C gates and their results.
+- `docs/power-model.md`: the kT/C and DAC-matching bounds of Step 2 and their derivation.
 - `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
 - `docs/integrator1.md`: the first cut of integrator1, its hand sizing and its results.
 - `docs/review.md`: the design-review findings and the test that covers each.

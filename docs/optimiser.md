@@ -16,7 +16,11 @@ Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The values tha
 
 ### HRLB case
 
-`make optimise` (Step 1 on `cases/hrlb.toml`) keeps 39 of 120 combinations at a cut of 108.1 dB. The published choice of the thesis (N = 2, B = 5, OSR = 64, Table XII) is among them for both topologies, with 108.2 dB and a margin of 0.1 dB. The margin is that small because the study chose Hinf = 3.5 for (2, 5). At Hinf = 3 the same point predicts 107.1 dB and would be dropped.
+`make optimise` (Steps 1 and 2 on `cases/hrlb.toml`) keeps 39 of 120 combinations at a cut of 108.1 dB. The published choice of the thesis (N = 2, B = 5, OSR = 64, Table XII) is among them for both topologies, with 108.2 dB and a margin of 0.1 dB. The margin is that small because the study chose Hinf = 3.5 for (2, 5). At Hinf = 3 the same point predicts 107.1 dB and would be dropped.
+
+## Step 2, first sampling capacitor
+
+Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the kT/C bound with both clock phases counted, the DAC-matching bound with first-order DWA and M times the minimum capacitor. `docs/power-model.md` derives the bounds and gives the figures of both cases. The single-phase figure of the thesis's equation (10) is printed beside the kT/C bound. `hodac optimise CASE --step 2` writes them with the binding bound, Cu, Cs1 and Cs,i to `step2.csv`.
 
 ## SQNR gate
 
@@ -55,3 +59,20 @@ The misses belong to the formula and not to the deck. `test_deck_agrees_with_the
 | feedback, N = 2, B = 5, OSR 64 | 102.14 | 101.91 |
 
 The deck is checked against the difference equations with a DC input (`test_deck_follows_the_loop`). The first 64 codes agree exactly for both topologies. Longer records part after a few hundred periods, because a decision that falls within the solver's error of a threshold can go either way.
+
+## kT/C gate
+
+The kT/C bound is held to the same behavioural deck with sampled noise added (`tests/test_ktc_gate.py`). The case, `tests/cases/ktc/thermal.toml`, is thermal-limited by construction: feed-forward, N = 2, B = 5, OSR 64 at an SNDR of 80 dB, with a minimum capacitor of 0.1 fF and 1 %um matching. The test asserts that its kT/C bound is at least 3 times the matching and minimum bounds and that its predicted quantisation noise is at most 1 % of the thermal noise.
+
+The deck runs at the tool's Cs1 (52.50 fF). Four trrandom sources add a held Gaussian sample of variance kT/Cs1 each, one per side in each phase: the phase-1 pair is sampled with the input and the phase-2 pair changes half a period later. Their differential sum enters the first integrator at the weight of the input and nowhere else, because the feed-forward path to the quantiser has its own capacitors. The seed is fixed (`.options seed`), so the figure repeats. The tone is 6 dB below OL, the record has 256 in-band bins, and the simulated SNDR must lie within 1.5 dB of `capacitors.predicted_snr_db` at the tone amplitude, which adds 4kT/(OSR Cs1) to the quantisation noise of Step 1.
+
+Results of `.venv/bin/python -m pytest tests/test_ktc_gate.py` (68 s on one core):
+
+| run | Cs1 (fF) | tone (dBFS) | simulated (dB) | predicted (dB) | error (dB) |
+| --- | --- | --- | --- | --- | --- |
+| clean | 52.50 | -6.08 | 73.95 | 73.97 | -0.02 |
+| with `tests/faults/ktc_factor.patch` (signoff faults check) | 26.25 | -6.08 | 70.93 | 73.97 | -3.04 |
+
+The planted fault drops the differential factor of 2 from the kT/C term. Cs1 halves while the prediction, which uses the same faulty term, stays where it was, so the simulated SNDR falls 3 dB below it and the gate fails. It is a `[[fault]]` of `signoff/integrator1.toml` whose command runs the gate on the patched copy.
+
+spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) the bounds are 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the minimum capacitor, so the minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).

@@ -6,7 +6,7 @@ This is the project's copy of the design-review table. Each finding names the te
 
 | id | finding | shown by |
 | --- | --- | --- |
-| DR-1 | Step 2 kT/C bound ignores the overload level | not built yet (Step 2) |
+| DR-1 | Step 2 kT/C bound ignores the overload level | `hodac/capacitors.py` sizes Cs1 = 8kT SNR / (OSR (OL Vref)^2) with OL of each (N, B); `test_ktc_bound_by_hand` checks it at OL = 0.958 and 0.5, and the kT/C gate (`tests/test_ktc_gate.py`) holds the simulated SNDR at the tool's Cs1 to the prediction at the tone amplitude (-0.02 dB, `docs/optimiser.md`) |
 | DR-2 | Held-phase benches have no real operating point and no place for the probe | loopgain `command` bench (`hodac/loopgain.py`): splits the input-pair gate nets for a differential and a common-mode probe, gives the OTA inputs and the CMFB control net DC paths open at the read-out frequency, and checks its operating point; `tests/test_loopgain.py` holds it to A0 * beta on a known network; the [[goal]] rows hold the OTA input and output common modes within 20 mV of VCMI and VCMO |
 | DR-3 | The coefficient bench counts OTA offset as coefficient error | not built yet (coefficient bench) |
 | DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). The bench case with the input common mode 0.1 V off nominal is not built yet (`hodac:crossings:integrator1`) |
@@ -14,7 +14,7 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-6 | Wideband trnoise triples the sndr time, and trnoise does not repeat | not built yet (sndr bench) |
 | DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | not built yet (`hodac size`) |
 | DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. The input-pair fault and the predicted pair are not built yet (`hodac:fault:input_pair`) |
-| DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | not built yet (kT/C gate). The SQNR gate already runs with at least 256 in-band bins and a 1.5 dB tolerance, and `test_gate_catches_3db` shows that a prediction 3 dB off fails it. |
+| DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
 | DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables and the schematic crossing run are not built yet (`hodac:gmid:tables`, `hodac:crossings:integrator1`) |
 
 ## Second review
@@ -24,7 +24,7 @@ These cases were found by reading the plan. Where the part a case concerns is no
 | case | finding | held for the plan | rule and row |
 | --- | --- | --- | --- |
 | 1 | No bench loads OUTP and OUTN, so settling and SNDR can pass on an unloaded block | yes | The second-integrator and adder capacitors and the wiring are in `design/integrator1/params.toml` (`[load]`), the hand sizing of `docs/integrator1.md` counts them, and the current, settling and loopgain benches attach them as switched capacitors on kit transmission gates, connected in phase 2 and reset to VCMO in phase 1. The sndr bench and the tool's sizing are not built yet (`integrator1:spec:sndr`, `hodac:sizing:ota`). |
-| 2 | The kT/C bound counts only the sampling phase, and the planned gate injects the same single-phase noise | yes | In phase 2 the switches and the OTA add about another kT/Cs1 on each side, so the differential noise is about 4kT/(OSR Cs1) and Cs1 = 8kT SNR / (OSR (OL Vref)^2). The gate must inject independent noise in each phase (`hodac:optimiser:step2`, `hodac:gate:ktc`). |
+| 2 | The kT/C bound counts only the sampling phase, and the planned gate injects the same single-phase noise | yes | In phase 2 the switches and the OTA add about another kT/Cs1 on each side, so the differential noise is about 4kT/(OSR Cs1) and Cs1 = 8kT SNR / (OSR (OL Vref)^2). `hodac/capacitors.py` counts both phases and prints the single-phase figure of equation (10) beside it. The kT/C gate injects an independent held sample of kT/Cs1 on each side in each phase and agrees with the prediction to 0.02 dB (`tests/test_ktc_gate.py`, `docs/optimiser.md`). |
 | 3 | The SNDR tone frequency is free, so the third harmonic can fall out of band | yes | The sndr tone sits at an odd bin no higher than 9 of 4096, so harmonics up to the seventh stay in the 64-bin band, and the post step checks the bin (`integrator1:spec:sndr`). |
 | 4 | The quantiser decision instant is undefined, and a zero-delay XSPICE model hides it | yes | A timing diagram gives the sampling edge of each integrator, the adder and the quantiser, and the time at which D is valid before PH2. The coefficients follow from it, and the XSPICE quantiser and DWA get realistic delays (`integrator1:spec:sndr`, `hodac:cell:sar_quantizer`). |
 
