@@ -31,7 +31,7 @@ $(BIN)/hodac: pyproject.toml
 	touch $@
 
 optimise: install
-	$(BIN)/hodac optimise $(CASE) --step 2
+	$(BIN)/hodac optimise $(CASE)
 
 test: install
 	$(BIN)/python -m pytest -rxX

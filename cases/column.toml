@@ -13,6 +13,8 @@ min_capacitor = "2.15 fF"   # smallest cap_cmim that MIM.a and MIM.f allow, 1.14
 gate_energy = "7.2 fJ"      # 10 fF per logic node as in the thesis, at 1.2 V
 cap_matching = "1 %um"      # cap_cmim mismatch of the kit
 cap_density = "1.5 fF/um2"  # cap_cmim area capacitance of the kit
+min_length = "130 nm"       # sg13_lv_nmos
+threshold = "0.35 V"        # sg13_lv_nmos, order of magnitude for the comparator
 
 [sweep]
 topologies = ["feedback", "feed-forward"]

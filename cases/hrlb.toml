@@ -12,6 +12,21 @@ min_capacitor = "50 fF"     # Cs,i for i > 1
 gate_energy = "5 fJ"        # minimum inverter, 10 fF per logic node
 cap_matching = "2.5 %um"
 cap_density = "2 fF/um2"
+min_length = "180 nm"      # the 0.18 um process of the thesis
+threshold = "0.45 V"        # typical of that process, for the comparator
+
+# PUBLISHED CHOICE
+# Table XII gives the power-optimal feed-forward point of the HRLB mode. It is
+# printed beside the tool's choice and is not a limit.
+[published]
+source = "thesis Section 4.2.2, Table XII"
+topology = "feed-forward"
+order = 2
+bits = 5
+osr = 64
+cs1 = "28 pF"
+power = "9.5 uW"
+fom = "0.2 pJ"
 
 [sweep]
 topologies = ["feedback", "feed-forward"]

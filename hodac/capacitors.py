@@ -83,16 +83,6 @@ def matching_bound(case, bits, osr, overload):
 
 
 # LATER INTEGRATORS
-def stage_gains(coefficients, topology):
-    """Gain from the modulator input into integrator i + 1, per integrator, for i = 1 to N - 1."""
-    order = len(coefficients)
-    if topology == "feedback":
-        return (coefficients[0],) + (1.0,) * (order - 2)
-    if topology == "feed-forward":
-        return (1.0,) * (order - 1)
-    raise CapacitorError(f"unknown topology {topology!r}")
-
-
 def later_capacitors(cs1, osr, gains, minimum):
     values = []
     product = 1.0
@@ -127,8 +117,8 @@ def size(case, point):
     unit = max(bounds[binding] / levels, case.min_capacitor_f)
     cs1 = levels * unit
 
-    ntf = modulator.synthesize(point.order, point.hinf)
-    gains = stage_gains(modulator.loop_coefficients(ntf, point.topology), point.topology)
+    gains = modulator.integrator_gains(point.order, point.bits, point.hinf, point.topology,
+                                       modulator.scaling_amplitude(point.overload), case.swing)
     return Capacitors(
         ktc_f=bounds["kT/C"],
         eq10_f=eq10_bound(case, point.osr, point.overload),
@@ -137,5 +127,5 @@ def size(case, point):
         binding=binding,
         unit_f=unit,
         cs1_f=cs1,
-        later_f=later_capacitors(cs1, point.osr, gains, case.min_capacitor_f),
+        later_f=later_capacitors(cs1, point.osr, gains[:-1], case.min_capacitor_f),
     )

@@ -28,8 +28,10 @@ EXAMPLES = {
     "percent": 'a share in % such as "30 %"',
     "matching": 'a matching constant such as "2.5 %um"',
     "density": 'a capacitance density such as "2 fF/um2"',
+    "length": 'a length such as "180 nm"',
+    "power": 'a power such as "9.5 uW"',
 }
-SI_UNITS = {"voltage": "V", "frequency": "Hz", "capacitance": "F", "energy": "J"}
+SI_UNITS = {"voltage": "V", "frequency": "Hz", "capacitance": "F", "energy": "J", "length": "m", "power": "W"}
 
 NUMBER = re.compile(r"\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(.*?)\s*")
 MATCHING_UNIT = re.compile(f"%\\s*{PREFIX_PATTERN}m")
@@ -49,10 +51,14 @@ SPEC_KEYS = {
     "gate_energy": ("energy", Decimal("1e-9"), "above 0 J and at most 1 nJ"),
     "cap_matching": ("matching", Decimal("1e-7"), "above 0 and at most 10 %um"),
     "cap_density": ("density", Decimal("0.1"), "above 0 and at most 100 fF/um2"),
+    "min_length": ("length", Decimal("1e-5"), "above 0 m and at most 10 um"),
+    "threshold": ("voltage", Decimal(5), "above 0 V and at most 5 V"),
 }
 SWEEP_KEYS = ("topologies", "order", "bits", "osr")
 NTF_KEYS = ("order", "bits", "hinf", "reason")
 TOP_KEYS = ("spec", "sweep", "ntf")
+OPTIONAL_KEYS = ("published",)
+PUBLISHED_KEYS = ("source", "topology", "order", "bits", "osr", "cs1", "power", "fom")
 
 
 class CaseError(ValueError):
@@ -81,12 +87,27 @@ class Case:
     gate_energy_j: float
     cap_matching_m: float
     cap_density_f_m2: float
+    min_length_m: float
+    threshold_v: float
     topologies: tuple[str, ...]
     orders: tuple[int, ...]
     bits: tuple[int, ...]
     osrs: tuple[int, ...]
     hinf: dict[tuple[int, int], float] = field(hash=False)
     hinf_reason: dict[tuple[int, int], str] = field(hash=False)
+    published: "Published | None" = None
+
+
+@dataclass(frozen=True)
+class Published:
+    source: str
+    topology: str
+    order: int
+    bits: int
+    osr: int
+    cs1_f: float
+    power_w: float
+    fom_j: float
 
 
 def _show(value):
@@ -144,11 +165,11 @@ def _table(value, key):
     return value
 
 
-def _check_keys(table, allowed, prefix):
+def _check_keys(table, allowed, prefix, optional=()):
     for name in table:
-        if name not in allowed:
+        if name not in allowed and name not in optional:
             detail = "unknown key"
-            close = difflib.get_close_matches(name, allowed, n=1)
+            close = difflib.get_close_matches(name, allowed + optional, n=1)
             if close:
                 detail += f", did you mean {_join(prefix, close[0])}?"
             raise CaseError(detail, _join(prefix, name))
@@ -197,6 +218,12 @@ def _spec(table):
             f"impossible target, reference {_show(table['reference'])} "
             f"is above supply {_show(table['supply'])}",
             "spec.reference",
+        )
+    if values["threshold"] >= values["supply"]:
+        raise CaseError(
+            f"impossible target, threshold {_show(table['threshold'])} "
+            f"is not below supply {_show(table['supply'])}",
+            "spec.threshold",
         )
     return values
 
@@ -280,6 +307,33 @@ def _ntf(rows, orders, bits):
     return hinf, reasons
 
 
+def _published(table):
+    _check_keys(table, PUBLISHED_KEYS, "published")
+    source = table["source"]
+    if not isinstance(source, str) or not source.strip():
+        raise CaseError(f"expected a non-empty string, got {_show(source)}", "published.source")
+    topology = table["topology"]
+    if topology not in TOPOLOGIES:
+        raise CaseError(f'unknown topology {_show(topology)}, expected "feedback" or "feed-forward"',
+                        "published.topology")
+    values = {}
+    for name, kind in (("cs1", "capacitance"), ("power", "power"), ("fom", "energy")):
+        value = _quantity(table[name], kind, f"published.{name}")
+        if not 0 < value < math.inf:
+            raise CaseError(f"out of range, allowed above 0, got {_show(table[name])}", f"published.{name}")
+        values[name] = float(value)
+    return Published(
+        source=source,
+        topology=topology,
+        order=_integer(table["order"], "published.order", *ORDER_LIMITS),
+        bits=_integer(table["bits"], "published.bits", *BITS_LIMITS),
+        osr=_integer(table["osr"], "published.osr", OSR_MINIMUM),
+        cs1_f=values["cs1"],
+        power_w=values["power"],
+        fom_j=values["fom"],
+    )
+
+
 # LOADING
 def load_case(path):
     path = Path(path)
@@ -298,10 +352,11 @@ def load_case(path):
         raise CaseError(f"invalid TOML, {error}", path=path) from None
 
     try:
-        _check_keys(document, TOP_KEYS, "")
+        _check_keys(document, TOP_KEYS, "", OPTIONAL_KEYS)
         spec = _spec(_table(document["spec"], "spec"))
         topologies, orders, bits, osrs = _sweep(_table(document["sweep"], "sweep"))
         hinf, reasons = _ntf(document["ntf"], orders, bits)
+        published = _published(_table(document["published"], "published")) if "published" in document else None
     except CaseError as error:
         raise error.at(path) from None
 
@@ -318,10 +373,13 @@ def load_case(path):
         gate_energy_j=float(spec["gate_energy"]),
         cap_matching_m=float(spec["cap_matching"]),
         cap_density_f_m2=float(spec["cap_density"]),
+        min_length_m=float(spec["min_length"]),
+        threshold_v=float(spec["threshold"]),
         topologies=topologies,
         orders=orders,
         bits=bits,
         osrs=osrs,
         hinf=hinf,
         hinf_reason=reasons,
+        published=published,
     )

@@ -4,15 +4,10 @@ import time
 from pathlib import Path
 
 from hodac import case as case_file
-from hodac import capacitors, modulator, optimise
-
-BUILT_STEPS = (1, 2)
+from hodac import capacitors, modulator, optimise, power
 
 
 def run_optimise(args):
-    if args.step not in BUILT_STEPS:
-        print(f"hodac: Step {args.step} is not built yet, Steps 1 and 2 run", file=sys.stderr)
-        return 2
     started = time.perf_counter()
     case = case_file.load_case(args.case)
     points, kept = optimise.step1(case)
@@ -24,6 +19,12 @@ def run_optimise(args):
     if args.step >= 2:
         rows, columns = optimise.step2(case, kept), optimise.STEP2_COLUMNS
         files["step2.csv"] = optimise.csv_text(rows, columns=columns)
+    if args.step >= 3:
+        powered = optimise.step3(case, rows)
+        chosen = optimise.choices(case, powered)
+        files["step3.csv"] = optimise.csv_text(powered, columns=optimise.STEP3_COLUMNS)
+        files["step3.md"] = optimise.report_markdown(case, powered, chosen)
+        files["power.png"] = optimise.power_plot(case, powered)
     elapsed = time.perf_counter() - started
 
     folder = Path(args.out) if args.out else Path("build") / "optimise" / case.name
@@ -31,10 +32,28 @@ def run_optimise(args):
     target = case.sndr_db + modulator.CUT_MARGIN_DB
     print(f"{case.name}: Step 1 keeps {len(kept)} of {len(points)} combinations "
           f"with SQNR at OL of at least {target:.1f} dB (SNDR {case.sndr_db:g} dB + {modulator.CUT_MARGIN_DB:g} dB)")
-    if args.step >= 2:
+    if args.step == 2:
         print(f"Step 2 sizes Cs1 for SNR {case.sndr_db:g} dB at OL with both phases of kT/C noise "
               f"at {case.temperature_k:g} K; eq. (10) is the single-phase figure")
-    print(optimise.format_table(rows, columns))
+    if args.step <= 2:
+        print(optimise.format_table(rows, columns))
+    else:
+        ordered = sorted(powered, key=lambda row: row.budget.total_w)
+        print(f"Step 3, the least power first ({len(ordered)} combinations, full table in step3.md):")
+        print(optimise.format_table(ordered[:10], optimise.STEP3_COLUMNS))
+        for topology in case.topologies:
+            if topology in chosen:
+                best = chosen[topology]
+                print(f"least {topology}: N={best.order} B={best.bits} OSR={best.osr}, {best.total_uw:.4g} uW")
+        winner = chosen["overall"]
+        print(f"chosen: {winner.topology} N={winner.order} B={winner.bits} OSR={winner.osr}, "
+              f"Cs1 {winner.capacitors.cs1_f * 1e12:.4g} pF")
+        for line in optimise.breakdown(case, winner):
+            print(f"  {line}")
+        if case.published is not None:
+            header, compared = optimise.comparison(case, winner, powered)
+            print(f"beside {case.published.source}:")
+            print(optimise.format_rows(header, compared))
     print(f"written: {', '.join(str(folder / name) for name in files)} ({elapsed:.1f} s)")
     return 0
 
@@ -42,17 +61,17 @@ def run_optimise(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hodac")
     commands = parser.add_subparsers(dest="command", required=True)
-    optimiser = commands.add_parser("optimise", help="architecture sweep of one case file")
+    optimiser = commands.add_parser("optimise", help="architecture, capacitors and power of one case file")
     optimiser.add_argument("case")
-    optimiser.add_argument("--step", type=int, choices=(1, 2, 3), default=1,
-                           help="last step to run (Steps 1 and 2 are built)")
+    optimiser.add_argument("--step", type=int, choices=(1, 2, 3), default=3,
+                           help="last step to run, default 3")
     optimiser.add_argument("--out", help="output folder, default build/optimise/CASE")
     args = parser.parse_args(argv)
 
     try:
         return run_optimise(args)
     except (case_file.CaseError, optimise.EmptySolutionSpace, modulator.ModulatorError,
-            capacitors.CapacitorError) as error:
+            capacitors.CapacitorError, power.PowerError) as error:
         print(f"hodac: {error}", file=sys.stderr)
         return 2
 

@@ -206,15 +206,18 @@ def quantise(value, bits):
     return float(min(max(2.0 * math.floor(value / 2.0 + 1e-9) + 1.0, -full_scale), full_scale))
 
 
-def simulate_loop(inputs, coefficients, topology, bits, quantiser=None):
+def simulate_loop(inputs, coefficients, topology, bits, quantiser=None, states=None):
     """Difference equations of the delaying-integrator chain, one output code per input sample.
 
     quantiser(y, n) replaces the quantiser, for linear checks of the loop.
+    A list given as states receives the integrator states of every sample.
     """
     order = len(coefficients)
     state = [0.0] * order
     codes = np.empty(len(inputs))
     for n, u in enumerate(inputs):
+        if states is not None:
+            states.append(tuple(state))
         if topology == "feedback":
             y = state[-1]
         else:
@@ -254,3 +257,55 @@ def sweep(case):
         for bits in case.bits
         for osr in case.osrs
     ]
+
+
+# INTEGRATOR SCALING
+# At OL itself some feedback loops of the difference equations diverge, and
+# others show the excursions of overload, so the states are read 0.5 dB below,
+# one step of the overload grid.
+SCALING_SAMPLES = 8192
+SCALING_BACKOFF_DB = 0.5
+DIVERGED = 100.0  # a state above this share of full scale has left the loop's range
+
+
+def scaling_amplitude(overload):
+    return overload * 10.0 ** (-SCALING_BACKOFF_DB / 20.0)
+
+
+@lru_cache(maxsize=None)
+def loop_states(order, bits, hinf, topology, amplitude):
+    """Integrator states after the warm-up, one row per sample, as a share of full scale."""
+    ntf = synthesize(order, hinf)
+    coefficients = loop_coefficients(ntf, topology)
+    full_scale = levels(bits)
+    n = np.arange(SCALING_SAMPLES + SEARCH_WARMUP)
+    tone = amplitude * full_scale * np.sin(2.0 * math.pi * SEARCH_TONE_BIN / SEARCH_SAMPLES * n)
+    states = []
+    simulate_loop(tone, coefficients, topology, bits, states=states)
+    record = np.array(states[SEARCH_WARMUP:]) / full_scale
+    record.setflags(write=False)
+    return record
+
+
+def state_peaks(order, bits, hinf, topology, amplitude):
+    """Largest magnitude of each integrator state with a tone at amplitude."""
+    peaks = np.max(np.abs(loop_states(order, bits, hinf, topology, amplitude)), axis=0)
+    if not np.all(peaks < DIVERGED):
+        raise ModulatorError(f"{topology} N={order} B={bits} diverges with a tone at {amplitude:.3f} of full scale")
+    return tuple(float(peak) for peak in peaks)
+
+
+def integrator_gains(order, bits, hinf, topology, amplitude, swing):
+    """Gain Cs,i/Ci,i of each integrator once every state is scaled to swing at the given tone.
+
+    The gain of integrator 1 includes the input weight of the chain, so the
+    product of the first i gains is the in-band gain from the modulator input
+    to the output of integrator i, up to the integrations.
+    """
+    peaks = state_peaks(order, bits, hinf, topology, amplitude)
+    if not all(peak > 0.0 for peak in peaks):
+        raise ModulatorError(f"an integrator state of N={order} B={bits} never moves, so it cannot be scaled")
+    scales = [swing / peak for peak in peaks]
+    ntf = synthesize(order, hinf)
+    weight = loop_coefficients(ntf, topology)[0] if topology == "feedback" else 1.0
+    return tuple([scales[0] * weight] + [scales[i] / scales[i - 1] for i in range(1, order)])

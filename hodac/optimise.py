@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import io
 import math
 import os
@@ -6,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from hodac import capacitors, modulator
+from hodac import capacitors, modulator, power
 
 COLUMNS = (
     ("topology", "topology", "{}"),
@@ -102,6 +103,10 @@ def step2(case, kept):
 def format_table(points, columns=COLUMNS):
     header = [title for _, title, _ in columns]
     rows = [[style.format(getattr(point, name)) for name, _, style in columns] for point in points]
+    return format_rows(header, rows)
+
+
+def format_rows(header, rows):
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     lines = ["  ".join(cell.rjust(width) for cell, width in zip(header, widths))]
     lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
@@ -128,10 +133,10 @@ def write_files(folder, files):
     folder.mkdir(parents=True, exist_ok=True)
     staged = []
     try:
-        for name, text in files.items():
+        for name, content in files.items():
             handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.")
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
+            with os.fdopen(handle, "wb" if isinstance(content, bytes) else "w") as stream:
+                stream.write(content)
             staged.append((temporary, folder / name))
         for temporary, final in staged:
             os.replace(temporary, final)
@@ -139,3 +144,208 @@ def write_files(folder, files):
         for temporary, _ in staged:
             if os.path.exists(temporary):
                 os.unlink(temporary)
+
+
+# STEP 3
+MICRO = 1e6
+PICO = 1e12
+STEP3_COLUMNS = (
+    ("topology", "topology", "{}"),
+    ("order", "N", "{}"),
+    ("bits", "B", "{}"),
+    ("osr", "OSR", "{}"),
+    ("overload", "OL", "{:.3f}"),
+    ("cs1_ff", "Cs1 (fF)", "{:.1f}"),
+    ("binding", "binding", "{}"),
+    ("ota", "OTA", "{}"),
+    ("quantiser", "quantiser", "{}"),
+    ("static_uw", "static (uW)", "{:.4g}"),
+    ("dynamic_uw", "dynamic (uW)", "{:.4g}"),
+    ("quantiser_uw", "quantiser (uW)", "{:.4g}"),
+    ("dwa_uw", "DWA (uW)", "{:.4g}"),
+    ("total_uw", "total (uW)", "{:.4g}"),
+    ("fom_pj", "FoM (pJ/step)", "{:.4g}"),
+)
+
+
+@dataclass(frozen=True)
+class Powered:
+    sized: Sized
+    budget: power.Budget
+
+    def __getattr__(self, name):
+        if name in ("sized", "budget"):
+            raise AttributeError(name)
+        return getattr(self.sized, name)
+
+    @property
+    def ota(self):
+        return self.budget.ota
+
+    @property
+    def quantiser(self):
+        return self.budget.quantiser
+
+    @property
+    def static_uw(self):
+        return self.budget.static_w * MICRO
+
+    @property
+    def dynamic_uw(self):
+        return self.budget.dynamic_w * MICRO
+
+    @property
+    def quantiser_uw(self):
+        return self.budget.quantiser_w * MICRO
+
+    @property
+    def dwa_uw(self):
+        return self.budget.dwa_w * MICRO
+
+    @property
+    def total_uw(self):
+        return self.budget.total_w * MICRO
+
+    @property
+    def fom_pj(self):
+        return self.budget.fom_j * PICO
+
+
+def step3(case, sized):
+    return [Powered(row, power.budget(case, row.point, row.capacitors)) for row in sized]
+
+
+def choose(rows):
+    """Least total power; of equal totals the first row in sweep order wins."""
+    if not rows:
+        raise EmptySolutionSpace("no combination is left to choose from")
+    return min(rows, key=lambda row: row.budget.total_w)
+
+
+def choices(case, rows):
+    """The overall choice and the choice of each topology that has rows."""
+    chosen = {"overall": choose(rows)}
+    for topology in case.topologies:
+        mine = [row for row in rows if row.topology == topology]
+        if mine:
+            chosen[topology] = choose(mine)
+    return chosen
+
+
+def breakdown(case, row):
+    total = row.budget.total_w
+    terms = [
+        (f"static, {row.ota} OTAs", row.budget.static_w),
+        ("dynamic", row.budget.dynamic_w),
+        (f"quantiser, {row.quantiser}", row.budget.quantiser_w),
+        ("DWA", row.budget.dwa_w),
+    ]
+    lines = [f"{name}: {value * MICRO:.4g} uW ({100 * value / total:.1f} %)" for name, value in terms]
+    lines.append(f"total: {total * MICRO:.4g} uW at fs = {row.budget.fs_hz / 1e3:.4g} kHz, "
+                 f"FoM {row.budget.fom_j * PICO:.4g} pJ per conversion step (ENOB {power.enob(case):.2f})")
+    return lines
+
+
+def published_rows(case, rows):
+    """The published point as the tool sizes it, and with the published Cs1, when Step 1 keeps it."""
+    published = case.published
+    key = (published.topology, published.order, published.bits, published.osr)
+    row = next((row for row in rows if (row.topology, row.order, row.bits, row.osr) == key), None)
+    if row is None:
+        return None, None
+    gains = row.budget.gains
+    later = capacitors.later_capacitors(published.cs1_f, published.osr, gains[:-1], case.min_capacitor_f)
+    levels = modulator.levels(published.bits)
+    sizes = dataclasses.replace(row.capacitors, cs1_f=published.cs1_f, unit_f=published.cs1_f / levels,
+                                later_f=later)
+    return row, power.budget(case, row.point, sizes)
+
+
+def comparison(case, chosen, rows):
+    """The choice beside the published one, as rows of the same columns."""
+    published = case.published
+    header = ("", "topology", "N", "B", "OSR", "Cs1 (pF)", "power (uW)", "FoM (pJ/step)")
+
+    def line(label, topology, order, bits, osr, cs1, total, fom):
+        return (label, topology, str(order), str(bits), str(osr), f"{cs1 * PICO:.3g}", f"{total * MICRO:.3g}",
+                f"{fom * PICO:.3g}")
+
+    lines = [line("hodac choice", chosen.topology, chosen.order, chosen.bits, chosen.osr, chosen.capacitors.cs1_f,
+                  chosen.budget.total_w, chosen.budget.fom_j)]
+    row, forced = published_rows(case, rows)
+    point = (published.topology, published.order, published.bits, published.osr)
+    if row is None:
+        lines.append(("hodac at the published point", *map(str, point), "not kept by Step 1", "", ""))
+    else:
+        lines.append(line("hodac at the published point", *point, row.capacitors.cs1_f, row.budget.total_w,
+                          row.budget.fom_j))
+        lines.append(line("the same with the published Cs1", *point, published.cs1_f, forced.total_w,
+                          forced.fom_j))
+    lines.append(line("published", *point, published.cs1_f, published.power_w, published.fom_j))
+    return header, lines
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "| " + " | ".join("---" for _ in header) + " |"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def report_markdown(case, rows, chosen):
+    columns = STEP3_COLUMNS
+    table = markdown_table([title for _, title, _ in columns],
+                           [[style.format(getattr(row, name)) for name, _, style in columns] for row in rows])
+    winner = chosen["overall"]
+    lines = [
+        f"<!-- generated by hodac optimise {case.path} --step 3, do not edit -->",
+        "",
+        f"# Step 3 of {case.name}",
+        "",
+        f"The least total power is {winner.budget.total_w * MICRO:.4g} uW for {winner.topology} "
+        f"N = {winner.order}, B = {winner.bits}, OSR = {winner.osr} with Cs1 = {winner.capacitors.cs1_f * PICO:.4g} pF.",
+        "",
+        "## Breakdown of the choice",
+        "",
+    ]
+    lines += [f"- {line}" for line in breakdown(case, winner)]
+    lines += ["", "## Choice of each topology", ""]
+    lines.append(markdown_table(("topology", "N", "B", "OSR", "total (uW)"), [
+        (topology, str(row.order), str(row.bits), str(row.osr), f"{row.total_uw:.4g}")
+        for topology, row in chosen.items() if topology != "overall"]))
+    if case.published is not None:
+        header, compared = comparison(case, winner, rows)
+        lines += ["", f"## Beside {case.published.source}", "", markdown_table(header, compared)]
+    lines += ["", "## Every combination", "", table, ""]
+    return "\n".join(lines)
+
+
+def power_plot(case, rows):
+    """PNG bytes of total power against OSR for each (N, B), one panel per topology."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    topologies = [topology for topology in case.topologies if any(row.topology == topology for row in rows)]
+    figure, axes = pyplot.subplots(1, len(topologies), figsize=(5.5 * len(topologies), 4.2), squeeze=False,
+                                   sharey=True)
+    for axis, topology in zip(axes[0], topologies):
+        pairs = sorted({(row.order, row.bits) for row in rows if row.topology == topology})
+        for order, bits in pairs:
+            line = sorted((row.osr, row.total_uw) for row in rows
+                          if row.topology == topology and (row.order, row.bits) == (order, bits))
+            axis.plot([osr for osr, _ in line], [total for _, total in line], marker="o",
+                      label=f"N={order}, B={bits}")
+        axis.set_xscale("log", base=2)
+        axis.set_yscale("log")
+        axis.set_xlabel("OSR")
+        axis.set_title(topology)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7, ncol=2)
+    axes[0][0].set_ylabel("total power (uW)")
+    figure.suptitle(f"{case.name}: Step 3 total power")
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
+    return buffer.getvalue()

@@ -139,6 +139,17 @@ def test_column_is_set_by_the_minimum_capacitor(column, column_point):
     assert sizes.later_f == (pytest.approx(2.15e-15),)
 
 
+def test_later_capacitor_uses_the_scaled_gain():
+    case = case_file.load_case(HRLB)
+    point = modulator.evaluate(case, "feedback", 2, 5, 64)
+    sizes = capacitors.size(case, point)
+    amplitude = modulator.scaling_amplitude(point.overload)
+    gain = modulator.integrator_gains(2, 5, point.hinf, "feedback", amplitude, case.swing)[0]
+    expected = sizes.cs1_f * math.pi**2 / (3 * 64**2 * gain**2)
+    assert expected > case.min_capacitor_f
+    assert sizes.later_f == (pytest.approx(expected),)
+
+
 def test_hrlb_is_set_by_kt_over_c():
     case = case_file.load_case(HRLB)
     point = modulator.evaluate(case, "feed-forward", 2, 5, 64)
@@ -160,11 +171,27 @@ def test_third_integrator_by_hand():
     assert values[1] == pytest.approx(1.18907e-15, rel=1e-4)
 
 
-def test_stage_gains_follow_the_topology():
-    assert capacitors.stage_gains((0.4, 1.1, 0.7), "feedback") == (0.4, 1.0)
-    assert capacitors.stage_gains((2.0, 1.0), "feed-forward") == (1.0,)
-    with pytest.raises(capacitors.CapacitorError, match="unknown topology"):
-        capacitors.stage_gains((1.0, 1.0), "ring")
+def test_gains_scale_each_state_to_the_swing():
+    ntf = modulator.synthesize(2, 3.5)
+    for topology, weight in (("feed-forward", 1.0), ("feedback", modulator.loop_coefficients(ntf, "feedback")[0])):
+        peaks = modulator.state_peaks(2, 3, 3.5, topology, 0.9)
+        gains = modulator.integrator_gains(2, 3, 3.5, topology, 0.9, 0.3)
+        assert gains[0] == pytest.approx(0.3 / peaks[0] * weight)
+        assert gains[1] == pytest.approx(peaks[0] / peaks[1])
+
+
+def test_loop_that_diverges_is_refused():
+    # this loop runs away at its OL, and stays within 3 times full scale 0.5 dB lower
+    overload = modulator.overload_level(3, 4, 6.0).level
+    with pytest.raises(modulator.ModulatorError, match="diverges"):
+        modulator.state_peaks(3, 4, 6.0, "feedback", overload)
+    assert max(modulator.state_peaks(3, 4, 6.0, "feedback", modulator.scaling_amplitude(overload))) < 3.0
+
+
+def test_state_that_never_moves_is_refused(monkeypatch):
+    monkeypatch.setattr(modulator, "state_peaks", lambda *args: (0.5, 0.0))
+    with pytest.raises(modulator.ModulatorError, match="never moves"):
+        modulator.integrator_gains(2, 3, 3.5, "feed-forward", 0.9, 0.3)
 
 
 # BAD INPUT

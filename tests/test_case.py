@@ -47,6 +47,8 @@ def test_good_case_converts_every_field():
     assert case.gate_energy_j == 5e-15
     assert case.cap_matching_m == 2.5e-8
     assert case.cap_density_f_m2 == 2e-3
+    assert case.min_length_m == 1.8e-7
+    assert case.threshold_v == 0.45
     assert case.topologies == ("feedback", "feed-forward")
     assert case.orders == (2, 3)
     assert case.bits == (1, 2)
@@ -70,6 +72,8 @@ def test_good_case_converts_every_field():
         ("2.5 % um", "matching", 2.5e-8),
         ("2 fF/um^2", "density", 2e-3),
         ("0.002 F/m2", "density", 2e-3),
+        ("0.13 um", "length", 1.3e-7),
+        ("180 nm", "length", 1.8e-7),
     ],
 )
 def test_quantity_forms(text, kind, value):
@@ -122,6 +126,10 @@ def test_invalid_toml(tmp_path):
         ('gate_energy = "5 fJ"', 'gate_energy = "-5 fJ"', "spec.gate_energy", "above 0 J"),
         ('cap_matching = "2.5 %um"', 'cap_matching = "10.1 %um"', "spec.cap_matching", "10 %um"),
         ('cap_density = "2 fF/um2"', 'cap_density = "101 fF/um2"', "spec.cap_density", "100 fF/um2"),
+        ('min_length = "180 nm"', 'min_length = "10.1 um"', "spec.min_length", "at most 10 um"),
+        ('min_length = "180 nm"', 'min_length = "180 nF"', "spec.min_length", "length"),
+        ('threshold = "450 mV"', 'threshold = "1.0 V"', "spec.threshold", "not below supply"),
+        ('threshold = "450 mV"', 'threshold = "0 V"', "spec.threshold", "above 0 V"),
         ("hinf = 1.5", "hinf = 4", "ntf[0].hinf", "below 4"),
         ("hinf = 1.5", "hinf = 1", "ntf[0].hinf", "above 1"),
         ("hinf = 1.5", 'hinf = "1.5"', "ntf[0].hinf", "number"),
@@ -162,6 +170,8 @@ def test_missing_section(tmp_path):
         ('gate_energy = "5 fJ"', 'gate_energy = "1 nJ"'),
         ('cap_matching = "2.5 %um"', 'cap_matching = "10 % um"'),
         ('cap_density = "2 fF/um2"', 'cap_density = "100 fF/um^2"'),
+        ('min_length = "180 nm"', 'min_length = "10 um"'),
+        ('threshold = "450 mV"', 'threshold = "999 mV"'),
         ("hinf = 1.5", "hinf = 3.999"),
         ("hinf = 1.5", "hinf = 1.001"),
         ("osr = [12, 128]", "osr = [2, 2]"),

@@ -11,6 +11,8 @@ min_capacitor = "50 fF"
 gate_energy = "5 fJ"
 cap_matching = "1 %um"
 cap_density = "1.5 fF/um2"
+min_length = "130 nm"
+threshold = "0.35 V"
 
 [sweep]
 topologies = ["feedback", "feed-forward"]

@@ -9,6 +9,8 @@ min_capacitor = "50fF"
 gate_energy = "5 fJ"
 cap_matching = "2.5 %um"
 cap_density = "2 fF/um2"
+min_length = "180 nm"
+threshold = "450 mV"
 
 [sweep]
 topologies = ["feedback", "feed-forward"]

@@ -13,6 +13,8 @@ min_capacitor = "0.1 fF"
 gate_energy = "5 fJ"
 cap_matching = "1 %um"
 cap_density = "1.5 fF/um2"
+min_length = "180 nm"
+threshold = "0.45 V"
 
 [sweep]
 topologies = ["feed-forward"]

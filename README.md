@@ -2,26 +2,26 @@
 
 HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel switched-capacitor delta-sigma modulators for CMOS image sensors. It follows the three-step power optimisation of the reconfigurable biopotential ADC thesis (Chapter 3, Section 3.2) and proves each sizing on blocks drawn in IHP SG13G2 with 1.2 V core devices.
 
-The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Step 2 sizes the first sampling capacitor Cs1 of each kept combination as the largest of three bounds: kT/C noise of both clock phases at the overload level, DAC matching with first-order DWA, and the case's minimum capacitor for each of the 2^B - 1 units. The later integrators follow from Cs1 by equation (18) of the thesis. Step 3 (the power model) is not built yet, and `signoff/pending` lists it.
+The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Step 2 sizes the first sampling capacitor Cs1 of each kept combination as the largest of three bounds: kT/C noise of both clock phases at the overload level, DAC matching with first-order DWA, and the case's minimum capacitor for each of the 2^B - 1 units. The later integrators follow from Cs1 by equation (18) of the thesis. Step 3 adds the power of each point (static OTA power for current-mirror, folded-cascode and class-AB OTAs, dynamic power, a comparator, flash or SAR quantiser and the DWA logic) and chooses the least, with its figure of merit.
 
 The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized from the calculation in `docs/integrator1.md`, drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
 
 ## Running
 
-Two commands do all set-up on a fresh Debian machine, as root. The first runs Steps 1 and 2 on the thesis HRLB case (`cases/hrlb.toml`), the second runs the tests.
+Two commands do all set-up on a fresh Debian machine, as root. The first runs all three steps on the thesis HRLB case (`cases/hrlb.toml`) and prints the chosen point beside the published one (thesis Section 4.2.2, Table XII), the second runs the tests.
 
 ```
 make optimise
 make test
 ```
 
-`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE --step 2` (`--step 1` stops after the sweep). The kept combinations are printed and written to `build/optimise/CASE/step1.csv`, every combination with the reason it was dropped goes to `step1_sweep.csv`, and the capacitor bounds, the binding one, Cs1 and Cs,i of each kept combination go to `step2.csv`. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written.
+`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE`, which runs all three steps (`--step 1` or `--step 2` stops earlier). Everything goes to `build/optimise/CASE/`: the kept combinations to `step1.csv`, every combination with the reason it was dropped to `step1_sweep.csv`, the capacitor bounds, the binding one, Cs1 and Cs,i to `step2.csv`, the power terms of every point to `step3.csv`, the breakdown of the choice and the full table to `step3.md`, and total power against OSR to `power.png`. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written.
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
 The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners.
 
-The plan lists pandas, matplotlib and spicelib as well. Nothing imports them yet, so they are not installed, and ngspice runs as a subprocess.
+matplotlib draws `power.png`. The plan lists pandas and spicelib as well. Nothing imports them yet, so they are not installed, and ngspice runs as a subprocess.
 
 ## Sign-off
 
@@ -40,16 +40,19 @@ The project is signed off with `signoff`, a tool that must be on PATH (`make sig
 | `spec.gate_energy` | J | switching energy of a minimum gate |
 | `spec.cap_matching` | %um | capacitor matching constant |
 | `spec.cap_density` | F/m2 (fF/um2) | capacitance per area |
+| `spec.min_length` | m | minimum gate length, for the comparator power |
+| `spec.threshold` | V | threshold voltage, for the comparator power, below supply |
 | `sweep.topologies` | | `feedback`, `feed-forward` |
 | `sweep.order`, `sweep.bits`, `sweep.osr` | | inclusive ranges, OSR over the powers of two inside |
 | `[[ntf]]` | | `order`, `bits`, `hinf` and a written `reason`, one row per (N, B) |
+| `[published]` | | optional: `source`, `topology`, `order`, `bits`, `osr`, `cs1`, `power`, `fom` of a published design, printed beside the choice |
 
-Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`. Every key is required and an unknown key is an error.
+Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`. Every key but `[published]` is required and an unknown key is an error.
 
 ## Documents
 
-- `docs/optimiser.md`: Steps 1 and 2, the SQNR and kT/C gates and their results.
-- `docs/power-model.md`: the kT/C and DAC-matching bounds of Step 2 and their derivation.
+- `docs/optimiser.md`: the three steps, the HRLB proof, the SQNR and kT/C gates and their results.
+- `docs/power-model.md`: the capacitor bounds of Step 2 and the power model of Step 3, with their derivations.
 - `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
 - `docs/integrator1.md`: the first cut of integrator1, its hand sizing and its results.
 - `docs/review.md`: the design-review findings and the test that covers each.

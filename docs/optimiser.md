@@ -22,6 +22,34 @@ Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The values tha
 
 Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the kT/C bound with both clock phases counted, the DAC-matching bound with first-order DWA and M times the minimum capacitor. `docs/power-model.md` derives the bounds and gives the figures of both cases. The single-phase figure of the thesis's equation (10) is printed beside the kT/C bound. `hodac optimise CASE --step 2` writes them with the binding bound, Cu, Cs1 and Cs,i to `step2.csv`.
 
+## Step 3, power and the choice
+
+Step 3 gives every point of Step 2 a power budget (static OTA power, dynamic power, quantiser and DWA, derived in `docs/power-model.md`) and chooses the least total, overall and for each topology. Of equal totals the first point in sweep order wins, and a sweep with nothing left to choose from is an error. `hodac optimise CASE` (all three steps, the default) writes `step3.csv` (every point), `step3.md` (the breakdown of the choice, the choice of each topology, the comparison with a published point where the case gives one, and the full table) and `power.png` (total power against OSR for each (N, B), one panel per topology).
+
+### HRLB proof
+
+`make optimise` runs Step 3 on `cases/hrlb.toml` with the case's own inputs (1 V supply and reference, 30 % swing, 50 fF minimum capacitor, 5 fJ per switched gate, ENOB 16 in 256 Hz, OSR 16 to 128, N up to 4, B up to 5). It prints:
+
+| | topology | N | B | OSR | Cs1 (pF) | power (uW) | FoM (pJ/step) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hodac choice | feed-forward | 2 | 5 | 64 | 3.37 | 1.34 | 0.0399 |
+| hodac at the published point | feed-forward | 2 | 5 | 64 | 3.37 | 1.34 | 0.0399 |
+| the same with the published Cs1 | feed-forward | 2 | 5 | 64 | 28 | 6.33 | 0.189 |
+| published (Table XII) | feed-forward | 2 | 5 | 64 | 28 | 9.5 | 0.2 |
+
+The tool chooses the published (N, B, OSR). The breakdown of the choice is 0.599 uW static (current-mirror OTAs, 45 %), 0.268 uW dynamic (20 %), 0.356 uW for the SAR quantiser (27 %) and 0.116 uW for the DWA (9 %), at fs = 32.8 kHz. The FoM uses ENOB 16, the case's target. The second point, feed-forward N = 3, B = 5, OSR 32, is only 2.6 % higher (1.374 uW), and feed-forward beats feedback at every (N, B) that both keep, as in the thesis. The least feedback point is N = 2, B = 5, OSR 64 at 2.76 uW.
+
+The comparison is not a gate. The figures differ for two reasons:
+
+- Cs1. Our kT/C bound at (2, 5, 64) is 3.37 pF with both phases and 1.69 pF with the sampling phase of equation (10) alone. The 28 pF of Table XII is 8.3 times the first. No reading of equations (9), (10) and (13) that we tried gives it: a tone amplitude of OL Vref/2, as in the normalisation of Section 3.2.5.4, gives 6.75 pF (one phase) or 13.5 pF (both), and an amplitude of 30 % of Vref gives 18.7 pF or 37.5 pF. The extraction also drops decimal points in the same table (LRHB reads 02 in Table XII and 0.2 in Table XIII), so 2.8 pF cannot be ruled out.
+- The power model. With the published Cs1 at the published point the model gives 6.33 uW, 33 % under the published 9.5 uW. Table III (the OTA coefficients) is missing from our copy and was derived here, equation (37) of the comparator had to be rebuilt, and the last integrator's load is taken as zero.
+
+The choice is close. With our smaller Cs1 the quantiser and DWA terms, which grow with fs and not with Cs1, are a third of the total, so halving the OSR almost pays for the lower OL of the third-order loop (0.940 against 0.993). The 50 nA floor on the OTA currents of Section 3.2.5.7 decides it. In a run of the same model without the floor, made while it was built and not kept, the class-AB OTA with F = 0.25 was allowed at these currents and the tool chose (3, 5, 32), 9 % below (2, 5, 64).
+
+### Column case
+
+On `cases/column.toml` Step 3 chooses feed-forward N = 3, B = 5, OSR 8 at 144.6 uW, and the column's own point (feed-forward N = 2, B = 3, OSR 32) needs 299.9 uW. At fs of 5 to 20 MHz the comparator term of equation (37) dominates both (116.4 uW of the choice and 277.2 uW of the column point), while the OTAs take 2.5 uW and 2.7 uW. That term is the least certain of the model (its form was rebuilt and its constants come from the thesis's reference [41]), so the column keeps its N = 2, B = 3, OSR 32 of the architecture, and the choice is not used until the comparator of the kit is characterised. The OTA term is far from the drawn block too: the OTA of integrator1 alone draws 246.7 uA at 1.2 V in the sign-off run at tt (296 uW, `docs/integrator1.md`), against 2.7 uW for the two OTAs of the model, because its Cs is 11 times the tool's 15 fF (set by the coefficient row), its load includes the next stage and the wiring, and its input pair is not in weak inversion.
+
 ## SQNR gate
 
 The SQNR prediction is held to ngspice runs of ideal behavioural modulators (`tests/test_sqnr_gate.py`). The deck (`hodac/behavioural.py` with the cells of `hodac/spice/behavioural.lib`) builds each integrator as a unit delay of two track-and-hold stages, an XSPICE `aswitch` into 1 pF with a B-source buffer, clocked by two non-overlapping phases. The loop arithmetic and the quantiser are B-sources. The input is held in the same way, so every state and the quantiser input are constant during PH1 and the code is read once per period. The feedback loop uses distributed DAC feedback with the input weighted as the first DAC coefficient, and the feed-forward loop feeds the input forward to the quantiser. The coefficients come from the NTF denominator written in powers of (z - 1), and `tests/test_modulator.py` shows that both loops give the synthesised NTF impulse response and a unit-DC signal transfer.

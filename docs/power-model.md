@@ -6,7 +6,7 @@ The power of a modulator follows from its capacitors, so the model starts with t
 - DAC matching with first-order DWA,
 - the case's minimum capacitor, once for each of the M = 2^B - 1 DAC units.
 
-The unit is then Cu = max(bound / M, Cmin) and Cs1 = M Cu, so Cs1 is always a whole number of units and no unit is below the minimum. `hodac/capacitors.py` implements the bounds, and `hodac optimise CASE --step 2` prints them beside the Step 1 table.
+The unit is then Cu = max(bound / M, Cmin) and Cs1 = M Cu, so Cs1 is always a whole number of units and no unit is below the minimum. `hodac/capacitors.py` implements the bounds, and `hodac optimise CASE --step 2` prints them beside the Step 1 table (and `step2.csv` holds them after any run of two or three steps).
 
 Throughout, Vref is the differential full scale of the DAC (REFP - REFN for integrator1) and OL is the overload level of Step 1 as a share of it, so the largest input is a sine of amplitude OL Vref with power (OL Vref)^2 / 2.
 
@@ -62,15 +62,81 @@ The sampling noise of integrator i (i > 1) reaches the input through the integra
 
     Cs,i = Cs1 pi^(2i-2) / ((2i - 1) OSR^(2i-2) prod_{j<i} g_j^2)
 
-and each Cs,i is at least the minimum capacitor. The gains are those of the loop that `hodac.modulator` realises, a chain of delaying integrators without swing scaling: the input weight a1 and then 1 for feedback, and 1 throughout for feed-forward. Scaling for the integrator swing will lower the gains and raise Cs,i when it is added. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand.
+and each Cs,i is at least the minimum capacitor. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which every integrator output swings over the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
 
-## Results
+## Results of Step 2
 
 `make optimise` on `cases/hrlb.toml` and `.venv/bin/hodac optimise cases/column.toml --step 2`:
 
 | case | point | kT/C | eq. (10) | matching | minimum | binding | Cs1 | Cs,2 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 1550 fF | kT/C | 3374 fF (31 x 108.8 fF) | 50 fF |
+| hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 1550 fF | kT/C | 3374 fF (31 x 108.8 fF) | 119.2 fF feedback, 50 fF feed-forward |
 | column | both topologies, N = 2, B = 3, OSR 32, OL 0.958 | 8.4 fF | 4.2 fF | 0.011 fF | 15.0 fF | minimum | 15.0 fF (7 x 2.15 fF) | 2.15 fF |
 
 In the column case the minimum capacitor binds for 33 of the 40 kept combinations and kT/C for the 7 others. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
+
+## Step 3, power
+
+Each point that Step 2 sizes gets a power budget of four terms, as in equation (19) of the thesis (Sections 3.2.4 to 3.2.9, Table IV): the static power of the OTAs, the dynamic power of the switched capacitors, the quantiser and the DWA logic. `hodac/power.py` implements them and `hodac optimise CASE` chooses the point with the least total. The sampling frequency is fs = 2 BW OSR.
+
+### Integrator scaling
+
+The loop of `hodac.modulator` is a chain of unscaled integrators. Before any capacitor ratio can be given, each state is scaled so that its largest magnitude with a tone at the overload level equals the case's swing, as a share of Vref (the thesis scales its coefficients the same way, Section 4.2.2). The gain of integrator i, Cs,i / Ci,i, is then its scale over the scale of integrator i - 1, and integrator 1 also carries the input weight (a1 in feedback, 1 in feed-forward). Equation (18) of Step 2 uses these gains.
+
+The states are read 0.5 dB below OL, one step of the overload grid, because at OL itself three feedback loops of the HRLB case (N = 3, B = 4 and 5, and N = 4, B = 4) run away in the difference equations and others show the excursions of overload (`test_loop_that_diverges_is_refused`). A loop whose states pass 100 times full scale at the scaling amplitude is refused.
+
+### Static power
+
+Each integrator's OTA must settle its small-signal error with GBW = 5 fs and move the charge of its phase-2 transfer. With the input devices in weak inversion the current for GBW is (equation (23))
+
+    I_ss = GBW * 2 pi * n * V_T * Ceq,   Ceq = Cs + CL (1 + Cs / Ci)
+
+with n = 1.4 (the thesis gives 1.3 to 1.5), V_T = kT/q at the case temperature, and Ceq from equation (22) without the OTA's input capacitance. The load CL of integrator i is the sampling capacitor of integrator i + 1 in the phase in which it connects. The last integrator's load is taken as zero, as the thesis does for the small adder and quantiser capacitors. The static power of one OTA is equation (20) in currents,
+
+    P = VDD * (alpha * theta * q * Cs * Vref * fs + beta * zeta * I_ss)
+
+where q is the charge the integrator moves in a period over Cs Vref. Table III of the thesis, which gives alpha, beta, theta and zeta, is missing from our copy, so they are derived below from the branch currents of each OTA. A fully differential OTA is assumed throughout, with I1 the current of one input device at balance.
+
+| OTA | class | supply current | output current while slewing | alpha | beta | theta | zeta |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| current mirror, ratio M = 2 | A | 2 I1 (1 + M) | 2 M I1 | (1 + M)/M = 1.5 | 2 (1 + M)/M = 3 | 1 + rho = 2 | 1 |
+| folded cascode | A | 4 I1 | 2 I1 | 2 | 4 | 2 | 1 |
+| Castello class AB, M = 2, F = 0.25, 0.5, 1 | AB | 2 I1 (1 + M + 2F) at rest | on demand | (1 + M)/M = 1.5 | 2 (1 + M + 2F)/M = 3.5 to 5 | 1 | 1 |
+
+The rows follow from these currents:
+
+- The current-mirror OTA has a tail of 2 I1 and two output branches of M I1 each. Its transconductance is M gm1, so the input device needs I_ss/M and the supply carries 2 (1 + M)/M times I_ss, which is beta. While slewing the whole tail is steered to one side and mirrored, so the output gets 2 M I1 of the 2 I1 (1 + M) that the supply delivers, which gives alpha.
+- The folded cascode has a tail of 2 I1, and each pmos source carries 2 I1 so that neither folded branch turns off while the whole tail is steered (integrator1 is drawn the same way, 90 uA in the tail and in each source). The supply carries 4 I1 for a transconductance of gm1, so beta = 4, and the output slews with 2 I1, so alpha = 2.
+- The class-AB (Castello) OTA has the current-mirror input stage and a class-AB output branch biased at F times the tail current on each side. At rest the supply carries 2 I1 (1 + M + 2F). While slewing it delivers the output current and the mirrored input current that drives it, so alpha is (1 + M)/M as for the current mirror.
+
+The thesis holds every tail current and every class-AB output bias at 50 nA or more, for matching (Section 3.2.5.7). The tail is raised to 50 nA where settling needs less, and a class-AB OTA whose output bias F times its tail falls below 50 nA is not used, so at the small currents of the HRLB case F = 0.25 and 0.5 often drop out.
+
+theta and zeta turn the charge and the current of the integrating phase into an average over the period. A class-A OTA carries a fixed current, which must move the largest charge of any period within the integrating phase, a share 1/(1 + rho) of the period, with rho = 1 for equal phases. Its current flows in the sampling phase as well, so theta = 1 + rho. A class-AB OTA draws the charge when it moves it, once per period, so theta = 1. For both, the settling current I_ss is a bias current that flows the whole period, and GBW = 5 fs already refers to the whole period, so zeta = 1. The thesis sets F to 0.25, 0.5 or 1, and every value is tried.
+
+#### Large-signal charge
+
+Equations (25) to (28) are partly garbled in our copy. They express the charge of the integrating phase through the normalised input x and the DAC level k/M, and (30) to (32) average it over a sine for a class-AB OTA. We take the same charge from the loop itself. Integrator i moves Ci times the step of its scaled output in each period, which over Cs,i Vref is the step of its unscaled state times the scale of the integrator before it (or divided by the input weight for integrator 1). For integrator 1 that is |u - v| over the full scale, the input less the DAC level. The loop runs with the tone at the scaling amplitude, and a class-A OTA is sized for the largest charge of the run while a class-AB OTA takes the mean. `test_first_stage_charge_is_input_minus_feedback` checks integrator 1 against |u - v| from the codes, and `test_second_feed_forward_stage_moves_its_swing` checks that the second feed-forward integrator, which integrates the scaled output of the first alone, moves exactly the swing at most.
+
+With this model a multi-bit loop moves little charge (|u - v| is a few LSB), so the small-signal term decides and the current mirror wins, while a single-bit loop moves a large charge and the class-AB OTA wins. In the HRLB case the current mirror is chosen at every multi-bit point and the class-AB OTA (F = 1) at the single-bit one (feedback, N = 4, B = 1), which is the trend of Fig. 15 of the thesis. The OTA is chosen for each point, so it may change with the OSR.
+
+### Dynamic power
+
+Equation (34) charges the switched capacitance to Vref once a period, P = Vref^2 Ctot fs. In feedback every integrator has a DAC, so Ctot counts the sampling and integrating capacitors of both sides of all N integrators, Ctot = 2 sum Cs,i (1 + 1/g_i), equation (35). In feed-forward only the first integrator has one, Ctot = 2 Cs,1 (1 + 1/g_1), equation (36).
+
+### Quantiser
+
+A single-bit loop uses one dynamic comparator, equation (37). Our copy of (37) is garbled. Its readable parts are the supply, the minimum gate length, the sampling rate, an effective voltage Veff = delta VDD - epsilon Vth with delta = 0.6 and epsilon = 0.3, the input swing Vin and the constant eta = 32100. We read it as
+
+    P_comp = VDD * Lmin * fs * Veff^2 / (eta * Vin)
+
+with Lmin in metres and Vin = Vref. It gives 1.2 pJ per comparison at the HRLB case. With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
+
+A multi-bit loop uses the lesser of a flash and a SAR quantiser. The flash has 2^B - 1 comparators and a resistor ladder that settles to 2^-(B+1) in half a period through the level-shifter capacitor, equation (40), P_flash = (2^B - 1) P_comp + VDD^2 (fs/2) C_ls (B + 1) ln 2. The SAR makes B comparisons and switches a binary array of 2^B unit capacitors with an average factor of 1.5, equation (41), P_SAR = B P_comp + 2 VDD^2 1.5 2^B C fs. Both take the case's minimum capacitor for C_ls and C. Table IV of our copy writes (2^B - 1) in place of 2^B for the array, and we follow the text.
+
+### DWA
+
+Equation (44) counts the switched inverter loads of the DWA logic per sample, (2^B - 1)(B + 1) + sum over n from 0 to B - 1 of (2^B - 2^n) + 8B, with the lower limit of the sum read from a garbled line. Each load switches C_inv VDD^2 per sample, equation (43), and the case's gate energy is C_inv VDD^2 / 2 (5 fJ for 10 fF at 1 V in the thesis), so P_DWA = 2 E_gate fs times the count. A single-bit loop has no DWA.
+
+### Figure of merit
+
+The FoM is P / (2 BW 2^ENOB), equation (1), with the ENOB of the case's SNDR target, (SNDR - 1.76)/6.02. It is not the ENOB the point would reach, which the tool does not predict.
