@@ -100,8 +100,7 @@ def write_deck(path, coefficients, topology, bits, samples, warmup, source, titl
     ]
     if noise > 0.0:
         lines += noise_lines(noise, seed)
-    weight = coefficients[0] if topology == "feedback" else 1.0
-    sampled = [(weight, "w")] if noise > 0.0 else []
+    sampled = [(modulator.input_weight(coefficients, topology), "w")] if noise > 0.0 else []
     lines += ["", "* LOOP FILTER"]
     for index in range(1, order + 1):
         if topology == "feedback":

@@ -23,6 +23,7 @@ class Capacitors:
     unit_f: float
     cs1_f: float
     later_f: tuple[float, ...]  # Cs,2 to Cs,N
+    gains: tuple[float, ...]  # Cs,i / Ci,i of the loop scaled to the swing
 
 
 def snr_linear(case):
@@ -128,4 +129,5 @@ def size(case, point):
         unit_f=unit,
         cs1_f=cs1,
         later_f=later_capacitors(cs1, point.osr, gains[:-1], case.min_capacitor_f),
+        gains=gains,
     )

@@ -191,6 +191,18 @@ def _integer(value, key, low, high=None):
     return value
 
 
+def _text(value, key):
+    if not isinstance(value, str) or not value.strip():
+        raise CaseError(f"expected a non-empty string, got {_show(value)}", key)
+    return value
+
+
+def _topology(name, key):
+    if name not in TOPOLOGIES:
+        raise CaseError(f'unknown topology {_show(name)}, expected "feedback" or "feed-forward"', key)
+    return name
+
+
 def _range(value, key, low, high=None):
     if not isinstance(value, list) or len(value) != 2:
         raise CaseError(f"expected [min, max], got {_show(value)}", key)
@@ -238,10 +250,7 @@ def _sweep(table):
         raise CaseError("expected at least one topology", "sweep.topologies")
     for index, name in enumerate(topologies):
         key = f"sweep.topologies[{index}]"
-        if name not in TOPOLOGIES:
-            raise CaseError(
-                f'unknown topology {_show(name)}, expected "feedback" or "feed-forward"', key
-            )
+        _topology(name, key)
         if name in topologies[:index]:
             raise CaseError(f"topology {_show(name)} is listed twice", key)
 
@@ -287,9 +296,7 @@ def _ntf(rows, orders, bits):
                 f"{prefix}.hinf",
             )
 
-        reason = row["reason"]
-        if not isinstance(reason, str) or not reason.strip():
-            raise CaseError(f"expected a non-empty string, got {_show(reason)}", f"{prefix}.reason")
+        reason = _text(row["reason"], f"{prefix}.reason")
 
         pair = (order, row_bits)
         if pair in first_row:
@@ -309,13 +316,8 @@ def _ntf(rows, orders, bits):
 
 def _published(table):
     _check_keys(table, PUBLISHED_KEYS, "published")
-    source = table["source"]
-    if not isinstance(source, str) or not source.strip():
-        raise CaseError(f"expected a non-empty string, got {_show(source)}", "published.source")
-    topology = table["topology"]
-    if topology not in TOPOLOGIES:
-        raise CaseError(f'unknown topology {_show(topology)}, expected "feedback" or "feed-forward"',
-                        "published.topology")
+    source = _text(table["source"], "published.source")
+    topology = _topology(table["topology"], "published.topology")
     values = {}
     for name, kind in (("cs1", "capacitance"), ("power", "power"), ("fom", "energy")):
         value = _quantity(table[name], kind, f"published.{name}")

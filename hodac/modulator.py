@@ -201,6 +201,11 @@ def loop_coefficients(ntf, topology):
     raise ModulatorError(f"unknown topology {topology!r}")
 
 
+def input_weight(coefficients, topology):
+    """Weight of the input into integrator 1: a1 in feedback, 1 in feed-forward."""
+    return coefficients[0] if topology == "feedback" else 1.0
+
+
 def quantise(value, bits):
     full_scale = levels(bits)
     return float(min(max(2.0 * math.floor(value / 2.0 + 1e-9) + 1.0, -full_scale), full_scale))
@@ -306,6 +311,5 @@ def integrator_gains(order, bits, hinf, topology, amplitude, swing):
     if not all(peak > 0.0 for peak in peaks):
         raise ModulatorError(f"an integrator state of N={order} B={bits} never moves, so it cannot be scaled")
     scales = [swing / peak for peak in peaks]
-    ntf = synthesize(order, hinf)
-    weight = loop_coefficients(ntf, topology)[0] if topology == "feedback" else 1.0
+    weight = input_weight(loop_coefficients(synthesize(order, hinf), topology), topology)
     return tuple([scales[0] * weight] + [scales[i] / scales[i - 1] for i in range(1, order)])

@@ -57,20 +57,18 @@ class Charges:
     mean: tuple[float, ...]
 
 
-def stage_charges(point, swing):
+def stage_charges(point, swing, gains):
     """Charge that each integrator moves in a period, over Cs,i Vref, with the tone just below OL.
 
-    Integrator i moves Ci times the step of its scaled output. Over Cs,i Vref
-    that is the step of its unscaled state times the scale of the integrator
-    before it, or over the input weight for the first.
+    Integrator i moves Ci = Cs,i / g_i times the step of its output, which is
+    scaled by swing / peak_i, so over Cs,i Vref its charge is the step of its
+    unscaled state times swing / (peak_i g_i).
     """
     amplitude = modulator.scaling_amplitude(point.overload)
     peaks = modulator.state_peaks(point.order, point.bits, point.hinf, point.topology, amplitude)
     states = modulator.loop_states(point.order, point.bits, point.hinf, point.topology, amplitude)
     steps = np.abs(np.diff(states, axis=0))
-    ntf = modulator.synthesize(point.order, point.hinf)
-    weight = modulator.loop_coefficients(ntf, point.topology)[0] if point.topology == "feedback" else 1.0
-    referred = np.array([1.0 / weight] + [swing / peak for peak in peaks[:-1]])
+    referred = swing / (np.array(peaks) * np.array(gains))
     largest = steps.max(axis=0) * referred
     mean = steps.mean(axis=0) * referred
     return Charges(tuple(float(value) for value in largest), tuple(float(value) for value in mean))
@@ -180,7 +178,6 @@ class Budget:
     dwa_w: float
     fom_j: float
     fs_hz: float
-    gains: tuple[float, ...]
 
     @property
     def total_w(self):
@@ -203,10 +200,9 @@ def static_power(case, ota, charges, sampling, gains, fs):
 def budget(case, point, sizes):
     """Power of one Step 2 point with the OTA that needs the least static power."""
     fs = sampling_frequency(case, point.osr)
-    gains = modulator.integrator_gains(point.order, point.bits, point.hinf, point.topology,
-                                       modulator.scaling_amplitude(point.overload), case.swing)
+    gains = sizes.gains
     sampling = (sizes.cs1_f,) + sizes.later_f
-    charges = stage_charges(point, case.swing)
+    charges = stage_charges(point, case.swing, gains)
     statics = [(static_power(case, ota, charges, sampling, gains, fs), ota.name) for ota in otas()]
     static, ota = min(statics, key=lambda item: item[0])
     quantiser, quantiser_w = quantiser_power(case, point.bits, fs)
@@ -218,4 +214,4 @@ def budget(case, point, sizes):
     if bad:
         raise PowerError(f"{point.topology} N={point.order} B={point.bits} OSR={point.osr}: "
                          f"{bad[0]} power is {terms[bad[0]]!r}")
-    return Budget(ota, static, dynamic, quantiser, quantiser_w, dwa, figure_of_merit(case, total), fs, gains)
+    return Budget(ota, static, dynamic, quantiser, quantiser_w, dwa, figure_of_merit(case, total), fs)

@@ -57,7 +57,7 @@ def test_ktc_gate(gate):
 
 # THERMAL-LIMITED CHECK
 def bounds(ktc, matching, minimum):
-    return capacitors.Capacitors(ktc, ktc / 2, matching, minimum, "kT/C", ktc / 31, ktc, ())
+    return capacitors.Capacitors(ktc, ktc / 2, matching, minimum, "kT/C", ktc / 31, ktc, (), ())
 
 
 def test_thermal_limited_at_its_limits():

@@ -63,7 +63,7 @@ def test_first_stage_charge_is_input_minus_feedback(hrlb):
     codes = modulator.simulate_loop(tone, coefficients, "feedback", 3)
     # the state update of sample n is the charge of period n, seen in the difference of states n and n + 1
     moved = np.abs(tone - codes)[modulator.SEARCH_WARMUP:-1] / 7
-    charges = power.stage_charges(point, hrlb.swing)
+    charges = power.stage_charges(point, hrlb.swing, capacitors.size(hrlb, point).gains)
     assert charges.largest[0] == pytest.approx(moved.max())
     assert charges.mean[0] == pytest.approx(moved.mean())
 
@@ -71,7 +71,7 @@ def test_first_stage_charge_is_input_minus_feedback(hrlb):
 def test_second_feed_forward_stage_moves_its_swing(hrlb):
     # in feed-forward integrator 2 integrates the scaled output of integrator 1 alone
     point = modulator.evaluate(hrlb, "feed-forward", 2, 5, 64)
-    charges = power.stage_charges(point, hrlb.swing)
+    charges = power.stage_charges(point, hrlb.swing, capacitors.size(hrlb, point).gains)
     assert charges.largest[1] == pytest.approx(hrlb.swing)
     assert charges.mean[1] < charges.largest[1]
 

@@ -48,7 +48,7 @@ The choice is close. With our smaller Cs1 the quantiser and DWA terms, which gro
 
 ### Column case
 
-On `cases/column.toml` Step 3 chooses feed-forward N = 3, B = 5, OSR 8 at 144.6 uW, and the column's own point (feed-forward N = 2, B = 3, OSR 32) needs 299.9 uW. At fs of 5 to 20 MHz the comparator term of equation (37) dominates both (116.4 uW of the choice and 277.2 uW of the column point), while the OTAs take 2.5 uW and 2.7 uW. That term is the least certain of the model (its form was rebuilt and its constants come from the thesis's reference [41]), so the column keeps its N = 2, B = 3, OSR 32 of the architecture, and the choice is not used until the comparator of the kit is characterised. The OTA term is far from the drawn block too: the OTA of integrator1 alone draws 246.7 uA at 1.2 V in the sign-off run at tt (296 uW, `docs/integrator1.md`), against 2.7 uW for the two OTAs of the model, because its Cs is 11 times the tool's 15 fF (set by the coefficient row), its load includes the next stage and the wiring, and its input pair is not in weak inversion.
+On `cases/column.toml` (`.venv/bin/hodac optimise cases/column.toml`) Step 3 chooses feed-forward N = 3, B = 5, OSR 8 at 144.6 uW, and the column's own point (feed-forward N = 2, B = 3, OSR 32) needs 299.9 uW. At fs of 5 to 20 MHz the comparator term of equation (37) dominates both (116.4 uW of the choice and 277.2 uW of the column point), while the OTAs take 2.5 uW and 2.7 uW. That term is the least certain of the model (its form was rebuilt and its constants come from the thesis's reference [41]), so the column keeps its N = 2, B = 3, OSR 32 of the architecture, and the choice is not used until the comparator of the kit is characterised. The OTA term is far from the drawn block too: the OTA of integrator1 alone draws 246.7 uA at 1.2 V in the sign-off run at tt (296 uW, `docs/integrator1.md`), against 2.7 uW for the two OTAs of the model, because its Cs is 11 times the tool's 15 fF (set by the coefficient row), its load includes the next stage and the wiring, and its input pair is not in weak inversion.
 
 ## SQNR gate
 
@@ -103,4 +103,4 @@ Results of `.venv/bin/python -m pytest tests/test_ktc_gate.py` (68 s on one core
 
 The planted fault drops the differential factor of 2 from the kT/C term. Cs1 halves while the prediction, which uses the same faulty term, stays where it was, so the simulated SNDR falls 3 dB below it and the gate fails. It is a `[[fault]]` of `signoff/integrator1.toml` whose command runs the gate on the patched copy.
 
-spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) the bounds are 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the minimum capacitor, so the minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).
+spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) `.venv/bin/hodac optimise cases/column.toml --step 2` gives the bounds 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the minimum capacitor, so the minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).

@@ -62,7 +62,7 @@ The sampling noise of integrator i (i > 1) reaches the input through the integra
 
     Cs,i = Cs1 pi^(2i-2) / ((2i - 1) OSR^(2i-2) prod_{j<i} g_j^2)
 
-and each Cs,i is at least the minimum capacitor. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which every integrator output swings over the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
+and each Cs,i is at least the minimum capacitor. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which the largest output of every integrator, with the tone 0.5 dB below OL, equals the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
 
 ## Results of Step 2
 
@@ -83,7 +83,7 @@ Each point that Step 2 sizes gets a power budget of four terms, as in equation (
 
 The loop of `hodac.modulator` is a chain of unscaled integrators. Before any capacitor ratio can be given, each state is scaled so that its largest magnitude with a tone at the overload level equals the case's swing, as a share of Vref (the thesis scales its coefficients the same way, Section 4.2.2). The gain of integrator i, Cs,i / Ci,i, is then its scale over the scale of integrator i - 1, and integrator 1 also carries the input weight (a1 in feedback, 1 in feed-forward). Equation (18) of Step 2 uses these gains.
 
-The states are read 0.5 dB below OL, one step of the overload grid, because at OL itself three feedback loops of the HRLB case (N = 3, B = 4 and 5, and N = 4, B = 4) run away in the difference equations and others show the excursions of overload (`test_loop_that_diverges_is_refused`). A loop whose states pass 100 times full scale at the scaling amplitude is refused.
+The states are read 0.5 dB below OL, one step of the overload grid, because at OL itself three feedback loops of the HRLB case (N = 3, B = 4 and 5, and N = 4, B = 4) run away in the difference equations and others show the excursions of overload (a scan of `modulator.state_peaks` over every (N, B) of the case at 1, 0.94, 0.89 and 0.5 times OL, run while building and not kept). `test_loop_that_diverges_is_refused` keeps the case N = 3, B = 4. A loop whose states pass 100 times full scale at the scaling amplitude is refused.
 
 ### Static power
 
@@ -117,7 +117,7 @@ theta and zeta turn the charge and the current of the integrating phase into an 
 
 Equations (25) to (28) are partly garbled in our copy. They express the charge of the integrating phase through the normalised input x and the DAC level k/M, and (30) to (32) average it over a sine for a class-AB OTA. We take the same charge from the loop itself. Integrator i moves Ci times the step of its scaled output in each period, which over Cs,i Vref is the step of its unscaled state times the scale of the integrator before it (or divided by the input weight for integrator 1). For integrator 1 that is |u - v| over the full scale, the input less the DAC level. The loop runs with the tone at the scaling amplitude, and a class-A OTA is sized for the largest charge of the run while a class-AB OTA takes the mean. `test_first_stage_charge_is_input_minus_feedback` checks integrator 1 against |u - v| from the codes, and `test_second_feed_forward_stage_moves_its_swing` checks that the second feed-forward integrator, which integrates the scaled output of the first alone, moves exactly the swing at most.
 
-With this model a multi-bit loop moves little charge (|u - v| is a few LSB), so the small-signal term decides and the current mirror wins, while a single-bit loop moves a large charge and the class-AB OTA wins. In the HRLB case the current mirror is chosen at every multi-bit point and the class-AB OTA (F = 1) at the single-bit one (feedback, N = 4, B = 1), which is the trend of Fig. 15 of the thesis. The OTA is chosen for each point, so it may change with the OSR.
+With this model a multi-bit loop moves little charge (|u - v| is a few LSB), so the small-signal term decides and the current mirror wins, while a single-bit loop moves a large charge and the class-AB OTA wins. In the HRLB case (`make optimise`, `step3.csv`) the current mirror is chosen at every multi-bit point and the class-AB OTA (F = 1) at the single-bit one (feedback, N = 4, B = 1), which is the trend of Fig. 15 of the thesis. The OTA is chosen for each point, so it may change with the OSR.
 
 ### Dynamic power
 
@@ -129,7 +129,7 @@ A single-bit loop uses one dynamic comparator, equation (37). Our copy of (37) i
 
     P_comp = VDD * Lmin * fs * Veff^2 / (eta * Vin)
 
-with Lmin in metres and Vin = Vref. It gives 1.2 pJ per comparison at the HRLB case. With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
+with Lmin in metres and Vin = Vref. With the HRLB case's inputs it gives 1.2 pJ per comparison (by hand, 180e-9 * 0.465^2 / 32100). With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
 
 A multi-bit loop uses the lesser of a flash and a SAR quantiser. The flash has 2^B - 1 comparators and a resistor ladder that settles to 2^-(B+1) in half a period through the level-shifter capacitor, equation (40), P_flash = (2^B - 1) P_comp + VDD^2 (fs/2) C_ls (B + 1) ln 2. The SAR makes B comparisons and switches a binary array of 2^B unit capacitors with an average factor of 1.5, equation (41), P_SAR = B P_comp + 2 VDD^2 1.5 2^B C fs. Both take the case's minimum capacitor for C_ls and C. Table IV of our copy writes (2^B - 1) in place of 2^B for the array, and we follow the text.
 
