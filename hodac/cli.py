@@ -24,7 +24,7 @@ def run_optimise(args):
         chosen = optimise.choices(case, powered)
         files["step3.csv"] = optimise.csv_text(powered, columns=optimise.STEP3_COLUMNS)
         files["step3.md"] = optimise.report_markdown(case, powered, chosen)
-        files["power.png"] = optimise.power_plot(case, powered)
+        files["power.png"] = optimise.power_plot(case, powered, chosen["overall"])
     elapsed = time.perf_counter() - started
 
     folder = Path(args.out) if args.out else Path("build") / "optimise" / case.name

@@ -285,32 +285,69 @@ def report_markdown(case, rows, chosen):
     return "\n".join(lines)
 
 
-def power_plot(case, rows):
-    """PNG bytes of total power against OSR for each (N, B), one panel per topology."""
+# One colour per loop order and one marker per quantiser resolution, so that
+# every (N, B) of a panel is told apart by both and the legend holds for all panels.
+ORDER_COLOURS = ("#1b9e77", "#d95f02", "#7570b3", "#e7298a", "#66a61e", "#a6761d")
+BITS_MARKERS = ("o", "s", "^", "D", "v", "P", "X", "h")
+LEGEND_ROWS = 16
+
+
+def plot_style(order, bits):
+    return {"color": ORDER_COLOURS[(order - 1) % len(ORDER_COLOURS)],
+            "marker": BITS_MARKERS[(bits - 1) % len(BITS_MARKERS)]}
+
+
+def power_figure(case, rows, winner=None):
+    """Total power against OSR for each (N, B), one panel per topology, the choice starred."""
     import matplotlib
 
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
     topologies = [topology for topology in case.topologies if any(row.topology == topology for row in rows)]
-    figure, axes = pyplot.subplots(1, len(topologies), figsize=(5.5 * len(topologies), 4.2), squeeze=False,
-                                   sharey=True)
+    columns = math.ceil(len({(row.order, row.bits) for row in rows}) / LEGEND_ROWS)
+    figure, axes = pyplot.subplots(1, len(topologies), figsize=(4.8 * len(topologies) + 1.3 * columns, 4.4),
+                                   squeeze=False, sharey=True)
+    handles = {}
     for axis, topology in zip(axes[0], topologies):
         pairs = sorted({(row.order, row.bits) for row in rows if row.topology == topology})
         for order, bits in pairs:
             line = sorted((row.osr, row.total_uw) for row in rows
                           if row.topology == topology and (row.order, row.bits) == (order, bits))
-            axis.plot([osr for osr, _ in line], [total for _, total in line], marker="o",
-                      label=f"N={order}, B={bits}")
+            (handles[(order, bits)],) = axis.plot([osr for osr, _ in line], [total for _, total in line],
+                                                  markersize=7, markerfacecolor="none", markeredgewidth=1.4,
+                                                  label=f"N={order}, B={bits}",
+                                                  **plot_style(order, bits))
+        if winner is not None and winner.topology == topology:
+            (handles["chosen"],) = axis.plot([winner.osr], [winner.total_uw], linestyle="none", marker="*",
+                                             markersize=17, markerfacecolor="none", markeredgecolor="black",
+                                             markeredgewidth=1.3, label="chosen", zorder=5)
+            axis.annotate(f"N={winner.order}, B={winner.bits}\n{winner.total_uw:.3g} uW",
+                          (winner.osr, winner.total_uw), xytext=(12, -4), textcoords="offset points",
+                          ha="left", va="top", fontsize=8)
         axis.set_xscale("log", base=2)
         axis.set_yscale("log")
+        axis.xaxis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.yaxis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
+        axis.yaxis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.yaxis.set_minor_formatter(ticker.NullFormatter())
         axis.set_xlabel("OSR")
         axis.set_title(topology)
         axis.grid(True, which="both", alpha=0.3)
-        axis.legend(fontsize=7, ncol=2)
+        axis.margins(x=0.12, y=0.12)
     axes[0][0].set_ylabel("total power (uW)")
+    keys = sorted(key for key in handles if key != "chosen") + (["chosen"] if "chosen" in handles else [])
+    figure.legend([handles[key] for key in keys], [handles[key].get_label() for key in keys], loc="center right",
+                  ncol=columns, fontsize=8, frameon=False)
     figure.suptitle(f"{case.name}: Step 3 total power")
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1 - 1.2 * columns / figure.get_figwidth(), 1))
+    return figure
+
+
+def power_plot(case, rows, winner=None):
+    from matplotlib import pyplot
+
+    figure = power_figure(case, rows, winner)
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=110, metadata={"Software": None})
     pyplot.close(figure)
