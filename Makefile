@@ -68,6 +68,7 @@ build: netlists layout
 
 signoff: build
 	signoff run signoff/integrator1.toml
+	$(BIN)/python -m hodac.stretch signoff/integrator1.toml
 
 clean:
 	rm -rf build
