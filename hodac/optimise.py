@@ -285,15 +285,19 @@ def report_markdown(case, rows, chosen):
     return "\n".join(lines)
 
 
-# One colour per loop order and one marker per quantiser resolution, so that
-# every (N, B) of a panel is told apart by both and the legend holds for all panels.
+# One colour, dash and marker size per loop order and one marker per quantiser
+# resolution, so that every (N, B) of a panel is told apart and the legend holds
+# for all panels. Where the comparator dominates, lines of one B and different N
+# coincide, and the dashes and the nested hollow markers keep each one visible.
 ORDER_COLOURS = ("#1b9e77", "#d95f02", "#7570b3", "#e7298a", "#66a61e", "#a6761d")
+ORDER_DASHES = ("-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1)), (0, (1, 3)))
 BITS_MARKERS = ("o", "s", "^", "D", "v", "P", "X", "h")
 LEGEND_ROWS = 16
 
 
 def plot_style(order, bits):
-    return {"color": ORDER_COLOURS[(order - 1) % len(ORDER_COLOURS)],
+    index = (order - 1) % len(ORDER_COLOURS)
+    return {"color": ORDER_COLOURS[index], "linestyle": ORDER_DASHES[index], "markersize": 11 - 1.5 * index,
             "marker": BITS_MARKERS[(bits - 1) % len(BITS_MARKERS)]}
 
 
@@ -315,7 +319,7 @@ def power_figure(case, rows, winner=None):
             line = sorted((row.osr, row.total_uw) for row in rows
                           if row.topology == topology and (row.order, row.bits) == (order, bits))
             (handles[(order, bits)],) = axis.plot([osr for osr, _ in line], [total for _, total in line],
-                                                  markersize=7, markerfacecolor="none", markeredgewidth=1.4,
+                                                  markerfacecolor="none", markeredgewidth=1.4,
                                                   label=f"N={order}, B={bits}",
                                                   **plot_style(order, bits))
         if winner is not None and winner.topology == topology:

@@ -24,7 +24,7 @@ Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the k
 
 ## Step 3, power and the choice
 
-Step 3 gives every point of Step 2 a power budget (static OTA power, dynamic power, quantiser and DWA, derived in `docs/power-model.md`) and chooses the least total, overall and for each topology. Of equal totals the first point in sweep order wins, and a sweep with nothing left to choose from is an error. `hodac optimise CASE` (all three steps, the default) writes `step3.csv` (every point), `step3.md` (the breakdown of the choice, the choice of each topology, the comparison with a published point where the case gives one, and the full table) and `power.png` (total power against OSR for each (N, B), one panel per topology). In the plot the colour gives N and the marker gives B, so every (N, B) of a panel is drawn in its own style, the choice is starred in its panel, and the legend stands beside the panels.
+Step 3 gives every point of Step 2 a power budget (static OTA power, dynamic power, quantiser and DWA, derived in `docs/power-model.md`) and chooses the least total, overall and for each topology. Of equal totals the first point in sweep order wins, and a sweep with nothing left to choose from is an error. `hodac optimise CASE` (all three steps, the default) writes `step3.csv` (every point), `step3.md` (the breakdown of the choice, the choice of each topology, the comparison with a published point where the case gives one, and the full table) and `power.png` (total power against OSR for each (N, B), one panel per topology). In the plot the colour, dash and marker size give N and the marker gives B, so every (N, B) of a panel is drawn in its own style and coincident lines stay visible, the choice is starred in its panel, and the legend stands beside the panels.
 
 ### HRLB proof
 
