@@ -318,6 +318,9 @@ def _published(table):
     _check_keys(table, PUBLISHED_KEYS, "published")
     source = _text(table["source"], "published.source")
     topology = _topology(table["topology"], "published.topology")
+    osr = _integer(table["osr"], "published.osr", OSR_MINIMUM)
+    if osr & (osr - 1):
+        raise CaseError(f"expected a power of two, got {osr}", "published.osr")
     values = {}
     for name, kind in (("cs1", "capacitance"), ("power", "power"), ("fom", "energy")):
         value = _quantity(table[name], kind, f"published.{name}")
@@ -329,7 +332,7 @@ def _published(table):
         topology=topology,
         order=_integer(table["order"], "published.order", *ORDER_LIMITS),
         bits=_integer(table["bits"], "published.bits", *BITS_LIMITS),
-        osr=_integer(table["osr"], "published.osr", OSR_MINIMUM),
+        osr=osr,
         cs1_f=values["cs1"],
         power_w=values["power"],
         fom_j=values["fom"],
@@ -340,7 +343,7 @@ def _published(table):
 def load_case(path):
     path = Path(path)
     try:
-        text = path.read_bytes().decode("utf-8")
+        text = path.read_bytes().decode("utf-8").removeprefix("\ufeff")
     except FileNotFoundError:
         raise CaseError("no such file", path=path) from None
     except OSError as error:

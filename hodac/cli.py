@@ -10,6 +10,9 @@ from hodac import capacitors, modulator, optimise, power
 def run_optimise(args):
     started = time.perf_counter()
     case = case_file.load_case(args.case)
+    folder = Path(args.out) if args.out else Path("build") / "optimise" / case.name
+    record = optimise.case_record(case)
+    optimise.check_folder(folder, case, args.force)
     points, kept = optimise.step1(case)
     files = {
         "step1.csv": optimise.csv_text(kept),
@@ -25,9 +28,9 @@ def run_optimise(args):
         files["step3.csv"] = optimise.csv_text(powered, columns=optimise.STEP3_COLUMNS)
         files["step3.md"] = optimise.report_markdown(case, powered, chosen)
         files["power.png"] = optimise.power_plot(case, powered, chosen["overall"])
+    files[optimise.RECORD] = record
     elapsed = time.perf_counter() - started
 
-    folder = Path(args.out) if args.out else Path("build") / "optimise" / case.name
     optimise.write_files(folder, files)
     target = case.sndr_db + modulator.CUT_MARGIN_DB
     print(f"{case.name}: Step 1 keeps {len(kept)} of {len(points)} combinations "
@@ -66,14 +69,19 @@ def main(argv=None):
     optimiser.add_argument("--step", type=int, choices=(1, 2, 3), default=3,
                            help="last step to run, default 3")
     optimiser.add_argument("--out", help="output folder, default build/optimise/CASE")
+    optimiser.add_argument("--force", action="store_true",
+                           help="replace the outputs of another case file in the output folder")
     args = parser.parse_args(argv)
 
     try:
         return run_optimise(args)
     except (case_file.CaseError, optimise.EmptySolutionSpace, modulator.ModulatorError,
-            capacitors.CapacitorError, power.PowerError) as error:
+            capacitors.CapacitorError, power.PowerError, optimise.OutputError) as error:
         print(f"hodac: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("hodac: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -1,8 +1,11 @@
+import contextlib
 import csv
 import dataclasses
+import hashlib
 import io
 import math
 import os
+import signal
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,9 +37,15 @@ STEP2_COLUMNS = COLUMNS + (
 FEMTO = 1e15
 PICO = 1e12
 MICRO = 1e6
+RECORD = "case.txt"
+OUTPUTS = ("step1.csv", "step1_sweep.csv", "step2.csv", "step3.csv", "step3.md", "power.png", RECORD)
 
 
 class EmptySolutionSpace(ValueError):
+    pass
+
+
+class OutputError(ValueError):
     pass
 
 
@@ -120,23 +129,96 @@ def csv_text(points, with_reason=False, columns=COLUMNS):
     return buffer.getvalue()
 
 
-def write_files(folder, files):
-    """Write every file or none: each goes to a temporary name first and is renamed at the end."""
+# OUTPUT FOLDER
+def case_record(case):
+    digest = hashlib.sha256(case.path.read_bytes()).hexdigest()
+    return f"case {case.path.resolve()}\nsha256 {digest}\n"
+
+
+def check_folder(folder, case, force=False):
+    """Refuse a folder that can't take the outputs, or that holds the outputs of another case file."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    staged = []
+    existing = next(path for path in (folder, *folder.parents) if path.exists())
+    if not existing.is_dir():
+        raise OutputError(f"{folder}: cannot write the outputs, {existing} is not a folder")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise OutputError(f"{folder}: cannot write the outputs, {existing} is not writable")
+    if force or existing != folder:
+        return
+
+    hint = "--force replaces them, or --out names another folder"
+    record = folder / RECORD
+    if not os.path.lexists(record):
+        if any(os.path.lexists(folder / name) for name in OUTPUTS):
+            raise OutputError(f"{folder}: holds outputs without a {RECORD}; {hint}")
+        return
     try:
-        for name, content in files.items():
-            handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{name}.")
-            with os.fdopen(handle, "wb" if isinstance(content, bytes) else "w") as stream:
-                stream.write(content)
-            staged.append((temporary, folder / name))
-        for temporary, final in staged:
-            os.replace(temporary, final)
+        fields = dict(line.partition(" ")[::2] for line in record.read_text().splitlines())
+    except (OSError, UnicodeDecodeError):
+        fields = {}
+    made_by = fields.get("case")
+    if made_by != str(case.path.resolve()):
+        owner = f"the outputs of {made_by}" if made_by else f"a {RECORD} that names no case file"
+        raise OutputError(f"{folder}: holds {owner}; {hint}")
+
+
+@contextlib.contextmanager
+def interrupts_held():
+    """Hold Ctrl-C back until the block is done, then deliver it."""
+    # A Python handler is swapped in rather than the signal blocked, because the
+    # OpenBLAS threads do not block it and would take the signal instead.
+    caught = []
+    previous = signal.signal(signal.SIGINT, lambda number, frame: caught.append(number))
+    try:
+        yield
     finally:
-        for temporary, _ in staged:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
+        signal.signal(signal.SIGINT, previous)
+    if caught:
+        signal.raise_signal(signal.SIGINT)
+
+
+def write_files(folder, files):
+    """Replace the optimiser's outputs in folder by files as a whole, or leave the old ones."""
+    folder = Path(folder)
+    created = [path for path in (folder, *folder.parents) if not path.exists()]
+    try:
+        with interrupts_held():
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryDirectory(dir=folder, prefix=".hodac-") as staging:
+                staging = Path(staging)
+                for name, content in files.items():
+                    with open(staging / name, "wb" if isinstance(content, bytes) else "w") as stream:
+                        stream.write(content)
+                swap(folder, staging, files)
+    except BaseException as error:
+        for path in created:
+            with contextlib.suppress(OSError):
+                path.rmdir()
+        if isinstance(error, OSError):
+            raise OutputError(f"{folder}: cannot write the outputs, {error.strerror or error}") from None
+        raise
+
+
+def swap(folder, staging, names):
+    # Old outputs go aside into the staging folder first, so that a failure part-way
+    # can put them back; on success they are removed with it.
+    old = staging / ".old"
+    old.mkdir()
+    aside, placed = [], []
+    try:
+        for name in dict.fromkeys((*OUTPUTS, *names)):
+            if os.path.lexists(folder / name):
+                os.replace(folder / name, old / name)
+                aside.append(name)
+        for name in names:
+            os.replace(staging / name, folder / name)
+            placed.append(name)
+    except BaseException:
+        for name in placed:
+            os.unlink(folder / name)
+        for name in aside:
+            os.replace(old / name, folder / name)
+        raise
 
 
 # STEP 3
@@ -243,7 +325,10 @@ def comparison(case, chosen, rows):
     row, forced = published_rows(case, rows)
     point = (published.topology, published.order, published.bits, published.osr)
     if row is None:
-        lines.append(("hodac at the published point", *map(str, point), "not kept by Step 1", "", ""))
+        swept = (published.topology in case.topologies and published.order in case.orders
+                 and published.bits in case.bits and published.osr in case.osrs)
+        lines.append(("hodac at the published point", *map(str, point),
+                      "not kept by Step 1" if swept else "outside the sweep", "", ""))
     else:
         lines.append(line("hodac at the published point", *point, row.capacitors.cs1_f, row.budget.total_w,
                           row.budget.fom_j))

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,17 @@ import pytest
 from hodac.case import CaseError, load_case, parse_quantity
 
 GOOD = Path(__file__).parent / "cases" / "case" / "good.toml"
+PUBLISHED = """
+[published]
+source = "test row"
+topology = "feed-forward"
+order = 2
+bits = 2
+osr = {}
+cs1 = "1 pF"
+power = "10 uW"
+fom = "0.2 pJ"
+"""
 
 
 def edited(tmp_path, *changes):
@@ -91,6 +103,20 @@ def test_missing_file(tmp_path):
 def test_invalid_toml(tmp_path):
     path = edited(tmp_path, ('bandwidth = "256 Hz"', "bandwidth = 256 Hz"))
     with pytest.raises(CaseError, match=r"invalid TOML.*line 3, column") as caught:
+        load_case(path)
+    assert str(caught.value).startswith(str(path))
+
+
+def test_byte_order_mark_is_skipped(tmp_path):
+    path = tmp_path / "marked.toml"
+    path.write_bytes(b"\xef\xbb\xbf" + GOOD.read_bytes())
+    assert load_case(path) == dataclasses.replace(load_case(GOOD), name="marked", path=path)
+
+
+def test_second_byte_order_mark_is_refused(tmp_path):
+    path = tmp_path / "marked.toml"
+    path.write_bytes(b"\xef\xbb\xbf" * 2 + GOOD.read_bytes())
+    with pytest.raises(CaseError, match="invalid TOML") as caught:
         load_case(path)
     assert str(caught.value).startswith(str(path))
 
@@ -190,3 +216,18 @@ def test_order_six_passes_and_seven_fails(tmp_path):
     path = edited(tmp_path, ("order = [2, 3]", "order = [2, 7]"))
     path.write_text(path.read_text() + rows + ntf_rows([7], (1, 2)))
     rejected(path, "sweep.order[1]")
+
+
+# PUBLISHED ROW
+@pytest.mark.parametrize("osr", [3, 6, 100])
+def test_published_osr_must_be_a_power_of_two(tmp_path, osr):
+    path = edited(tmp_path)
+    path.write_text(path.read_text() + PUBLISHED.format(osr))
+    assert f"expected a power of two, got {osr}" in rejected(path, "published.osr")
+
+
+@pytest.mark.parametrize("osr", [2, 4, 128])
+def test_published_osr_of_a_power_of_two_passes(tmp_path, osr):
+    path = edited(tmp_path)
+    path.write_text(path.read_text() + PUBLISHED.format(osr))
+    assert load_case(path).published.osr == osr

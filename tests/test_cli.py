@@ -1,12 +1,18 @@
 import contextlib
 import csv
+import hashlib
 import io
 import itertools
 import math
+import os
+import signal
+import stat
+import subprocess
 from pathlib import Path
 
 import pytest
 
+import hodac.optimise
 from hodac import cli
 from hodac.case import load_case
 
@@ -19,6 +25,18 @@ STEP3_COLUMNS = ["topology", "order", "bits", "osr", "overload", "cs1_ff", "bind
                  "static_uw", "dynamic_uw", "quantiser_uw", "dwa_uw", "total_uw", "fom_pj"]
 STEP2_COLUMNS = KEPT_COLUMNS + ["ktc_ff", "eq10_ff", "matching_ff", "minimum_ff", "binding", "unit_ff",
                                 "cs1_ff", "later_ff"]
+FULL_RUN = ["case.txt", "power.png", "step1.csv", "step1_sweep.csv", "step2.csv", "step3.csv", "step3.md"]
+PUBLISHED = '''
+[published]
+source = "test row"
+topology = "{}"
+order = {}
+bits = {}
+osr = {}
+cs1 = "1 pF"
+power = "100 uW"
+fom = "0.2 pJ"
+'''
 
 
 def optimise(case, out, *extra):
@@ -53,8 +71,8 @@ def good_run(tmp_path_factory):
 # GOOD CASE
 
 @pytest.mark.parametrize("step,names", [
-    ("1", ["step1.csv", "step1_sweep.csv"]),
-    ("2", ["step1.csv", "step1_sweep.csv", "step2.csv"]),
+    ("1", ["case.txt", "step1.csv", "step1_sweep.csv"]),
+    ("2", ["case.txt", "step1.csv", "step1_sweep.csv", "step2.csv"]),
 ])
 def test_earlier_step_writes_its_files(tmp_path, step, names):
     out = tmp_path / "out"
@@ -65,8 +83,7 @@ def test_earlier_step_writes_its_files(tmp_path, step, names):
 def test_good_case_writes_every_file(good_run):
     code, out, _, stderr = good_run
     assert code == 0, stderr
-    assert sorted(path.name for path in out.iterdir()) == [
-        "power.png", "step1.csv", "step1_sweep.csv", "step2.csv", "step3.csv", "step3.md"]
+    assert sorted(path.name for path in out.iterdir()) == FULL_RUN
     assert read_rows(out / "step1.csv")[0] == KEPT_COLUMNS
     assert read_rows(out / "step1_sweep.csv")[0] == SWEEP_COLUMNS
     assert read_rows(out / "step2.csv")[0] == STEP2_COLUMNS
@@ -119,6 +136,34 @@ def test_hrlb_prints_the_published_row(tmp_path, capsys):
             if line.strip().startswith(("hodac", "the same"))}
     assert rows["hodac at the published point"][-6:-3] == ["2", "5", "64"]
     assert rows["the same with the published Cs1"][-3] == "28"
+
+
+@pytest.mark.parametrize("point,note", [
+    (("feedback", 2, 2, 128), "outside the sweep"),
+    (("feedback", 2, 4, 32), "outside the sweep"),
+    (("feed-forward", 3, 2, 32), "not kept by Step 1"),
+])
+def test_published_point_without_a_row_says_why(tmp_path, capsys, point, note):
+    case = tmp_path / "published.toml"
+    case.write_text(SWEEP_CASE.read_text() + PUBLISHED.format(*point))
+    out = tmp_path / "out"
+
+    assert optimise(case, out) == 0
+    stdout = capsys.readouterr().out
+    row = next(line for line in stdout.splitlines() if line.strip().startswith("hodac at the published point"))
+    assert row.split()[5:] == [*map(str, point), *note.split()]
+    cells = " | ".join(map(str, point))
+    assert f"| hodac at the published point | {cells} | {note} |  |  |" in (out / "step3.md").read_text()
+
+
+def test_byte_order_mark_is_skipped(tmp_path, capsys):
+    case = tmp_path / "marked.toml"
+    case.write_bytes(b"\xef\xbb\xbf" + SWEEP_CASE.read_bytes())
+    out = tmp_path / "out"
+
+    assert optimise(case, out, "--step", "1") == 0
+    assert capsys.readouterr().err == ""
+    assert sorted(path.name for path in out.iterdir()) == ["case.txt", "step1.csv", "step1_sweep.csv"]
 
 
 def test_kept_rows_clear_the_cut(good_run):
@@ -221,6 +266,7 @@ def test_unknown_step_writes_nothing(tmp_path, capsys):
 @pytest.mark.parametrize("old,new,key", [
     ('power = "9.5 uW"', 'power = "9.5 uF"', "published.power"),
     ('order = 2\nbits = 5\nosr = 64', 'order = 2\nbits = 5\nosr = 1', "published.osr"),
+    ('order = 2\nbits = 5\nosr = 64', 'order = 2\nbits = 5\nosr = 100', "published.osr"),
     ('topology = "feed-forward"\norder = 2', 'topology = "ring"\norder = 2', "published.topology"),
     ('fom = "0.2 pJ"\n', '', "published.fom"),
 ])
@@ -265,3 +311,225 @@ def test_failed_run_keeps_older_output(tmp_path, capsys):
     assert "spec.bandwidth" in capsys.readouterr().err
     assert (out / "step1.csv").read_text() == older
     assert [path.name for path in out.iterdir()] == ["step1.csv"]
+
+
+# OUTPUT FOLDER
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in folder.iterdir()}
+
+
+def earlier_run(folder):
+    """A full set of outputs of tests/cases/sweep.toml, each file marked as earlier."""
+    folder.mkdir()
+    made = {name: f"earlier {name}\n".encode() for name in FULL_RUN}
+    made["case.txt"] = hodac.optimise.case_record(load_case(SWEEP_CASE)).encode()
+    for name, content in made.items():
+        (folder / name).write_bytes(content)
+    return made
+
+
+@pytest.fixture
+def no_computation(monkeypatch):
+    def computed(case):
+        raise AssertionError("the sweep ran before the output folder was checked")
+
+    monkeypatch.setattr(hodac.optimise, "step1", computed)
+
+
+@pytest.mark.parametrize("out", ["notes.txt", "notes.txt/out"])
+def test_output_under_a_file_fails_before_computing(tmp_path, capsys, no_computation, out):
+    (tmp_path / "notes.txt").write_text("mine\n")
+
+    assert optimise(SWEEP_CASE, tmp_path / out, "--step", "1") == 2
+    assert capsys.readouterr().err == (
+        f"hodac: {tmp_path / out}: cannot write the outputs, {tmp_path / 'notes.txt'} is not a folder\n")
+    assert contents(tmp_path) == {"notes.txt": b"mine\n"}
+
+
+@pytest.mark.parametrize("out", ["out", "out/new"])
+def test_immutable_folder_fails_before_computing(tmp_path, capsys, no_computation, out):
+    # Root writes into a folder of mode 555, so the folder is made immutable instead.
+    folder = tmp_path / "out"
+    made = earlier_run(folder)
+    subprocess.run(["chattr", "+i", str(folder)], check=True)
+    try:
+        code = optimise(SWEEP_CASE, tmp_path / out, "--step", "1")
+    finally:
+        subprocess.run(["chattr", "-i", str(folder)], check=True)
+
+    assert code == 2
+    assert capsys.readouterr().err == (
+        f"hodac: {tmp_path / out}: cannot write the outputs, {folder} is not writable\n")
+    assert contents(folder) == made
+
+
+def test_failed_write_leaves_no_new_folder(tmp_path):
+    folder = tmp_path / "new" / "out"
+
+    with pytest.raises(hodac.optimise.OutputError, match="cannot write the outputs, No such file"):
+        hodac.optimise.write_files(folder, {"step1.csv": "new\n", "absent/step2.csv": "new\n"})
+    assert contents(tmp_path) == {}
+
+
+def test_step1_replaces_an_earlier_full_run(tmp_path):
+    out = tmp_path / "out"
+    earlier_run(out)
+    (out / "notes.txt").write_text("mine\n")
+
+    assert optimise(SWEEP_CASE, out, "--step", "1") == 0
+    after = contents(out)
+    assert sorted(after) == ["case.txt", "notes.txt", "step1.csv", "step1_sweep.csv"]
+    assert after["notes.txt"] == b"mine\n"
+    assert read_rows(out / "step1.csv")[0] == KEPT_COLUMNS
+    assert read_rows(out / "step1_sweep.csv")[0] == SWEEP_COLUMNS
+
+
+def test_case_file_of_the_same_name_stops(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    first, second = tmp_path / "a" / "sweep.toml", tmp_path / "b" / "sweep.toml"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_bytes(SWEEP_CASE.read_bytes())
+    out = tmp_path / "build" / "optimise" / "sweep"
+
+    def record(path):
+        return f"case {path.resolve()}\nsha256 {hashlib.sha256(path.read_bytes()).hexdigest()}\n".encode()
+
+    assert cli.main(["optimise", str(first), "--step", "1"]) == 0
+    made = contents(out)
+    assert made["case.txt"] == record(first)
+
+    with monkeypatch.context() as patch:
+        patch.setattr(hodac.optimise, "step1", lambda case: pytest.fail("computed"))
+        assert cli.main(["optimise", str(second), "--step", "1"]) == 2
+    assert capsys.readouterr().err == (f"hodac: build/optimise/sweep: holds the outputs of {first.resolve()}; "
+                                       "--force replaces them, or --out names another folder\n")
+    assert contents(out) == made
+
+    first.write_text(first.read_text() + "# edited\n")
+    assert cli.main(["optimise", str(first), "--step", "1"]) == 0
+    assert contents(out)["case.txt"] == record(first) != made["case.txt"]
+
+    assert cli.main(["optimise", str(second), "--step", "1", "--force"]) == 0
+    assert contents(out)["case.txt"] == record(second)
+
+
+@pytest.mark.parametrize("record,owner", [
+    (None, "outputs without a case.txt"),
+    (b"sha256 0\n", "a case.txt that names no case file"),
+    (b"\xff\xfe", "a case.txt that names no case file"),
+    (b"case /elsewhere/sweep.toml\n", "the outputs of /elsewhere/sweep.toml"),
+])
+def test_folder_of_an_unknown_case_stops(tmp_path, capsys, no_computation, record, owner):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "step2.csv").write_text("older\n")
+    if record is not None:
+        (out / "case.txt").write_bytes(record)
+    before = contents(out)
+
+    assert optimise(SWEEP_CASE, out, "--step", "1") == 2
+    assert capsys.readouterr().err == (
+        f"hodac: {out}: holds {owner}; --force replaces them, or --out names another folder\n")
+    assert contents(out) == before
+
+
+def test_outputs_follow_the_umask(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "notes.txt").write_text("mine\n")
+
+    previous = os.umask(0o022)
+    try:
+        code = optimise(SWEEP_CASE, out, "--step", "1")
+    finally:
+        os.umask(previous)
+    assert code == 0
+    modes = {path.name: stat.S_IMODE(path.stat().st_mode) for path in out.iterdir() if path.name != "notes.txt"}
+    assert modes == {"case.txt": 0o644, "step1.csv": 0o644, "step1_sweep.csv": 0o644}
+
+
+# INTERRUPTS
+
+def replace_calling(monkeypatch, action):
+    """Make os.replace run action(call number) before each rename."""
+    calls = []
+    replace = os.replace
+
+    def replaced(source, target):
+        calls.append(target)
+        action(len(calls))
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", replaced)
+    return calls
+
+
+def interrupt_at(number):
+    def action(call):
+        if call == number:
+            raise KeyboardInterrupt
+
+    return action
+
+
+def test_interrupt_while_computing_leaves_no_trace(tmp_path, capsys, monkeypatch):
+    def interrupted(case, kept):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(hodac.optimise, "step2", interrupted)
+    out = tmp_path / "out"
+    made = earlier_run(out)
+
+    assert optimise(SWEEP_CASE, out, "--step", "2") == 130
+    assert optimise(SWEEP_CASE, tmp_path / "new", "--step", "2") == 130
+    assert capsys.readouterr().err == "hodac: interrupted\n" * 2
+    assert [path.name for path in tmp_path.iterdir()] == ["out"]
+    assert contents(out) == made
+
+
+def test_interrupt_between_renames_keeps_the_old_set(tmp_path, capsys, monkeypatch):
+    out = tmp_path / "out"
+    made = earlier_run(out)
+    calls = replace_calling(monkeypatch, interrupt_at(2))
+
+    assert optimise(SWEEP_CASE, out, "--step", "1") == 130
+    assert capsys.readouterr().err == "hodac: interrupted\n"
+    assert len(calls) > 2
+    assert contents(out) == made
+
+
+def test_ctrl_c_during_renames_waits_for_the_new_set(tmp_path, capsys, monkeypatch):
+    out = tmp_path / "out"
+    earlier_run(out)
+    replace_calling(monkeypatch, lambda call: call == 1 and os.kill(os.getpid(), signal.SIGINT))
+
+    assert optimise(SWEEP_CASE, out, "--step", "1") == 130
+    assert capsys.readouterr().err == "hodac: interrupted\n"
+    assert sorted(contents(out)) == ["case.txt", "step1.csv", "step1_sweep.csv"]
+    assert read_rows(out / "step1.csv")[0] == KEPT_COLUMNS
+
+
+OLD_SET = {"step1.csv": b"old 1\n", "step2.csv": b"old 2\n", "case.txt": b"old\n"}
+NEW_SET = {"step1.csv": "new 1\n", "step1_sweep.csv": "new sweep\n", "case.txt": "new\n"}
+
+
+@pytest.mark.parametrize("number", range(1, 7))
+def test_write_files_keeps_one_whole_set_at_every_rename(tmp_path, monkeypatch, number):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    for name, content in {**OLD_SET, "notes.txt": b"mine\n"}.items():
+        (folder / name).write_bytes(content)
+
+    with monkeypatch.context() as patch:
+        replace_calling(patch, interrupt_at(number))
+        with pytest.raises(KeyboardInterrupt):
+            hodac.optimise.write_files(folder, NEW_SET)
+    assert contents(folder) == {**OLD_SET, "notes.txt": b"mine\n"}
+
+    # three old outputs go aside and three new ones take their place
+    calls = replace_calling(monkeypatch, lambda call: None)
+    hodac.optimise.write_files(folder, NEW_SET)
+    assert len(calls) == 6
+    assert contents(folder) == {**{name: text.encode() for name, text in NEW_SET.items()}, "notes.txt": b"mine\n"}

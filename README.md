@@ -15,7 +15,7 @@ make optimise
 make test
 ```
 
-`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE`, which runs all three steps (`--step 1` or `--step 2` stops earlier). Everything goes to `build/optimise/CASE/`: the kept combinations to `step1.csv`, every combination with the reason it was dropped to `step1_sweep.csv`, the capacitor bounds, the binding one, Cs1 and Cs,i to `step2.csv`, the power terms of every point to `step3.csv`, the breakdown of the choice and the full table to `step3.md`, and total power against OSR to `power.png`. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written.
+`make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE`, which runs all three steps (`--step 1` or `--step 2` stops earlier). Everything goes to `build/optimise/CASE/`, or to the folder given by `--out`: the kept combinations to `step1.csv`, every combination with the reason it was dropped to `step1_sweep.csv`, the capacitor bounds, the binding one, Cs1 and Cs,i to `step2.csv`, the power terms of every point to `step3.csv`, the breakdown of the choice and the full table to `step3.md`, total power against OSR to `power.png`, and the path and SHA-256 of the case file to `case.txt`. A run replaces the optimiser's outputs in its folder as a whole and leaves other files alone. It stops before computing when the folder can't be written, or when the folder holds the outputs of another case file (one of the same name in another folder, say) unless `--force` is given. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written, and an interrupted run (Ctrl-C, exit 130) leaves either the old outputs or the new ones whole.
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
