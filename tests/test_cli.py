@@ -396,17 +396,18 @@ def test_case_file_of_the_same_name_stops(tmp_path, monkeypatch, capsys):
     def record(path):
         return f"case {path.resolve()}\nsha256 {hashlib.sha256(path.read_bytes()).hexdigest()}\n".encode()
 
-    assert cli.main(["optimise", str(first), "--step", "1"]) == 0
+    assert cli.main(["optimise", "a/sweep.toml", "--step", "1"]) == 0
     made = contents(out)
     assert made["case.txt"] == record(first)
 
     with monkeypatch.context() as patch:
         patch.setattr(hodac.optimise, "step1", lambda case: pytest.fail("computed"))
-        assert cli.main(["optimise", str(second), "--step", "1"]) == 2
+        assert cli.main(["optimise", "b/sweep.toml", "--step", "1"]) == 2
     assert capsys.readouterr().err == (f"hodac: build/optimise/sweep: holds the outputs of {first.resolve()}; "
                                        "--force replaces them, or --out names another folder\n")
     assert contents(out) == made
 
+    # the same case file, spelled another way and edited
     first.write_text(first.read_text() + "# edited\n")
     assert cli.main(["optimise", str(first), "--step", "1"]) == 0
     assert contents(out)["case.txt"] == record(first) != made["case.txt"]
@@ -474,6 +475,13 @@ def interrupt_at(number):
     return action
 
 
+def interrupted_optimise(case, out, *extra):
+    try:
+        return optimise(case, out, *extra)
+    except KeyboardInterrupt:
+        pytest.fail("Ctrl-C ended in a traceback")
+
+
 def test_interrupt_while_computing_leaves_no_trace(tmp_path, capsys, monkeypatch):
     def interrupted(case, kept):
         raise KeyboardInterrupt
@@ -482,8 +490,8 @@ def test_interrupt_while_computing_leaves_no_trace(tmp_path, capsys, monkeypatch
     out = tmp_path / "out"
     made = earlier_run(out)
 
-    assert optimise(SWEEP_CASE, out, "--step", "2") == 130
-    assert optimise(SWEEP_CASE, tmp_path / "new", "--step", "2") == 130
+    assert interrupted_optimise(SWEEP_CASE, out, "--step", "2") == 130
+    assert interrupted_optimise(SWEEP_CASE, tmp_path / "new", "--step", "2") == 130
     assert capsys.readouterr().err == "hodac: interrupted\n" * 2
     assert [path.name for path in tmp_path.iterdir()] == ["out"]
     assert contents(out) == made
@@ -494,7 +502,7 @@ def test_interrupt_between_renames_keeps_the_old_set(tmp_path, capsys, monkeypat
     made = earlier_run(out)
     calls = replace_calling(monkeypatch, interrupt_at(2))
 
-    assert optimise(SWEEP_CASE, out, "--step", "1") == 130
+    assert interrupted_optimise(SWEEP_CASE, out, "--step", "1") == 130
     assert capsys.readouterr().err == "hodac: interrupted\n"
     assert len(calls) > 2
     assert contents(out) == made
@@ -505,7 +513,7 @@ def test_ctrl_c_during_renames_waits_for_the_new_set(tmp_path, capsys, monkeypat
     earlier_run(out)
     replace_calling(monkeypatch, lambda call: call == 1 and os.kill(os.getpid(), signal.SIGINT))
 
-    assert optimise(SWEEP_CASE, out, "--step", "1") == 130
+    assert interrupted_optimise(SWEEP_CASE, out, "--step", "1") == 130
     assert capsys.readouterr().err == "hodac: interrupted\n"
     assert sorted(contents(out)) == ["case.txt", "step1.csv", "step1_sweep.csv"]
     assert read_rows(out / "step1.csv")[0] == KEPT_COLUMNS
