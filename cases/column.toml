@@ -10,6 +10,7 @@ reference = "0.4 V"         # REFP - REFN, the differential full scale
 swing = "75 %"              # the 0.3 V differential step of the settling row
 temperature = "85 C"        # hot end of the specification range
 min_capacitor = "2.15 fF"   # smallest cap_cmim that MIM.a and MIM.f allow, 1.145 um square
+min_unit = "2.15 fF"        # the same cap_cmim as one DAC unit
 gate_energy = "7.2 fJ"      # 10 fF per logic node as in the thesis, at 1.2 V
 cap_matching = "1 %um"      # cap_cmim mismatch of the kit
 cap_density = "1.5 fF/um2"  # cap_cmim area capacitance of the kit

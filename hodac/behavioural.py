@@ -200,7 +200,9 @@ KTC_QUANTISATION_SHARE = 0.01
 
 def check_thermal_limited(capacitors, quantisation, thermal):
     """A kT/C gate case needs its kT/C bound well above the others and little quantisation noise."""
-    for name, other in (("matching", capacitors.matching_f), ("minimum", capacitors.minimum_f)):
+    others = (("matching", capacitors.matching_f), ("minimum", capacitors.minimum_f),
+              ("unit minimum", capacitors.unit_minimum_f))
+    for name, other in others:
         if not capacitors.ktc_f >= KTC_RATIO * other:
             raise GateMiss(f"kT/C bound {capacitors.ktc_f:.4g} F is not {KTC_RATIO:g} times the {name} "
                            f"bound {other:.4g} F")

@@ -6,7 +6,7 @@ from hodac import modulator
 BOLTZMANN = 1.380649e-23
 SIDES = 2  # fully differential, each side samples its own noise
 PHASES = 2  # the sampling phase and the charge transfer
-BOUNDS = ("kT/C", "matching", "minimum")
+BOUNDS = ("kT/C", "matching", "minimum", "unit minimum")
 
 
 class CapacitorError(ValueError):
@@ -19,6 +19,7 @@ class Capacitors:
     eq10_f: float
     matching_f: float
     minimum_f: float
+    unit_minimum_f: float  # M times the smallest unit
     binding: str
     unit_f: float
     cs1_f: float
@@ -108,15 +109,16 @@ def size(case, point):
     bounds = {
         "kT/C": ktc_bound(case, point.osr, point.overload),
         "matching": matching_bound(case, point.bits, point.osr, point.overload),
-        "minimum": levels * case.min_capacitor_f,
+        "minimum": case.min_capacitor_f,
+        "unit minimum": levels * case.min_unit_f,
     }
     bad = [name for name, value in bounds.items() if not 0.0 <= value < math.inf]
     if bad:
         raise CapacitorError(f"{point.topology} N={point.order} B={point.bits} OSR={point.osr}: "
                              f"the {bad[0]} bound is {bounds[bad[0]]!r}")
     binding = binding_bound(bounds)
-    unit = max(bounds[binding] / levels, case.min_capacitor_f)
-    cs1 = levels * unit
+    cs1 = bounds[binding]
+    unit = cs1 / levels
 
     gains = modulator.integrator_gains(point.order, point.bits, point.hinf, point.topology,
                                        modulator.scaling_amplitude(point.overload), case.swing)
@@ -125,6 +127,7 @@ def size(case, point):
         eq10_f=eq10_bound(case, point.osr, point.overload),
         matching_f=bounds["matching"],
         minimum_f=bounds["minimum"],
+        unit_minimum_f=bounds["unit minimum"],
         binding=binding,
         unit_f=unit,
         cs1_f=cs1,

@@ -48,6 +48,7 @@ SPEC_KEYS = {
     "swing": ("percent", Decimal(1), "above 0 % and at most 100 %"),
     "temperature": ("temperature", Decimal(500), "above 0 K and at most 500 K"),
     "min_capacitor": ("capacitance", Decimal("1e-9"), "above 0 F and at most 1 nF"),
+    "min_unit": ("capacitance", Decimal("1e-9"), "above 0 F and at most 1 nF"),
     "gate_energy": ("energy", Decimal("1e-9"), "above 0 J and at most 1 nJ"),
     "cap_matching": ("matching", Decimal("1e-7"), "above 0 and at most 10 %um"),
     "cap_density": ("density", Decimal("0.1"), "above 0 and at most 100 fF/um2"),
@@ -84,6 +85,7 @@ class Case:
     swing: float
     temperature_k: float
     min_capacitor_f: float
+    min_unit_f: float
     gate_energy_j: float
     cap_matching_m: float
     cap_density_f_m2: float
@@ -372,6 +374,7 @@ def load_case(path):
         swing=float(spec["swing"]),
         temperature_k=float(spec["temperature"]),
         min_capacitor_f=float(spec["min_capacitor"]),
+        min_unit_f=float(spec["min_unit"]),
         gate_energy_j=float(spec["gate_energy"]),
         cap_matching_m=float(spec["cap_matching"]),
         cap_density_f_m2=float(spec["cap_density"]),

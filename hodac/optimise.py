@@ -26,6 +26,7 @@ STEP2_COLUMNS = COLUMNS + (
     ("eq10_ff", "eq. (10) (fF)", "{:.1f}"),
     ("matching_ff", "matching (fF)", "{:.3g}"),
     ("minimum_ff", "minimum (fF)", "{:.1f}"),
+    ("unit_minimum_ff", "M x min unit (fF)", "{:.1f}"),
     ("binding", "binding", "{}"),
     ("unit_ff", "Cu (fF)", "{:.2f}"),
     ("cs1_ff", "Cs1 (fF)", "{:.1f}"),
@@ -77,6 +78,7 @@ class Sized:
     eq10_ff = _scaled("capacitors", "eq10_f", FEMTO)
     matching_ff = _scaled("capacitors", "matching_f", FEMTO)
     minimum_ff = _scaled("capacitors", "minimum_f", FEMTO)
+    unit_minimum_ff = _scaled("capacitors", "unit_minimum_f", FEMTO)
     binding = _from("capacitors", "binding")
     unit_ff = _scaled("capacitors", "unit_f", FEMTO)
     cs1_ff = _scaled("capacitors", "cs1_f", FEMTO)

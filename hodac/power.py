@@ -124,14 +124,14 @@ def comparator_power(case, fs):
 
 
 def flash_power(case, bits, fs):
-    """Equation (40), with the minimum capacitor as the level-shifter capacitor."""
-    ladder = case.supply_v**2 * (fs / 2.0) * case.min_capacitor_f * (bits + 1) * math.log(2.0)
+    """Equation (40), with the smallest unit as the level-shifter capacitor."""
+    ladder = case.supply_v**2 * (fs / 2.0) * case.min_unit_f * (bits + 1) * math.log(2.0)
     return modulator.levels(bits) * comparator_power(case, fs) + ladder
 
 
 def sar_power(case, bits, fs):
-    """Equation (41), with a binary array of 2^B minimum capacitors."""
-    array = 2.0 * case.supply_v**2 * 1.5 * 2**bits * case.min_capacitor_f * fs
+    """Equation (41), with a binary array of 2^B smallest units."""
+    array = 2.0 * case.supply_v**2 * 1.5 * 2**bits * case.min_unit_f * fs
     return bits * comparator_power(case, fs) + array
 
 

@@ -105,38 +105,94 @@ def test_dwa_model_against_monte_carlo(column_point):
 
 # BINDING BOUND
 @pytest.mark.parametrize("values,expected", [
-    ({"kT/C": 2.0, "matching": 1.0, "minimum": 0.5}, "kT/C"),
-    ({"kT/C": 0.5, "matching": 1.0, "minimum": 2.0}, "minimum"),
-    ({"kT/C": 1.0, "matching": 2.0, "minimum": 0.5}, "matching"),
-    ({"kT/C": 0.5, "matching": 2.0, "minimum": 1.0}, "matching"),
+    ({"kT/C": 2.0, "matching": 1.0, "minimum": 0.5, "unit minimum": 0.25}, "kT/C"),
+    ({"kT/C": 0.5, "matching": 1.0, "minimum": 2.0, "unit minimum": 0.25}, "minimum"),
+    ({"kT/C": 1.0, "matching": 2.0, "minimum": 0.5, "unit minimum": 0.25}, "matching"),
+    ({"kT/C": 0.5, "matching": 2.0, "minimum": 1.0, "unit minimum": 0.25}, "matching"),
+    ({"kT/C": 0.5, "matching": 0.25, "minimum": 1.0, "unit minimum": 2.0}, "unit minimum"),
+    ({"kT/C": 0.5, "matching": 0.25, "minimum": 2.0, "unit minimum": 1.0}, "minimum"),
+    ({"kT/C": 1.0, "matching": 0.25, "minimum": 0.5, "unit minimum": 2.0}, "unit minimum"),
+    ({"kT/C": 2.0, "matching": 0.25, "minimum": 0.5, "unit minimum": 1.0}, "kT/C"),
 ])
 def test_binding_is_the_largest(values, expected):
     assert capacitors.binding_bound(values) == expected
 
 
-def test_tie_goes_to_the_first_listed():
-    assert capacitors.binding_bound({"kT/C": 1.0, "matching": 0.5, "minimum": 1.0}) == "kT/C"
-    assert capacitors.binding_bound({"kT/C": 0.5, "matching": 1.0, "minimum": 1.0}) == "matching"
+@pytest.mark.parametrize("values,expected", [
+    ((1.0, 0.5, 1.0, 1.0), "kT/C"),
+    ((0.5, 1.0, 1.0, 1.0), "matching"),
+    ((0.5, 0.5, 1.0, 1.0), "minimum"),
+])
+def test_tie_goes_to_the_first_listed(values, expected):
+    assert capacitors.binding_bound(dict(zip(capacitors.BOUNDS, values))) == expected
 
 
-def test_binding_changes_where_the_bounds_cross(column, column_point):
-    # the kT/C bound is 8.42e-15 F at OL 0.958 and 85 C, so it meets 7 units at 1.2026 fF each
-    crossing = capacitors.ktc_bound(column, 32, column_point.overload) / 7
-    below = capacitors.size(dataclasses.replace(column, min_capacitor_f=crossing * 0.999), column_point)
-    above = capacitors.size(dataclasses.replace(column, min_capacitor_f=crossing * 1.001), column_point)
-    assert below.binding == "kT/C"
-    assert below.cs1_f == pytest.approx(below.ktc_f)
-    assert above.binding == "minimum"
-    assert above.cs1_f == pytest.approx(7 * crossing * 1.001)
+def femto(value):
+    return round(value * 1e15, 9)
+
+
+# Each crossing is approached from both sides at 0.1 % in the column case at
+# (feed-forward, 2, 3, 32), whose kT/C bound is 8.42 fF (M = 7). The bounds
+# that are not crossing sit far below. The matching bound goes as the square
+# of cap_matching, which is scaled to move it.
+def crossed(case, point, pair, x):
+    """The case with the second bound of pair at x times the first."""
+    thermal = capacitors.ktc_bound(case, point.osr, point.overload)
+    if pair == ("kT/C", "minimum"):
+        return dataclasses.replace(case, min_capacitor_f=x * thermal, min_unit_f=0.1e-15)
+    if pair == ("kT/C", "unit minimum"):
+        return dataclasses.replace(case, min_capacitor_f=1e-15, min_unit_f=x * thermal / 7)
+    if pair == ("minimum", "unit minimum"):
+        return dataclasses.replace(case, min_capacitor_f=20e-15, min_unit_f=x * 20e-15 / 7)
+    matching = capacitors.matching_bound(case, point.bits, point.osr, point.overload)
+    return dataclasses.replace(case, min_capacitor_f=1e-15, min_unit_f=0.1e-15,
+                               cap_matching_m=case.cap_matching_m * math.sqrt(x * thermal / matching))
+
+
+@pytest.mark.parametrize("pair", [("kT/C", "minimum"), ("kT/C", "unit minimum"), ("minimum", "unit minimum"),
+                                  ("kT/C", "matching")],
+                         ids=["ktc-minimum", "ktc-unit", "minimum-unit", "ktc-matching"])
+@pytest.mark.parametrize("side", [0.999, 1.001])
+def test_binding_changes_where_the_bounds_cross(column, column_point, pair, side):
+    sizes = capacitors.size(crossed(column, column_point, pair, side), column_point)
+    bounds = {"kT/C": sizes.ktc_f, "matching": sizes.matching_f, "minimum": sizes.minimum_f,
+              "unit minimum": sizes.unit_minimum_f}
+    lower, upper = pair
+    others = [value for name, value in bounds.items() if name not in pair]
+    assert max(others) < 0.9 * min(bounds[lower], bounds[upper])
+    assert 0.998 < bounds[upper] / bounds[lower] < 1.002
+    assert sizes.binding == (upper if side > 1 else lower)
+    assert femto(sizes.cs1_f) == femto(bounds[sizes.binding])
+    assert femto(sizes.unit_f) == femto(bounds[sizes.binding] / 7)
 
 
 # CS1 AND THE LATER INTEGRATORS
-def test_column_is_set_by_the_minimum_capacitor(column, column_point):
+def test_column_is_set_by_the_unit_minimum(column, column_point):
     sizes = capacitors.size(column, column_point)
+    assert sizes.binding == "unit minimum"
+    assert femto(sizes.minimum_f) == 2.15
+    assert femto(sizes.unit_minimum_f) == 15.05
+    assert femto(sizes.unit_f) == 2.15
+    assert femto(sizes.cs1_f) == 15.05
+    assert [femto(value) for value in sizes.later_f] == [2.15]
+
+
+def test_unit_minimum_binds_cs1_but_not_later_capacitors(column, column_point):
+    # 7 units of 3 fF make Cs1 21 fF, while Cs,2 (0.19 fF by equation (18)) stops at the 1 fF whole minimum
+    sizes = capacitors.size(dataclasses.replace(column, min_capacitor_f=1e-15, min_unit_f=3e-15), column_point)
+    assert sizes.binding == "unit minimum"
+    assert femto(sizes.cs1_f) == 21.0
+    assert femto(sizes.unit_f) == 3.0
+    assert [femto(value) for value in sizes.later_f] == [1.0]
+
+
+def test_whole_minimum_binds_cs1_and_later_capacitors(column, column_point):
+    # a 30 fF whole minimum is above 7 units of 0.5 fF and above kT/C, and holds Cs,2 as well
+    sizes = capacitors.size(dataclasses.replace(column, min_capacitor_f=30e-15, min_unit_f=0.5e-15), column_point)
     assert sizes.binding == "minimum"
-    assert sizes.unit_f == pytest.approx(2.15e-15)
-    assert sizes.cs1_f == pytest.approx(7 * 2.15e-15)
-    assert sizes.later_f == (pytest.approx(2.15e-15),)
+    assert femto(sizes.cs1_f) == 30.0
+    assert femto(sizes.unit_f) == femto(30e-15 / 7)
+    assert [femto(value) for value in sizes.later_f] == [30.0]
 
 
 def test_later_capacitor_uses_the_scaled_gain():

@@ -44,6 +44,7 @@ def test_good_case_converts_every_field():
     assert case.swing == 0.3
     assert case.temperature_k == 300.15
     assert case.min_capacitor_f == 50e-15
+    assert case.min_unit_f == 36e-15
     assert case.gate_energy_j == 5e-15
     assert case.cap_matching_m == 2.5e-8
     assert case.cap_density_f_m2 == 2e-3
@@ -100,6 +101,10 @@ def test_invalid_toml(tmp_path):
     "old, new, key, words",
     [
         ('gate_energy = "5 fJ"\n', "", "spec.gate_energy", "missing"),
+        ('min_unit = "36fF"\n', "", "spec.min_unit", "missing"),
+        ('min_unit = "36fF"', 'min_unit = "36 fV"', "spec.min_unit", '"50 fF", got "36 fV"'),
+        ('min_unit = "36fF"', 'min_unit = "36"', "spec.min_unit", "capacitance"),
+        ('min_unit = "36fF"', "min_unit = 36e-15", "spec.min_unit", "capacitance"),
         ('bandwidth = "256 Hz"', 'bandwith = "256 Hz"', "spec.bandwith", "spec.bandwidth"),
         ("[[ntf]]\norder = 2\nbits = 1\n", "[[ntf]]\norder = 2\nbits = 1\nnote = 1\n",
          "ntf[0].note", "unknown"),
@@ -123,6 +128,9 @@ def test_invalid_toml(tmp_path):
         ('temperature = "27 C"', 'temperature = "500.1 K"', "spec.temperature", "500 K"),
         ('temperature = "27 C"', 'temperature = "-273.15 C"', "spec.temperature", "above 0 K"),
         ('min_capacitor = "50fF"', 'min_capacitor = "1001 pF"', "spec.min_capacitor", "1 nF"),
+        ('min_unit = "36fF"', 'min_unit = "1001 pF"', "spec.min_unit", "at most 1 nF"),
+        ('min_unit = "36fF"', 'min_unit = "0 fF"', "spec.min_unit", "above 0 F"),
+        ('min_unit = "36fF"', 'min_unit = "-36 fF"', "spec.min_unit", "above 0 F"),
         ('gate_energy = "5 fJ"', 'gate_energy = "-5 fJ"', "spec.gate_energy", "above 0 J"),
         ('cap_matching = "2.5 %um"', 'cap_matching = "10.1 %um"', "spec.cap_matching", "10 %um"),
         ('cap_density = "2 fF/um2"', 'cap_density = "101 fF/um2"', "spec.cap_density", "100 fF/um2"),
@@ -167,6 +175,8 @@ def test_missing_section(tmp_path):
         ('sndr = "98.08 dB"', 'sndr = "200 dB"'),
         ('temperature = "27 C"', 'temperature = "500 K"'),
         ('min_capacitor = "50fF"', 'min_capacitor = "1000 pF"'),
+        ('min_unit = "36fF"', 'min_unit = "1 nF"'),
+        ('min_unit = "36fF"', 'min_unit = "1e-6 fF"'),
         ('gate_energy = "5 fJ"', 'gate_energy = "1 nJ"'),
         ('cap_matching = "2.5 %um"', 'cap_matching = "10 % um"'),
         ('cap_density = "2 fF/um2"', 'cap_density = "100 fF/um^2"'),

@@ -17,8 +17,8 @@ SWEEP_COLUMNS = KEPT_COLUMNS + ["kept", "reason"]
 ROOT_CASES = Path(__file__).resolve().parents[1] / "cases"
 STEP3_COLUMNS = ["topology", "order", "bits", "osr", "overload", "cs1_ff", "binding", "ota", "quantiser",
                  "static_uw", "dynamic_uw", "quantiser_uw", "dwa_uw", "total_uw", "fom_pj"]
-STEP2_COLUMNS = KEPT_COLUMNS + ["ktc_ff", "eq10_ff", "matching_ff", "minimum_ff", "binding", "unit_ff",
-                                "cs1_ff", "later_ff"]
+STEP2_COLUMNS = KEPT_COLUMNS + ["ktc_ff", "eq10_ff", "matching_ff", "minimum_ff", "unit_minimum_ff", "binding",
+                                "unit_ff", "cs1_ff", "later_ff"]
 
 
 def optimise(case, out, *extra):
@@ -80,12 +80,14 @@ def test_step2_sizes_every_kept_row(good_run):
     assert [{name: row[name] for name in KEPT_COLUMNS} for row in sized] == kept
     for row in sized:
         bounds = {"kT/C": float(row["ktc_ff"]), "matching": float(row["matching_ff"]),
-                  "minimum": float(row["minimum_ff"])}
+                  "minimum": float(row["minimum_ff"]), "unit minimum": float(row["unit_minimum_ff"])}
         assert bounds[row["binding"]] == max(bounds.values()), row
         assert float(row["eq10_ff"]) == pytest.approx(bounds["kT/C"] / 2, rel=1e-5)
         levels = 2 ** int(row["bits"]) - 1
         assert float(row["cs1_ff"]) == pytest.approx(levels * float(row["unit_ff"]), rel=1e-5)
-        assert float(row["unit_ff"]) >= case.min_capacitor_f * 1e15 * (1 - 1e-9)
+        assert float(row["minimum_ff"]) == case.min_capacitor_f * 1e15
+        assert float(row["unit_minimum_ff"]) == pytest.approx(levels * case.min_unit_f * 1e15, rel=1e-5)
+        assert float(row["unit_ff"]) >= case.min_unit_f * 1e15 * (1 - 1e-9)
         assert len(row["later_ff"].split("/")) == int(row["order"]) - 1
     assert "binding" in stdout and "Cs1 (fF)" in stdout
 
@@ -240,6 +242,7 @@ def test_garbled_published_row_writes_nothing(tmp_path, capsys, old, new, key):
     ('cap_density = "1.5 fF/um2"', 'cap_density = "1.5 fF"', "spec.cap_density"),
     ('cap_matching = "1 %um"', 'cap_matching = "-1 %um"', "spec.cap_matching"),
     ('min_capacitor = "50 fF"', 'min_capacitor = "50 fV"', "spec.min_capacitor"),
+    ('min_unit = "50 fF"', 'min_unit = "50 fV"', "spec.min_unit"),
     ('temperature = "300 K"', 'temperature = "0 K"', "spec.temperature"),
 ])
 def test_step2_bad_case_names_key_and_writes_nothing(tmp_path, capsys, old, new, key):

@@ -56,20 +56,21 @@ def test_ktc_gate(gate):
 
 
 # THERMAL-LIMITED CHECK
-def bounds(ktc, matching, minimum):
-    return capacitors.Capacitors(ktc, ktc / 2, matching, minimum, "kT/C", ktc / 31, ktc, (), ())
+def bounds(ktc, matching, minimum, unit_minimum):
+    return capacitors.Capacitors(ktc, ktc / 2, matching, minimum, unit_minimum, "kT/C", ktc / 31, ktc, (), ())
 
 
 def test_thermal_limited_at_its_limits():
-    behavioural.check_thermal_limited(bounds(3.0, 1.0, 1.0), 0.01, 1.0)
+    behavioural.check_thermal_limited(bounds(3.0, 1.0, 1.0, 1.0), 0.01, 1.0)
 
 
-@pytest.mark.parametrize("matching,minimum,share,message", [
-    (1.001, 0.5, 0.001, "matching"),
-    (0.5, 1.001, 0.001, "minimum"),
-    (0.5, 0.5, 0.0101, "quantisation"),
-    (0.5, 0.5, math.nan, "quantisation"),
+@pytest.mark.parametrize("matching,minimum,unit_minimum,share,message", [
+    (1.001, 0.5, 0.5, 0.001, "the matching bound"),
+    (0.5, 1.001, 0.5, 0.001, "the minimum bound"),
+    (0.5, 0.5, 1.001, 0.001, "the unit minimum bound"),
+    (0.5, 0.5, 0.5, 0.0101, "quantisation"),
+    (0.5, 0.5, 0.5, math.nan, "quantisation"),
 ])
-def test_thermal_limited_fails_past_its_limits(matching, minimum, share, message):
+def test_thermal_limited_fails_past_its_limits(matching, minimum, unit_minimum, share, message):
     with pytest.raises(behavioural.GateMiss, match=message):
-        behavioural.check_thermal_limited(bounds(3.0, matching, minimum), share, 1.0)
+        behavioural.check_thermal_limited(bounds(3.0, matching, minimum, unit_minimum), share, 1.0)

@@ -90,14 +90,16 @@ def test_comparator_by_hand(hrlb):
     assert power.comparator_power(hrlb, 32768) == pytest.approx(3.9729e-8, rel=1e-4)
 
 
+# The flash's level shifter and the SAR's array unit are the case's smallest
+# unit, 36 fF, not its 50 fF minimum capacitor.
 def test_flash_by_hand(hrlb):
-    # 7 comparators and a ladder of 16384 * 50e-15 * 4 * ln 2 = 2.2713e-9 W
-    assert power.flash_power(hrlb, 3, 32768) == pytest.approx(7 * 3.9729e-8 + 2.2713e-9, rel=1e-4)
+    # 7 comparators and a ladder of 16384 * 36e-15 * 4 * ln 2 = 1.6353e-9 W
+    assert power.flash_power(hrlb, 3, 32768) == pytest.approx(7 * 3.9729e-8 + 1.6353e-9, rel=1e-4, abs=0)
 
 
 def test_sar_by_hand(hrlb):
-    # 3 comparisons and 2 * 1.5 * 8 * 50e-15 * 32768 = 3.9322e-8 W
-    assert power.sar_power(hrlb, 3, 32768) == pytest.approx(3 * 3.9729e-8 + 3.9322e-8, rel=1e-4)
+    # 3 comparisons and 2 * 1.5 * 8 * 36e-15 * 32768 = 2.8312e-8 W
+    assert power.sar_power(hrlb, 3, 32768) == pytest.approx(3 * 3.9729e-8 + 2.8312e-8, rel=1e-4, abs=0)
 
 
 def test_quantiser_takes_the_lesser():

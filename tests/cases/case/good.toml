@@ -6,6 +6,7 @@ reference = "900 mV"
 swing = "30 %"
 temperature = "27 C"
 min_capacitor = "50fF"
+min_unit = "36fF"
 gate_energy = "5 fJ"
 cap_matching = "2.5 %um"
 cap_density = "2 fF/um2"

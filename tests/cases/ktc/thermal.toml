@@ -1,6 +1,7 @@
 # Thermal-limited point for the kT/C gate: SNDR 80 dB leaves the quantisation
 # noise of (2, 5, 64) more than 20 dB under the kT/C noise at the tone, and the
-# tiny minimum capacitor and tight matching keep the other bounds far below.
+# tiny minimum capacitor and unit and the tight matching keep the other bounds
+# far below.
 
 [spec]
 sndr = "80 dB"
@@ -10,6 +11,7 @@ reference = "1.0 V"
 swing = "30 %"
 temperature = "300 K"
 min_capacitor = "0.1 fF"
+min_unit = "0.1 fF"
 gate_energy = "5 fJ"
 cap_matching = "1 %um"
 cap_density = "1.5 fF/um2"

@@ -2,7 +2,7 @@
 
 HODAC (Heuristic Optimiser for Delta-sigma ADC Columns) sizes column-parallel switched-capacitor delta-sigma modulators for CMOS image sensors. It follows the three-step power optimisation of the reconfigurable biopotential ADC thesis (Chapter 3, Section 3.2) and proves each sizing on blocks drawn in IHP SG13G2 with 1.2 V core devices.
 
-The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Step 2 sizes the first sampling capacitor Cs1 of each kept combination as the largest of three bounds: kT/C noise of both clock phases at the overload level, DAC matching with first-order DWA, and the case's minimum capacitor for each of the 2^B - 1 units. The later integrators follow from Cs1 by equation (18) of the thesis. Step 3 adds the power of each point (static OTA power for current-mirror, folded-cascode and class-AB OTAs, dynamic power, a comparator, flash or SAR quantiser and the DWA logic) and chooses the least, with its figure of merit.
+The optimiser reads one specification from a TOML case file. Step 1 sweeps the feedback and feed-forward single-loop topologies over the loop order N, the quantiser resolution B and the OSR. For each (N, B) the NTF is synthesised with pydsm at the infinity norm that the case gives, the overload level OL is found by simulation, and the SQNR at OL is predicted from the in-band integral of |NTF|^2. A combination is kept when that SQNR clears the SNDR target by 10 dB. Step 2 sizes the first sampling capacitor Cs1 of each kept combination as the largest of four bounds: kT/C noise of both clock phases at the overload level, DAC matching with first-order DWA, the case's minimum capacitor, and its smallest unit for each of the 2^B - 1 units. The later integrators follow from Cs1 by equation (18) of the thesis. Step 3 adds the power of each point (static OTA power for current-mirror, folded-cascode and class-AB OTAs, dynamic power, a comparator, flash or SAR quantiser and the DWA logic) and chooses the least, with its figure of merit.
 
 The first block is `integrator1`, the first integrator of the column modulator (second order, feed-forward, 3-bit, fs = 20 MHz, OSR 32): a fully differential folded-cascode OTA with switched-capacitor CMFB, bottom-plate sampling and a DAC merged into 7 unit capacitors per side. Its first cut is sized from the calculation in `docs/integrator1.md`, drawn as xschem schematics and a Magic layout script in `design/integrator1/`, and signed off by `signoff` on the extracted netlist at tt, ss and ff.
 
@@ -36,7 +36,8 @@ The project is signed off with `signoff`, a tool that must be on PATH (`make sig
 | `spec.supply`, `spec.reference` | V | supply, and the DAC reference as the differential full scale (not above supply) |
 | `spec.swing` | % | integrator output swing as a share of the reference |
 | `spec.temperature` | K or C | for kT/C |
-| `spec.min_capacitor` | F | smallest capacitor, for a DAC unit and for Cs,i |
+| `spec.min_capacitor` | F | smallest sampling capacitor as a whole, for Cs1 and Cs,i |
+| `spec.min_unit` | F | smallest unit capacitor, for each DAC unit of Cs1 and the quantiser's capacitors |
 | `spec.gate_energy` | J | switching energy of a minimum gate |
 | `spec.cap_matching` | %um | capacitor matching constant |
 | `spec.cap_density` | F/m2 (fF/um2) | capacitance per area |

@@ -1,12 +1,13 @@
 # Power model
 
-The power of a modulator follows from its capacitors, so the model starts with the first sampling capacitor Cs1 (Step 2 of the reconfigurable biopotential ADC thesis, Section 3.2.3). Cs1 is the largest of three bounds, each computed for every (topology, N, B, OSR) that Step 1 keeps:
+The power of a modulator follows from its capacitors, so the model starts with the first sampling capacitor Cs1 (Step 2 of the reconfigurable biopotential ADC thesis, Section 3.2.3). Cs1 is the largest of four bounds, each computed for every (topology, N, B, OSR) that Step 1 keeps:
 
 - thermal noise (kT/C) of both clock phases at the overload level,
 - DAC matching with first-order DWA,
-- the case's minimum capacitor, once for each of the M = 2^B - 1 DAC units.
+- the case's minimum capacitor (`min_capacitor`), which Cs1 must reach as a whole,
+- the case's smallest unit (`min_unit`), once for each of the M = 2^B - 1 DAC units.
 
-The unit is then Cu = max(bound / M, Cmin) and Cs1 = M Cu, so Cs1 is always a whole number of units and no unit is below the minimum. `hodac/capacitors.py` implements the bounds, and `hodac optimise CASE --step 2` prints them beside the Step 1 table (and `step2.csv` holds them after any run of two or three steps).
+The unit is then Cu = Cs1 / M, so Cs1 is always a whole number of units and no unit is below the smallest unit. `hodac/capacitors.py` implements the bounds, and `hodac optimise CASE --step 2` prints them beside the Step 1 table (and `step2.csv` holds them after any run of two or three steps).
 
 Throughout, Vref is the differential full scale of the DAC (REFP - REFN for integrator1) and OL is the overload level of Step 1 as a share of it, so the largest input is a sine of amplitude OL Vref with power (OL Vref)^2 / 2.
 
@@ -29,6 +30,7 @@ Equation (9) of the thesis is SNDR = (V_in,max^2 / 2) / (P_th + P_Q + P_HD) with
     Cs1 = 4kT SNR / (OSR (OL Vref)^2)
 
 which is the "eq. (10)" column of the Step 2 table, half of our bound. Equation (13) is garbled in our copy. Its readable parts are SNR and a kT term over OSR (Vr OL)^2, which is the form above, but the factor in front cannot be read, so we take it from (9) and (10). Without OL the bound would depend on OSR only, and a larger B would no longer lower Cs1 through a larger OL (DR-1). `tests/test_capacitors.py` checks both figures by hand at OL = 0.958 and OL = 0.5.
+
 
 ## DAC-matching bound
 
@@ -62,18 +64,33 @@ The sampling noise of integrator i (i > 1) reaches the input through the integra
 
     Cs,i = Cs1 pi^(2i-2) / ((2i - 1) OSR^(2i-2) prod_{j<i} g_j^2)
 
-and each Cs,i is at least the minimum capacitor. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which the largest output of every integrator, with the tone 0.5 dB below OL, equals the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
+and each Cs,i is at least the minimum capacitor as a whole. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which the largest output of every integrator, with the tone 0.5 dB below OL, equals the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
+
+## Minimum capacitor and smallest unit
+
+A case gives two floors. `min_capacitor` holds a sampling capacitor as a whole, Cs1 and every Cs,i. `min_unit` holds one element, each of the M units of Cs1 and the capacitors of the quantiser. Cs1 must reach both min_capacitor and M min_unit, and Cs,i only min_capacitor. `step2.csv` gives them as two columns, `minimum_ff` (min_capacitor) and `unit_minimum_ff` (M min_unit), and names the binding one `minimum` or `unit minimum`. A tie goes to the earlier of kT/C, matching, minimum and unit minimum.
+
+The thesis states 50 fF for the sampling capacitors after the first, for the matching of the loop coefficients (Section 4.2.2), so it is a floor on whole capacitors. Its own model applies it to no unit: the LRHB Cs1 of Table XII is 0.2 pF at B = 4, or 13.3 fF a unit. The smallest capacitor of the 0.18 um process is 36 fF (Section 4.4), and the chip had to raise the LRHB Cs1 to 15 units of it.
+
+| case | min_capacitor | min_unit | reason |
+| --- | --- | --- | --- |
+| `hrlb` | 50 fF | 36 fF | the thesis's floor for whole capacitors, and the smallest capacitor that its process draws, which the chip had to respect though the model did not |
+| `column` | 2.15 fF | 2.15 fF | the smallest cap_cmim that MIM.a and MIM.f allow (1.145 um square), for both |
+
+Note that the later DACs of a feedback loop are multi-bit as well, but the tool does not split Cs,i into units, so min_unit does not reach them. The HRLB feedback point (N = 2, B = 5, OSR 64) has Cs,2 = 119.2 fF, which over 31 units would be 3.8 fF each.
+
+The quantiser's capacitors take min_unit. The C of the SAR array in equation (41) is by the thesis's text the unit of a binary array. The level-shifter capacitor C_ls of the flash, equation (40), is one capacitor per comparator. It sets no loop coefficient and its mismatch only moves a threshold, which the loop shapes, so the matching floor of whole capacitors does not apply to it. `published_rows` (the comparison with the published point) takes the published Cs1 as given and holds the Cs,i it derives from it to min_capacitor.
 
 ## Results of Step 2
 
-`make optimise` on `cases/hrlb.toml` and `.venv/bin/hodac optimise cases/column.toml --step 2`:
+`.venv/bin/hodac optimise cases/hrlb.toml --step 2` and `.venv/bin/hodac optimise cases/column.toml --step 2`:
 
-| case | point | kT/C | eq. (10) | matching | minimum | binding | Cs1 | Cs,2 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 1550 fF | kT/C | 3374 fF (31 x 108.8 fF) | 119.2 fF feedback, 50 fF feed-forward |
-| column | both topologies, N = 2, B = 3, OSR 32, OL 0.958 | 8.4 fF | 4.2 fF | 0.011 fF | 15.0 fF | minimum | 15.0 fF (7 x 2.15 fF) | 2.15 fF |
+| case | point | kT/C | eq. (10) | matching | minimum | M x min unit | binding | Cs1 | Cs,2 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 50 fF | 1116 fF | kT/C | 3374 fF (31 x 108.8 fF) | 119.2 fF feedback, 50 fF feed-forward |
+| column | both topologies, N = 2, B = 3, OSR 32, OL 0.958 | 8.4 fF | 4.2 fF | 0.011 fF | 2.15 fF | 15.05 fF | unit minimum | 15.05 fF (7 x 2.15 fF) | 2.15 fF |
 
-In the column case the minimum capacitor binds for 33 of the 40 kept combinations and kT/C for the 7 others. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
+kT/C binds at every HRLB point. In the column case the unit minimum binds for 33 of the 40 kept combinations and kT/C for the 7 others, and the whole minimum binds nowhere. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
 
 ## Step 3, power
 
@@ -131,7 +148,7 @@ A single-bit loop uses one dynamic comparator, equation (37). Our copy of (37) i
 
 with Lmin in metres and Vin = Vref. With the HRLB case's inputs it gives 1.2 pJ per comparison (by hand, 180e-9 * 0.465^2 / 32100). With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
 
-A multi-bit loop uses the lesser of a flash and a SAR quantiser. The flash has 2^B - 1 comparators and a resistor ladder that settles to 2^-(B+1) in half a period through the level-shifter capacitor, equation (40), P_flash = (2^B - 1) P_comp + VDD^2 (fs/2) C_ls (B + 1) ln 2. The SAR makes B comparisons and switches a binary array of 2^B unit capacitors with an average factor of 1.5, equation (41), P_SAR = B P_comp + 2 VDD^2 1.5 2^B C fs. Both take the case's minimum capacitor for C_ls and C. Table IV of our copy writes (2^B - 1) in place of 2^B for the array, and we follow the text.
+A multi-bit loop uses the lesser of a flash and a SAR quantiser. The flash has 2^B - 1 comparators and a resistor ladder that settles to 2^-(B+1) in half a period through the level-shifter capacitor, equation (40), P_flash = (2^B - 1) P_comp + VDD^2 (fs/2) C_ls (B + 1) ln 2. The SAR makes B comparisons and switches a binary array of 2^B unit capacitors with an average factor of 1.5, equation (41), P_SAR = B P_comp + 2 VDD^2 1.5 2^B C fs. Both take the case's smallest unit for C_ls and C (Minimum capacitor and smallest unit, above). Table IV of our copy writes (2^B - 1) in place of 2^B for the array, and we follow the text.
 
 ### DWA
 
