@@ -31,6 +31,20 @@ Equation (9) of the thesis is SNDR = (V_in,max^2 / 2) / (P_th + P_Q + P_HD) with
 
 which is the "eq. (10)" column of the Step 2 table, half of our bound. Equation (13) is garbled in our copy. Its readable parts are SNR and a kT term over OSR (Vr OL)^2, which is the form above, but the factor in front cannot be read, so we take it from (9) and (10). Without OL the bound would depend on OSR only, and a larger B would no longer lower Cs1 through a larger OL (DR-1). `tests/test_capacitors.py` checks both figures by hand at OL = 0.958 and OL = 0.5.
 
+### A reading of Table XII
+
+The published HRLB Cs1 of 28 pF (Section 4.2.2, Table XII, feed-forward N = 2, B = 5, OSR 64) is 8.3 times the tool's 3.37 pF. One reading reproduces it: the single-phase equation (10), Cs1 = 4kT SNR / (OSR (OL Vref)^2), with SNR = SNDR + 10 dB, the margin that Step 1 puts on the quantisation noise, and OL of about 0.77. With the case's values (T = 300 K, Vref = 1 V, SNDR = 98.08 dB):
+
+    SNR = 10^(108.08/10) = 6.427e10
+    4kT SNR / OSR = 1.6568e-20 J * 6.427e10 / 64 = 1.6637e-11 F
+    Cs1 = 16.64 pF / OL^2
+
+| OL | source | Cs1 |
+| --- | --- | --- |
+| 0.993 | the tool's OL for (2, 5, 64) (`.venv/bin/hodac optimise cases/hrlb.toml --step 2`) | 16.87 pF |
+| 0.7708 | the OL that gives exactly 28 pF, sqrt(16.637 / 28) | 28.0 pF |
+
+The same margin with both phases counted would give 33.7 pF at OL 0.993 and would need OL 1.09 for 28 pF, and equation (10) without the margin needs OL 0.244. Our copy of the thesis gives no OL for (2, 5), so the reading cannot be confirmed. The tool keeps SNR = SNDR and both phases, and has no case key for the margin.
 
 ## DAC-matching bound
 
