@@ -8,7 +8,7 @@ supply = "1.0 V"
 reference = "1.0 V"         # Vref equals the supply in both topologies
 swing = "30 %"
 temperature = "300 K"
-min_capacitor = "50 fF"     # Cs,i for i > 1 (Section 4.2.2), and Cs1 whole
+min_capacitor = "50 fF"     # Cs,i for i > 1 (Section 4.2.2), and Cs1 as a whole
 # The model behind Table XII sets no floor on a unit (its LRHB Cs1 of 0.2 pF
 # has 13.3 fF units), but the chip of Section 4.4 could draw nothing smaller
 # than 36 fF and had to raise that Cs1 to 15 units of it.
