@@ -55,6 +55,8 @@ SPEC_KEYS = {
     "threshold": ("voltage", Decimal(5), "above 0 V and at most 5 V"),
 }
 SWEEP_KEYS = ("topologies", "order", "bits", "osr")
+SWEEP_OPTIONAL_KEYS = ("keep",)
+KEEP_RULES = ("formula", "simulated")
 NTF_KEYS = ("order", "bits", "hinf", "reason")
 TOP_KEYS = ("spec", "sweep", "ntf")
 OPTIONAL_KEYS = ("published",)
@@ -96,6 +98,8 @@ class Case:
     hinf: dict[tuple[int, int], float] = field(hash=False)
     hinf_reason: dict[tuple[int, int], str] = field(hash=False)
     published: "Published | None" = None
+    keep: str = "formula"  # Step 1 keeps a point on the formula's SQNR at OL or on the simulated one
+    ntf_row: dict[tuple[int, int], int] = field(default_factory=dict, hash=False)
 
 
 @dataclass(frozen=True)
@@ -241,7 +245,7 @@ def _spec(table):
 
 
 def _sweep(table):
-    _check_keys(table, SWEEP_KEYS, "sweep")
+    _check_keys(table, SWEEP_KEYS, "sweep", SWEEP_OPTIONAL_KEYS)
 
     topologies = table["topologies"]
     if not isinstance(topologies, list):
@@ -267,11 +271,16 @@ def _sweep(table):
     if not osrs:
         raise CaseError(f"the range [{osr_low}, {osr_high}] holds no power of two", "sweep.osr")
 
+    keep = table.get("keep", KEEP_RULES[0])
+    if keep not in KEEP_RULES:
+        raise CaseError(f'unknown rule {_show(keep)}, expected "formula" or "simulated"', "sweep.keep")
+
     return (
         tuple(topologies),
         tuple(range(order_low, order_high + 1)),
         tuple(range(bits_low, bits_high + 1)),
         tuple(osrs),
+        keep,
     )
 
 
@@ -311,7 +320,7 @@ def _ntf(rows, orders, bits):
         for row_bits in bits:
             if (order, row_bits) not in hinf:
                 raise CaseError(f"no row for order {order}, bits {row_bits}", "ntf")
-    return hinf, reasons
+    return hinf, reasons, first_row
 
 
 def _published(table):
@@ -356,8 +365,8 @@ def load_case(path):
     try:
         _check_keys(document, TOP_KEYS, "", OPTIONAL_KEYS)
         spec = _spec(_table(document["spec"], "spec"))
-        topologies, orders, bits, osrs = _sweep(_table(document["sweep"], "sweep"))
-        hinf, reasons = _ntf(document["ntf"], orders, bits)
+        topologies, orders, bits, osrs, keep = _sweep(_table(document["sweep"], "sweep"))
+        hinf, reasons, rows = _ntf(document["ntf"], orders, bits)
         published = _published(_table(document["published"], "published")) if "published" in document else None
     except CaseError as error:
         raise error.at(path) from None
@@ -384,4 +393,6 @@ def load_case(path):
         hinf=hinf,
         hinf_reason=reasons,
         published=published,
+        keep=keep,
+        ntf_row=rows,
     )

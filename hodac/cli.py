@@ -31,7 +31,8 @@ def run_optimise(args):
     optimise.write_files(folder, files)
     target = case.sndr_db + modulator.CUT_MARGIN_DB
     print(f"{case.name}: Step 1 keeps {len(kept)} of {len(points)} combinations "
-          f"with SQNR at OL of at least {target:.1f} dB (SNDR {case.sndr_db:g} dB + {modulator.CUT_MARGIN_DB:g} dB)")
+          f"with {modulator.KEEP_FIGURES[case.keep]} at OL of at least {target:.1f} dB "
+          f"(SNDR {case.sndr_db:g} dB + {modulator.CUT_MARGIN_DB:g} dB)")
     if args.step == 2:
         print(f"Step 2 sizes Cs1 for SNR {case.sndr_db:g} dB at OL with both phases of kT/C noise "
               f"at {case.temperature_k:g} K; eq. (10) is the single-phase figure")
@@ -47,7 +48,8 @@ def run_optimise(args):
                 print(f"least {topology}: N={best.order} B={best.bits} OSR={best.osr}, {best.total_uw:.4g} uW")
         winner = chosen["overall"]
         print(f"chosen: {winner.topology} N={winner.order} B={winner.bits} OSR={winner.osr}, "
-              f"Cs1 {winner.capacitors.cs1_f * 1e12:.4g} pF")
+              f"Cs1 {winner.capacitors.cs1_f * 1e12:.4g} pF, margin {winner.margin_db:+.1f} dB by the formula "
+              f"and {winner.simulated_margin_db:+.1f} dB simulated")
         for line in optimise.breakdown(case, winner):
             print(f"  {line}")
         if case.published is not None:

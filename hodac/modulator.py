@@ -18,6 +18,8 @@ SEARCH_GRID_DB = tuple(float(value) for value in np.round(np.arange(-24.0, 2.01,
 SEARCH_BISECTIONS = 8
 OVERLOAD_DROP_DB = 6.0
 CUT_MARGIN_DB = 10.0
+KEEP_FIGURES = {"formula": "SQNR", "simulated": "simulated SQNR"}
+NO_OVERLOAD = "no overload level for"
 
 
 class ModulatorError(ValueError):
@@ -43,6 +45,8 @@ class Point:
     overload_bound: float
     sqnr_db: float
     eq12_db: float
+    simulated_db: float  # simulateDSM at OL, in the band of this OSR
+    simulated_peak_db: float  # best of the overload search, in the same band
     target_db: float
     kept: bool
     reason: str
@@ -50,6 +54,10 @@ class Point:
     @property
     def margin_db(self):
         return self.sqnr_db - self.target_db
+
+    @property
+    def simulated_margin_db(self):
+        return self.simulated_db - self.target_db
 
 
 def levels(bits):
@@ -121,7 +129,8 @@ def overload_bound(ntf, bits):
     return (full_scale + 2.0 - norm) / full_scale
 
 
-def simulated_sqnr_db(ntf, bits, amplitude):
+def tone_record(ntf, bits, amplitude):
+    """Output codes of simulateDSM after the warm-up, or None where the loop left finite values."""
     from pydsm.delsig import simulateDSM
 
     full_scale = levels(bits)
@@ -132,13 +141,23 @@ def simulated_sqnr_db(ntf, bits, amplitude):
     output = simulateDSM(tone, (np.array(zeros), np.array(poles), gain), full_scale + 1)[0]
     record = np.asarray(output[SEARCH_WARMUP:], dtype=float)
     if not np.all(np.isfinite(record)):
+        return None
+    return record.astype(np.int16)
+
+
+def band_sqnr_db(record, osr):
+    if record is None:
         return -math.inf
 
     # A Hann window keeps sub-bin idle tones of the loop from leaking over the band.
     # Past overload the tone need not be the largest line, so that check is off.
-    result = spectrum.analyse(record, 1.0, SEARCH_TONE_BIN / SEARCH_SAMPLES, 1.0 / (2 * SEARCH_OSR),
+    result = spectrum.analyse(record, 1.0, SEARCH_TONE_BIN / SEARCH_SAMPLES, 1.0 / (2 * osr),
                               window="hann", check_tone=False)
     return result.sndr_db
+
+
+def simulated_sqnr_db(ntf, bits, amplitude, osr=SEARCH_OSR):
+    return band_sqnr_db(tone_record(ntf, bits, amplitude), osr)
 
 
 def find_overload(sqnr_at, grid_db=SEARCH_GRID_DB, bisections=SEARCH_BISECTIONS, drop_db=OVERLOAD_DROP_DB):
@@ -172,11 +191,37 @@ def find_overload(sqnr_at, grid_db=SEARCH_GRID_DB, bisections=SEARCH_BISECTIONS,
     return float(good), float(peak_db), float(amplitudes[peak_index])
 
 
-@lru_cache(maxsize=None)
-def overload_level(order, bits, hinf):
+# The records of a search take 2 MB, so the cache holds a sweep's (N, B) pairs and no more.
+@lru_cache(maxsize=64)
+def overload_search(order, bits, hinf):
+    """OL with the code record of every amplitude simulated, or None, {} and what the search saw."""
     ntf = synthesize(order, hinf)
-    level, peak_db, peak_level = find_overload(lambda amplitude: simulated_sqnr_db(ntf, bits, amplitude))
-    return Overload(level=level, peak_db=peak_db, peak_level=peak_level, bound=overload_bound(ntf, bits))
+    records = {}
+
+    def sqnr_at(amplitude):
+        records[amplitude] = tone_record(ntf, bits, amplitude)
+        return band_sqnr_db(records[amplitude], SEARCH_OSR)
+
+    try:
+        level, peak_db, peak_level = find_overload(sqnr_at)
+    except ModulatorError as error:
+        return None, {}, str(error)
+    overload = Overload(level=level, peak_db=peak_db, peak_level=peak_level, bound=overload_bound(ntf, bits))
+    return overload, records, ""
+
+
+def overload_level(order, bits, hinf):
+    overload, _, failure = overload_search(order, bits, hinf)
+    if overload is None:
+        raise ModulatorError(failure)
+    return overload
+
+
+@lru_cache(maxsize=None)
+def simulated_curve(order, bits, hinf, osr):
+    """Simulated SQNR of every amplitude of the overload search, read in the band of osr."""
+    _, records, _ = overload_search(order, bits, hinf)
+    return {amplitude: band_sqnr_db(record, osr) for amplitude, record in records.items()}
 
 
 # LOOP COEFFICIENTS
@@ -244,14 +289,32 @@ def evaluate(case, topology, order, bits, osr):
     ntf = synthesize(order, hinf)
     target = case.sndr_db + CUT_MARGIN_DB
     eq12 = eq12_sqnr_db(order, bits, osr)
+
+    def dropped(reason):
+        return Point(topology, order, bits, osr, hinf, math.nan, math.nan, math.nan, eq12, math.nan, math.nan,
+                     target, False, reason)
+
     if topology == "feed-forward" and bits < order:
-        return Point(topology, order, bits, osr, hinf, math.nan, math.nan, math.nan, eq12, target, False,
-                     "feed-forward needs B >= N")
-    overload = overload_level(order, bits, hinf)
+        return dropped("feed-forward needs B >= N")
+    overload, _, failure = overload_search(order, bits, hinf)
+    if overload is None:
+        return dropped(f"{NO_OVERLOAD} ntf[{case.ntf_row[(order, bits)]}] "
+                       f"(N={order}, B={bits}, Hinf {hinf:g}), {failure}")
+
+    # The NTF does not depend on the OSR, so the search records serve every band that holds their tone.
+    try:
+        curve = simulated_curve(order, bits, hinf, osr)
+    except spectrum.SpectrumError as error:
+        raise ModulatorError(
+            f"{topology} N={order} B={bits} OSR={osr}: the overload search records (tone in bin "
+            f"{SEARCH_TONE_BIN} of {SEARCH_SAMPLES}) cannot be read in this band, {error}") from None
     sqnr = predicted_sqnr_db(ntf, bits, osr, overload.level)
-    kept = sqnr >= target
-    reason = "" if kept else f"SQNR {sqnr:.1f} dB below {target:.1f} dB"
-    return Point(topology, order, bits, osr, hinf, overload.level, overload.bound, sqnr, eq12, target, kept, reason)
+    simulated = curve[overload.level]
+    figure = simulated if case.keep == "simulated" else sqnr
+    kept = figure >= target
+    reason = "" if kept else f"{KEEP_FIGURES[case.keep]} {figure:.1f} dB below {target:.1f} dB"
+    return Point(topology, order, bits, osr, hinf, overload.level, overload.bound, sqnr, eq12, simulated,
+                 max(curve.values()), target, kept, reason)
 
 
 def sweep(case):

@@ -20,6 +20,9 @@ COLUMNS = (
     ("sqnr_db", "SQNR at OL (dB)", "{:.1f}"),
     ("eq12_db", "eq. (12) (dB)", "{:.1f}"),
     ("margin_db", "margin (dB)", "{:+.1f}"),
+    ("simulated_db", "simulated at OL (dB)", "{:.1f}"),
+    ("simulated_peak_db", "simulated peak (dB)", "{:.1f}"),
+    ("simulated_margin_db", "simulated margin (dB)", "{:+.1f}"),
 )
 STEP2_COLUMNS = COLUMNS + (
     ("ktc_ff", "kT/C (fF)", "{:.1f}"),
@@ -44,14 +47,19 @@ def step1(case):
     points = modulator.sweep(case)
     kept = [point for point in points if point.kept]
     if not kept:
-        best = max((point for point in points if not math.isnan(point.sqnr_db)),
-                   key=lambda point: point.sqnr_db, default=None)
+        figure = "simulated_db" if case.keep == "simulated" else "sqnr_db"
+        best = max((point for point in points if not math.isnan(getattr(point, figure))),
+                   key=lambda point: getattr(point, figure), default=None)
         detail = "" if best is None else (
             f"; the best is {best.topology} N={best.order} B={best.bits} OSR={best.osr} "
-            f"at {best.sqnr_db:.1f} dB")
+            f"at {getattr(best, figure):.1f} dB")
+        unstable = dict.fromkeys(point.reason for point in points
+                                 if point.reason.startswith(modulator.NO_OVERLOAD))
+        if unstable:
+            detail += "; " + "; ".join(unstable)
         raise EmptySolutionSpace(
-            f"{case.path}: no (topology, N, B, OSR) reaches SQNR {case.sndr_db + modulator.CUT_MARGIN_DB:.1f} dB"
-            f" (SNDR + {modulator.CUT_MARGIN_DB:g} dB){detail}")
+            f"{case.path}: no (topology, N, B, OSR) reaches {modulator.KEEP_FIGURES[case.keep]} "
+            f"{case.sndr_db + modulator.CUT_MARGIN_DB:.1f} dB (SNDR + {modulator.CUT_MARGIN_DB:g} dB){detail}")
     return points, kept
 
 

@@ -190,3 +190,27 @@ def test_order_six_passes_and_seven_fails(tmp_path):
     path = edited(tmp_path, ("order = [2, 3]", "order = [2, 7]"))
     path.write_text(path.read_text() + rows + ntf_rows([7], (1, 2)))
     rejected(path, "sweep.order[1]")
+
+
+# KEEP RULE
+def test_keep_defaults_to_formula():
+    case = load_case(GOOD)
+    assert case.keep == "formula"
+    assert case.ntf_row == {(2, 1): 0, (2, 2): 1, (3, 1): 2, (3, 2): 3, (4, 5): 4}
+
+
+@pytest.mark.parametrize("rule", ["formula", "simulated"])
+def test_keep_takes_either_rule(tmp_path, rule):
+    path = edited(tmp_path, ("osr = [12, 128]", f'osr = [12, 128]\nkeep = "{rule}"'))
+    assert load_case(path).keep == rule
+
+
+@pytest.mark.parametrize("value", ['"Simulated"', '"simulation"', '""', "1", '["formula"]'])
+def test_keep_rejects_another_value(tmp_path, value):
+    path = edited(tmp_path, ("osr = [12, 128]", f"osr = [12, 128]\nkeep = {value}"))
+    assert 'expected "formula" or "simulated"' in rejected(path, "sweep.keep")
+
+
+def test_keep_belongs_in_the_sweep_table(tmp_path):
+    path = edited(tmp_path, ('threshold = "450 mV"', 'threshold = "450 mV"\nkeep = "simulated"'))
+    assert "unknown key" in rejected(path, "spec.keep")

@@ -1,5 +1,6 @@
 import contextlib
 import csv
+import dataclasses
 import io
 import itertools
 import math
@@ -7,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from hodac import cli
+from hodac import cli, modulator
+from hodac import optimise as optimise_module
 from hodac.case import load_case
 
 SWEEP_CASE = Path(__file__).resolve().parent / "cases" / "sweep.toml"
 KEPT_COLUMNS = ["topology", "order", "bits", "osr", "hinf", "overload", "overload_bound",
-                "sqnr_db", "eq12_db", "margin_db"]
+                "sqnr_db", "eq12_db", "margin_db", "simulated_db", "simulated_peak_db", "simulated_margin_db"]
 SWEEP_COLUMNS = KEPT_COLUMNS + ["kept", "reason"]
 ROOT_CASES = Path(__file__).resolve().parents[1] / "cases"
 STEP3_COLUMNS = ["topology", "order", "bits", "osr", "overload", "cs1_ff", "binding", "ota", "quantiser",
@@ -265,3 +267,104 @@ def test_failed_run_keeps_older_output(tmp_path, capsys):
     assert "spec.bandwidth" in capsys.readouterr().err
     assert (out / "step1.csv").read_text() == older
     assert [path.name for path in out.iterdir()] == ["step1.csv"]
+
+
+# KEEP RULE
+def test_simulated_rule_keeps_on_the_simulated_figure(good_run, tmp_path, capsys):
+    case = edited_case(tmp_path, "osr = [32, 64]", 'osr = [32, 64]\nkeep = "simulated"')
+    out = tmp_path / "out"
+
+    assert optimise(case, out, "--step", "1") == 0
+    assert "with simulated SQNR at OL of at least 70.0 dB" in capsys.readouterr().out
+    _, rows = read_rows(out / "step1_sweep.csv")
+    _, formula = read_rows(good_run[1] / "step1_sweep.csv")
+    kept = [row for row in rows if row["kept"] == "True"]
+    assert kept and all(float(row["simulated_db"]) >= 70.0 for row in kept)
+    moved = [row for row, old in zip(rows, formula) if row["kept"] != old["kept"]]
+    assert moved and all(row["reason"].startswith("simulated SQNR") for row in moved)
+    assert [{name: row[name] for name in KEPT_COLUMNS} for row in rows] == [
+        {name: row[name] for name in KEPT_COLUMNS} for row in formula]
+
+
+def test_impossible_simulated_target_names_best(good_run, tmp_path, capsys):
+    case = edited_case(tmp_path, 'sndr = "60 dB"', 'sndr = "200 dB"')
+    case.write_text(case.read_text().replace("osr = [32, 64]", 'osr = [32, 64]\nkeep = "simulated"'))
+    out = tmp_path / "out"
+
+    assert optimise(case, out) == 2
+    stderr = capsys.readouterr().err
+    assert "no (topology, N, B, OSR) reaches simulated SQNR 210.0 dB" in stderr
+    _, rows = read_rows(good_run[1] / "step1_sweep.csv")
+    best = max((row for row in rows if not math.isnan(float(row["simulated_db"]))),
+               key=lambda row: float(row["simulated_db"]))
+    assert f"N={best['order']} B={best['bits']} OSR={best['osr']} at {float(best['simulated_db']):.1f} dB" in stderr
+    assert not out.exists()
+
+
+def test_unknown_rule_writes_nothing(tmp_path, capsys):
+    case = edited_case(tmp_path, "osr = [32, 64]", 'osr = [32, 64]\nkeep = "both"')
+    out = tmp_path / "out"
+
+    assert optimise(case, out) == 2
+    stderr = capsys.readouterr().err
+    assert stderr.startswith(f"hodac: {case}: sweep.keep: unknown rule")
+    assert not out.exists()
+
+
+def test_osr_past_the_search_band_writes_nothing(tmp_path, capsys):
+    case = edited_case(tmp_path, "osr = [32, 64]", "osr = [32, 256]")
+    out = tmp_path / "out"
+
+    assert optimise(case, out) == 2
+    stderr = capsys.readouterr().err
+    assert stderr.startswith("hodac: feedback N=2 B=2 OSR=256: the overload search records")
+    assert not out.exists()
+
+
+# UNSTABLE NTF ROWS
+UNSTABLE_CASE = Path(__file__).resolve().parent / "cases" / "unstable.toml"
+
+
+def test_unstable_rows_are_dropped_and_the_sweep_goes_on(tmp_path, capsys):
+    out = tmp_path / "out"
+
+    assert optimise(UNSTABLE_CASE, out) == 0
+    assert "keeps 4 of 8 combinations" in capsys.readouterr().out
+    assert sorted(path.name for path in out.iterdir()) == [
+        "power.png", "step1.csv", "step1_sweep.csv", "step2.csv", "step3.csv", "step3.md"]
+    _, rows = read_rows(out / "step1_sweep.csv")
+    dropped = {(row["order"], row["bits"], row["osr"]): row["reason"] for row in rows if row["kept"] == "False"}
+    peaks = {"2": "-30.9", "3": "-29.0"}
+    assert dropped == {
+        ("5", bits, osr): f"no overload level for ntf[{int(bits)}] (N=5, B={bits}, Hinf 8), SQNR does not fall "
+                          f"6 dB below its peak of {peaks[bits]} dB up to +2 dBFS"
+        for bits in ("2", "3") for osr in ("32", "64")}
+
+
+def test_nothing_but_unstable_rows_names_them(tmp_path, capsys):
+    case = tmp_path / "unstable.toml"
+    text = UNSTABLE_CASE.read_text()
+    assert text.count("order = [4, 5]") == 1
+    case.write_text(text.replace("order = [4, 5]", "order = [5, 5]"))
+    out = tmp_path / "out"
+
+    assert optimise(case, out) == 2
+    stderr = capsys.readouterr().err
+    assert stderr.startswith(f"hodac: {case}: no (topology, N, B, OSR) reaches SQNR 70.0 dB")
+    assert "no overload level for ntf[2] (N=5, B=2, Hinf 8)" in stderr
+    assert "no overload level for ntf[3] (N=5, B=3, Hinf 8)" in stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("rule,best", [("formula", "OSR=32 at 80.0 dB"), ("simulated", "OSR=64 at 65.0 dB")])
+@pytest.mark.parametrize("flipped", [False, True])
+def test_empty_space_names_the_best_of_its_rule(monkeypatch, rule, best, flipped):
+    def point(osr, formula, simulated):
+        return modulator.Point("feedback", 2, 3, osr, 3.5, 0.9, 0.7, formula, 81.0, simulated, 90.0, 100.0,
+                               False, "below")
+
+    points = [point(32, 80.0, 60.0), point(64, 70.0, 65.0)]
+    monkeypatch.setattr(modulator, "sweep", lambda case: points[::-1] if flipped else points)
+    case = dataclasses.replace(load_case(SWEEP_CASE), sndr_db=90.0, keep=rule)
+    with pytest.raises(optimise_module.EmptySolutionSpace, match=f"the best is feedback N=2 B=3 {best}"):
+        optimise_module.step1(case)

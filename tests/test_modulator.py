@@ -206,3 +206,79 @@ def test_overload_level_against_second_simulation():
 
     assert sqnr(overload.level / 1.1) >= overload.peak_db - 6.0
     assert sqnr(overload.level * 1.1) < overload.peak_db - 6.0
+
+
+# SIMULATED SQNR
+def test_simulated_figures_come_from_the_search(small_case):
+    overload = modulator.overload_level(2, 3, 3.5)
+    at_search = modulator.evaluate(small_case, "feedback", 2, 3, modulator.SEARCH_OSR)
+    assert at_search.simulated_db >= overload.peak_db - modulator.OVERLOAD_DROP_DB
+    assert at_search.simulated_peak_db >= overload.peak_db
+
+    # another band, from a fresh run at OL
+    point = modulator.evaluate(small_case, "feed-forward", 2, 3, 32)
+    fresh = modulator.simulated_sqnr_db(modulator.synthesize(2, 3.5), 3, overload.level, osr=32)
+    assert point.simulated_db == fresh
+    assert point.simulated_peak_db >= point.simulated_db
+
+
+def test_simulated_rule_drops_what_the_formula_keeps(small_case):
+    # feedback N=2 B=2 OSR=32 reads 72.0 dB by the formula and 66.0 dB simulated at OL
+    formula = modulator.evaluate(small_case, "feedback", 2, 2, 32)
+    assert formula.kept and formula.simulated_db < formula.target_db < formula.sqnr_db
+    simulated = modulator.evaluate(dataclasses.replace(small_case, keep="simulated"), "feedback", 2, 2, 32)
+    assert not simulated.kept
+    assert simulated.reason == f"simulated SQNR {simulated.simulated_db:.1f} dB below 70.0 dB"
+    assert (simulated.sqnr_db, simulated.simulated_db) == (formula.sqnr_db, formula.simulated_db)
+
+
+def test_simulated_cut_on_each_side(small_case):
+    simulated = dataclasses.replace(small_case, keep="simulated")
+    point = modulator.evaluate(simulated, "feedback", 2, 3, 32)
+    target = point.simulated_db - modulator.CUT_MARGIN_DB
+    assert modulator.evaluate(dataclasses.replace(simulated, sndr_db=target - 0.01), "feedback", 2, 3, 32).kept
+    assert not modulator.evaluate(dataclasses.replace(simulated, sndr_db=target + 0.01), "feedback", 2, 3, 32).kept
+
+
+def test_sweep_reuses_the_search_records(small_case, monkeypatch):
+    runs = []
+    record = modulator.tone_record
+
+    def counted(ntf, bits, amplitude):
+        runs.append((ntf, bits))
+        return record(ntf, bits, amplitude)
+
+    monkeypatch.setattr(modulator, "tone_record", counted)
+    modulator.overload_search.cache_clear()
+    modulator.simulated_curve.cache_clear()
+    modulator.sweep(small_case)
+    searched = sum(len(modulator.overload_search(order, bits, small_case.hinf[(order, bits)])[1])
+                   for order in small_case.orders for bits in small_case.bits)
+    assert len(runs) == searched
+    modulator.sweep(dataclasses.replace(small_case, osrs=(8, 16, 32, 64, 128)))
+    assert len(runs) == searched
+
+
+def test_search_records_serve_osr_128_and_not_256(small_case):
+    assert math.isfinite(modulator.evaluate(small_case, "feedback", 2, 3, 128).simulated_db)
+    with pytest.raises(modulator.ModulatorError, match=r"^feedback N=2 B=3 OSR=256: .*bin 43 of 16384.*outside"):
+        modulator.evaluate(small_case, "feedback", 2, 3, 256)
+
+
+# UNSTABLE NTF ROWS
+@pytest.fixture(scope="module")
+def unstable_case():
+    return case_file.load_case("tests/cases/unstable.toml")
+
+
+def test_unstable_row_is_dropped_with_its_reason(unstable_case):
+    point = modulator.evaluate(unstable_case, "feedback", 5, 2, 32)
+    assert not point.kept and math.isnan(point.overload) and math.isnan(point.simulated_db)
+    assert point.reason == ("no overload level for ntf[2] (N=5, B=2, Hinf 8), SQNR does not fall 6 dB below "
+                            "its peak of -30.9 dB up to +2 dBFS")
+    assert modulator.evaluate(unstable_case, "feedback", 4, 2, 32).kept
+
+
+def test_unstable_row_stays_an_error_for_a_direct_caller():
+    with pytest.raises(modulator.ModulatorError, match="does not fall 6 dB below its peak of -29.0 dB"):
+        modulator.overload_level(5, 3, 8.0)

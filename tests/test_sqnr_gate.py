@@ -157,3 +157,30 @@ def test_codes_off_the_levels_fail(tmp_path, bad):
     (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(spectrum.SpectrumError):
         behavioural.read_codes(tmp_path / "codes.txt", 64, 3)
+
+
+# SIMULATED SQNR OF STEP 1
+# The deck runs the record of the overload search (bin 43 of 16384 after 512
+# samples of warm-up) at OL and is read in the band of the point's own OSR, as
+# Step 1 reads simulateDSM. The gate's own record moves the figure at OL by
+# several dB, because the loop sits on its overload cliff there.
+def test_step1_simulated_sqnr_against_the_deck(request):
+    case = case_file.load_case(ROOT / "cases" / "hrlb.toml")
+    topology, order, bits, osr = "feed-forward", 2, 3, 32
+    point = modulator.evaluate(case, topology, order, bits, osr)
+    ntf = modulator.synthesize(order, point.hinf)
+    frequency = modulator.SEARCH_TONE_BIN / (modulator.SEARCH_SAMPLES * behavioural.PERIOD)
+    source = f"sin(0 {point.overload * modulator.levels(bits)!r} {frequency!r})"
+    folder = RUNS / "step1_ff_n2_b3_osr32_at_ol"
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural.write_deck(folder / "modulator.sp", modulator.loop_coefficients(ntf, topology), topology, bits,
+                           modulator.SEARCH_SAMPLES, modulator.SEARCH_WARMUP, source,
+                           f"ideal {topology} modulator N={order} B={bits} on the Step 1 search record at OL")
+    run_ngspice(folder, "modulator.sp")
+    codes = behavioural.read_codes(folder / "codes.txt", modulator.SEARCH_SAMPLES, bits)
+    deck = spectrum.analyse(codes, 1 / behavioural.PERIOD, frequency, 1 / (2 * osr * behavioural.PERIOD),
+                            window="hann", check_tone=False).sndr_db
+    request.config.stash[GATE_RESULTS].append(
+        f"step 1 ff_n2_b3_osr32 at OL: simulateDSM {point.simulated_db:.2f} dB, deck {deck:.2f} dB, "
+        f"formula {point.sqnr_db:.2f} dB")
+    assert deck == pytest.approx(point.simulated_db, abs=1.0)
