@@ -10,13 +10,39 @@ The overload level OL is the amplitude, as a share of full scale, above the SQNR
 
 The SQNR at OL is the tone power (OL M)^2/2 over the quantisation noise (Delta^2/12) (1/pi) times the integral of |NTF|^2 from 0 to pi/OSR, with levels at odd integers up to M = 2^B - 1, so Delta = 2. Equation (12), the same figure for the pure differentiator NTF at OL = 1, is printed beside it. Feed-forward is kept only where B >= N (thesis Section 3.2.10), so single-bit feed-forward is always dropped.
 
+### Simulated SQNR
+
+The formula overstates the SQNR at OL, because OL lies on the overload cliff by its definition (the SQNR gate below reads 6 to 12 dB less there). The least-power point is the one that clears the cut by the least, so it is the most likely to fall short. Step 1 therefore prints two simulated figures beside the formula, both read in the band of the point's own OSR:
+
+- the SQNR of `simulateDSM` with the tone at OL,
+- the highest SQNR among all amplitudes of the overload search (the simulated peak).
+
+Both come from the code records that the overload search has already made, one per amplitude, which are kept for each (N, B, Hinf). No loop is simulated again, because the NTF and therefore the records do not depend on the OSR. The records hold their tone in bin 43 of 16384, and the band of OSR 128 (64 bins) is the narrowest power-of-two band that still holds it with the Hann window. A sweep that reaches OSR 256 (32 bins) stops with an error that names the first such point. `step1.csv`, `step1_sweep.csv` and the printed table give the margin of each figure against SNDR + 10 dB, and the Step 3 summary prints both margins of the choice.
+
+Note that `simulateDSM` runs the NTF in its direct form, which is exactly the feed-forward loop (`test_feed_forward_loop_matches_pydsm`). A feedback point therefore shows the figure of the feed-forward loop with the same NTF.
+
+The optional key `keep` of the `[sweep]` table chooses the figure that keeps a point:
+
+| `keep` | a point is kept when |
+| --- | --- |
+| `"formula"` (default) | the formula's SQNR at OL clears SNDR + 10 dB, as in the thesis |
+| `"simulated"` | the simulated SQNR at OL clears SNDR + 10 dB |
+
+Any other value is rejected with the key named. The reason column of `step1_sweep.csv` names the figure that dropped a point.
+
+`test_step1_simulated_sqnr_against_the_deck` runs the behavioural deck of the SQNR gate on the record of the search (tone in bin 43 of 16384 after 512 samples of warm-up) at OL of feed-forward N = 2, B = 3, OSR 32 and reads it in the same band. The deck gives 73.04 dB against 73.54 dB from `simulateDSM` and 79.89 dB from the formula (`.venv/bin/python -m pytest tests/test_sqnr_gate.py -rxX`, 24 passed and 6 listed misses in 72 s on 8 cores). The limit is 1 dB. The gate's own record of the same point, at the same amplitude with its tone in bin 85 of 32768, reads 69.54 dB. On the cliff the figure moves by several dB with the tone, so the simulated rule is a better estimate than the formula, not an exact one.
+
 ### Infinity norms
 
 Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The values that the thesis takes from its reference [41] did not survive in our copy, so the multi-bit norms come from our own study in `docs/hinf-study.md`. For each (N, B) it picks, among the norms whose OL is 0.8 or more, the one with the highest SQNR at OL. The floor on OL keeps the kT/C capacitor of Step 2, which grows as 1/OL^2, within a factor of 1.6 of its full-swing value.
 
 ### HRLB case
 
-`make optimise` (Steps 1 and 2 on `cases/hrlb.toml`) keeps 39 of 120 combinations at a cut of 108.1 dB. The published choice of the thesis (N = 2, B = 5, OSR = 64, Table XII) is among them for both topologies, with 108.2 dB and a margin of 0.1 dB. The margin is that small because the study chose Hinf = 3.5 for (2, 5). At Hinf = 3 the same point predicts 107.1 dB and would be dropped.
+`make optimise` (Steps 1 and 2 on `cases/hrlb.toml`) keeps 39 of 120 combinations at a cut of 108.1 dB. The published choice of the thesis (N = 2, B = 5, OSR = 64, Table XII) is among them for both topologies, with 108.2 dB and a margin of 0.1 dB. Its simulated SQNR at OL is 102.6 dB, 5.5 dB under the cut. The margin is that small because the study chose Hinf = 3.5 for (2, 5). At Hinf = 3 the same point predicts 107.1 dB and would be dropped.
+
+### Unstable NTF rows
+
+An `[[ntf]]` row whose overload search finds no OL drops each of its points, and the sweep goes on. This happens when the SQNR has no finite peak or does not fall 6 dB below its peak up to +2 dBFS, as for N = 5 at Hinf 8 with two or three bits (`tests/cases/unstable.toml`). The reason column of `step1_sweep.csv` names the row, its (N, B) and what the search saw, for example `no overload level for ntf[2] (N=5, B=2, Hinf 8), SQNR does not fall 6 dB below its peak of -30.9 dB up to +2 dBFS`. When no point is left, the error names every such row. A direct call of `overload_level` or `find_overload` on such a loop still raises its error.
 
 ## Step 2, first sampling capacitor
 
@@ -46,6 +72,19 @@ The comparison is not a gate. The figures differ for two reasons:
 
 The choice is close. With our smaller Cs1 the quantiser and DWA terms, which grow with fs and not with Cs1, are a third of the total, so halving the OSR almost pays for the lower OL of the third-order loop (0.940 against 0.993). The 50 nA floor on the OTA currents of Section 3.2.5.7 decides it. In a run of the same model without the floor, made while it was built and not kept, the class-AB OTA with F = 0.25 was allowed at these currents and the tool chose (3, 5, 32), 9 % below (2, 5, 64).
 
+### Keep rules on the product cases
+
+Each case was run with both rules, `.venv/bin/hodac optimise CASE --out DIR` on the case itself and on a copy in /tmp with `keep = "simulated"` added to `[sweep]` (the copy is not committed).
+
+| case | rule | kept | choice | total (uW) | formula margin (dB) | simulated margin (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `cases/hrlb.toml` | formula | 39 of 120 | feed-forward, N = 2, B = 5, OSR 64 | 1.339 | +0.1 | -5.5 |
+| `cases/hrlb.toml` | simulated | 35 of 120 | feed-forward, N = 3, B = 5, OSR 32 | 1.374 | +5.6 | +2.1 |
+| `cases/column.toml` | formula | 40 of 120 | feed-forward, N = 3, B = 5, OSR 8 | 144.6 | +1.7 | +0.6 |
+| `cases/column.toml` | simulated | 36 of 120 | feed-forward, N = 3, B = 5, OSR 8 | 144.6 | +1.7 | +0.6 |
+
+Under the simulated rule the published HRLB point is dropped, and the tool chooses the point that came second under the formula, 2.6 % higher in power. The column's choice is the same under both rules and clears the cut by only 0.6 dB simulated.
+
 ### Column case
 
 On `cases/column.toml` (`.venv/bin/hodac optimise cases/column.toml`) Step 3 chooses feed-forward N = 3, B = 5, OSR 8 at 144.6 uW, and the column's own point (feed-forward N = 2, B = 3, OSR 32) needs 299.9 uW. At fs of 5 to 20 MHz the comparator term of equation (37) dominates both (116.4 uW of the choice and 277.2 uW of the column point), while the OTAs take 2.5 uW and 2.7 uW. That term is the least certain of the model (its form was rebuilt and its constants come from the thesis's reference [41]), so the column keeps its N = 2, B = 3, OSR 32 of the architecture, and the choice is not used until the comparator of the kit is characterised. The OTA term is far from the drawn block too: the OTA of integrator1 alone draws 246.7 uA at 1.2 V in the sign-off run at tt (296 uW, `docs/integrator1.md`), against 2.7 uW for the two OTAs of the model, because its Cs is 11 times the tool's 15 fF (set by the coefficient row), its load includes the next stage and the wiring, and its input pair is not in weak inversion.
@@ -56,7 +95,7 @@ The SQNR prediction is held to ngspice runs of ideal behavioural modulators (`te
 
 Each run has its own folder under `build/tests/sqnr_gate/`, one thread, 512 OSR samples (at least 256 in-band bins) after 256 periods of warm-up, and a coherent odd tone bin near a third of the band. The SQNR is read under a Hann window with `hodac.spectrum`. A point passes when the simulated SQNR lies within 1.5 dB of the prediction. `test_gate_catches_3db` feeds a passing point a prediction 3 dB high and 3 dB low, and both fail.
 
-Results of `.venv/bin/python -m pytest tests/test_sqnr_gate.py -rxX` (19 passed, 6 listed misses, 79 s on 8 cores):
+Results of `.venv/bin/python -m pytest tests/test_sqnr_gate.py -rxX` (24 passed, 6 listed misses, 72 s on 8 cores):
 
 | point | tone (dBFS) | simulated (dB) | predicted (dB) | error (dB) | result |
 | --- | --- | --- | --- | --- | --- |
