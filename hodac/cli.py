@@ -3,8 +3,13 @@ import sys
 import time
 from pathlib import Path
 
-from hodac import case as case_file
-from hodac import capacitors, modulator, optimise, power
+# Ctrl-C while numpy and scipy load ends like Ctrl-C during a run, with one line.
+try:
+    from hodac import case as case_file
+    from hodac import capacitors, modulator, optimise, power
+except KeyboardInterrupt:
+    print("hodac: interrupted", file=sys.stderr)
+    sys.exit(130)
 
 
 def run_optimise(args):

@@ -338,7 +338,7 @@ def no_computation(monkeypatch):
     def computed(case):
         raise AssertionError("the sweep ran before the output folder was checked")
 
-    monkeypatch.setattr(hodac.optimise, "step1", computed)
+    monkeypatch.setattr(optimise_module, "step1", computed)
 
 
 @pytest.mark.parametrize("out", ["notes.txt", "notes.txt/out"])
@@ -405,7 +405,7 @@ def test_case_file_of_the_same_name_stops(tmp_path, monkeypatch, capsys):
     assert made["case.txt"] == record(first)
 
     with monkeypatch.context() as patch:
-        patch.setattr(hodac.optimise, "step1", lambda case: pytest.fail("computed"))
+        patch.setattr(optimise_module, "step1", lambda case: pytest.fail("computed"))
         assert cli.main(["optimise", "b/sweep.toml", "--step", "1"]) == 2
     assert capsys.readouterr().err == (f"hodac: build/optimise/sweep: holds the outputs of {first.resolve()}; "
                                        "--force replaces them, or --out names another folder\n")
@@ -490,7 +490,7 @@ def test_interrupt_while_computing_leaves_no_trace(tmp_path, capsys, monkeypatch
     def interrupted(case, kept):
         raise KeyboardInterrupt
 
-    monkeypatch.setattr(hodac.optimise, "step2", interrupted)
+    monkeypatch.setattr(optimise_module, "step2", interrupted)
     out = tmp_path / "out"
     made = earlier_run(out)
 
@@ -608,8 +608,7 @@ def test_unstable_rows_are_dropped_and_the_sweep_goes_on(tmp_path, capsys):
 
     assert optimise(UNSTABLE_CASE, out) == 0
     assert "keeps 4 of 8 combinations" in capsys.readouterr().out
-    assert sorted(path.name for path in out.iterdir()) == [
-        "power.png", "step1.csv", "step1_sweep.csv", "step2.csv", "step3.csv", "step3.md"]
+    assert sorted(path.name for path in out.iterdir()) == FULL_RUN
     _, rows = read_rows(out / "step1_sweep.csv")
     dropped = {(row["order"], row["bits"], row["osr"]): row["reason"] for row in rows if row["kept"] == "False"}
     peaks = {"2": "-30.9", "3": "-29.0"}

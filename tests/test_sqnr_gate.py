@@ -163,15 +163,24 @@ def test_codes_off_the_levels_fail(tmp_path, bad):
 # The deck runs the record of the overload search (bin 43 of 16384 after 512
 # samples of warm-up) at OL and is read in the band of the point's own OSR, as
 # Step 1 reads simulateDSM. The gate's own record moves the figure at OL by
-# several dB, because the loop sits on its overload cliff there.
-def test_step1_simulated_sqnr_against_the_deck(request):
+# several dB, because the loop sits on its overload cliff there. simulateDSM
+# runs the NTF in its own feed-forward form, so a feedback point carries the
+# figure of its feed-forward twin, and the feedback point below is a listed miss.
+STEP1_POINTS = {
+    "ff_n2_b3_osr32": ("feed-forward", 2, 3, 32),
+    "fb_n3_b5_osr32": ("feedback", 3, 5, 32),
+}
+
+
+@pytest.mark.parametrize("name", list(STEP1_POINTS))
+def test_step1_simulated_sqnr_against_the_deck(request, name):
     case = case_file.load_case(ROOT / "cases" / "hrlb.toml")
-    topology, order, bits, osr = "feed-forward", 2, 3, 32
+    topology, order, bits, osr = STEP1_POINTS[name]
     point = modulator.evaluate(case, topology, order, bits, osr)
     ntf = modulator.synthesize(order, point.hinf)
     frequency = modulator.SEARCH_TONE_BIN / (modulator.SEARCH_SAMPLES * behavioural.PERIOD)
     source = f"sin(0 {point.overload * modulator.levels(bits)!r} {frequency!r})"
-    folder = RUNS / "step1_ff_n2_b3_osr32_at_ol"
+    folder = RUNS / f"step1_{name}_at_ol"
     folder.mkdir(parents=True, exist_ok=True)
     behavioural.write_deck(folder / "modulator.sp", modulator.loop_coefficients(ntf, topology), topology, bits,
                            modulator.SEARCH_SAMPLES, modulator.SEARCH_WARMUP, source,
@@ -181,6 +190,6 @@ def test_step1_simulated_sqnr_against_the_deck(request):
     deck = spectrum.analyse(codes, 1 / behavioural.PERIOD, frequency, 1 / (2 * osr * behavioural.PERIOD),
                             window="hann", check_tone=False).sndr_db
     request.config.stash[GATE_RESULTS].append(
-        f"step 1 ff_n2_b3_osr32 at OL: simulateDSM {point.simulated_db:.2f} dB, deck {deck:.2f} dB, "
+        f"step 1 {name} at OL: simulateDSM {point.simulated_db:.2f} dB, deck {deck:.2f} dB, "
         f"formula {point.sqnr_db:.2f} dB")
     assert deck == pytest.approx(point.simulated_db, abs=1.0)

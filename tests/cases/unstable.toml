@@ -9,6 +9,7 @@ reference = "1.2 V"
 swing = "30 %"
 temperature = "300 K"
 min_capacitor = "50 fF"
+min_unit = "50 fF"
 gate_energy = "5 fJ"
 cap_matching = "1 %um"
 cap_density = "1.5 fF/um2"

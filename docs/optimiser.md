@@ -19,7 +19,7 @@ The formula overstates the SQNR at OL, because OL lies on the overload cliff by 
 
 Both come from the code records that the overload search has already made, one per amplitude, which are kept for each (N, B, Hinf). No loop is simulated again, because the NTF and therefore the records do not depend on the OSR. The records hold their tone in bin 43 of 16384, and the band of OSR 128 (64 bins) is the narrowest power-of-two band that still holds it with the Hann window. A sweep that reaches OSR 256 (32 bins) stops with an error that names the first such point. `step1.csv`, `step1_sweep.csv` and the printed table give the margin of each figure against SNDR + 10 dB, and the Step 3 summary prints both margins of the choice.
 
-Note that `simulateDSM` runs the NTF in its direct form, which is exactly the feed-forward loop (`test_feed_forward_loop_matches_pydsm`). A feedback point therefore shows the figure of the feed-forward loop with the same NTF.
+Note that `simulateDSM` runs the NTF in its direct form, which is exactly the feed-forward loop (`test_feed_forward_loop_matches_pydsm`). A feedback point therefore shows the figure of the feed-forward loop with the same NTF. That figure can be far off. At the OL of feedback N = 3, B = 5, OSR 32 in the HRLB case the behavioural deck reads 16.7 dB against 110.2 dB from `simulateDSM`, so this feedback loop overloads well below the OL that Step 1 gives it, and both rules keep it. The case stays in `test_step1_simulated_sqnr_against_the_deck` as a listed miss, and the OL of feedback loops needs a search on their own difference equations.
 
 The optional key `keep` of the `[sweep]` table chooses the figure that keeps a point:
 
@@ -46,7 +46,7 @@ An `[[ntf]]` row whose overload search finds no OL drops each of its points, and
 
 ## Step 2, first sampling capacitor
 
-Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the kT/C bound with both clock phases counted, the DAC-matching bound with first-order DWA and M times the minimum capacitor. `docs/power-model.md` derives the bounds and gives the figures of both cases. The single-phase figure of the thesis's equation (10) is printed beside the kT/C bound. `hodac optimise CASE --step 2` writes them with the binding bound, Cu, Cs1 and Cs,i to `step2.csv`.
+Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the kT/C bound with both clock phases counted, the DAC-matching bound with first-order DWA, the smallest capacitor and M times the smallest DAC unit. `docs/power-model.md` derives the bounds and gives the figures of both cases. The single-phase figure of the thesis's equation (10) is printed beside the kT/C bound. `hodac optimise CASE --step 2` writes them with the binding bound, Cu, Cs1 and Cs,i to `step2.csv`.
 
 ## Step 3, power and the choice
 
@@ -54,21 +54,21 @@ Step 3 gives every point of Step 2 a power budget (static OTA power, dynamic pow
 
 ### HRLB proof
 
-`make optimise` runs Step 3 on `cases/hrlb.toml` with the case's own inputs (1 V supply and reference, 30 % swing, 50 fF minimum capacitor, 5 fJ per switched gate, ENOB 16 in 256 Hz, OSR 16 to 128, N up to 4, B up to 5). It prints:
+`make optimise` runs Step 3 on `cases/hrlb.toml` with the case's own inputs (1 V supply and reference, 30 % swing, 50 fF smallest capacitor and 36 fF smallest unit, 5 fJ per switched gate, ENOB 16 in 256 Hz, OSR 16 to 128, N up to 4, B up to 5). It prints:
 
 | | topology | N | B | OSR | Cs1 (pF) | power (uW) | FoM (pJ/step) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hodac choice | feed-forward | 2 | 5 | 64 | 3.37 | 1.34 | 0.0399 |
-| hodac at the published point | feed-forward | 2 | 5 | 64 | 3.37 | 1.34 | 0.0399 |
-| the same with the published Cs1 | feed-forward | 2 | 5 | 64 | 28 | 6.33 | 0.189 |
+| hodac choice | feed-forward | 2 | 5 | 64 | 3.37 | 1.3 | 0.0386 |
+| hodac at the published point | feed-forward | 2 | 5 | 64 | 3.37 | 1.3 | 0.0386 |
+| the same with the published Cs1 | feed-forward | 2 | 5 | 64 | 28 | 6.28 | 0.187 |
 | published (Table XII) | feed-forward | 2 | 5 | 64 | 28 | 9.5 | 0.2 |
 
-The tool chooses the published (N, B, OSR). The breakdown of the choice is 0.599 uW static (current-mirror OTAs, 45 %), 0.268 uW dynamic (20 %), 0.356 uW for the SAR quantiser (27 %) and 0.116 uW for the DWA (9 %), at fs = 32.8 kHz. The FoM uses ENOB 16, the case's target. The second point, feed-forward N = 3, B = 5, OSR 32, is only 2.6 % higher (1.374 uW), and feed-forward beats feedback at every (N, B) that both keep, as in the thesis. The least feedback point is N = 2, B = 5, OSR 64 at 2.76 uW.
+The tool chooses the published (N, B, OSR). The breakdown of the choice is 0.599 uW static (current-mirror OTAs, 46 %), 0.268 uW dynamic (21 %), 0.312 uW for the SAR quantiser (24 %) and 0.116 uW for the DWA (9 %), 1.295 uW in all at fs = 32.8 kHz. The FoM uses ENOB 16, the case's target. The second point, feed-forward N = 3, B = 5, OSR 32, is only 4.4 % higher (1.352 uW), and feed-forward beats feedback at every (N, B) that both keep, as in the thesis. The least feedback point is N = 2, B = 5, OSR 64 at 2.716 uW.
 
 The comparison is not a gate. The figures differ for two reasons:
 
 - Cs1. Our kT/C bound at (2, 5, 64) is 3.37 pF with both phases and 1.69 pF with the sampling phase of equation (10) alone. The 28 pF of Table XII is 8.3 times the first. No reading of equations (9), (10) and (13) that we tried gives it: a tone amplitude of OL Vref/2, as in the normalisation of Section 3.2.5.4, gives 6.75 pF (one phase) or 13.5 pF (both), and an amplitude of 30 % of Vref gives 18.7 pF or 37.5 pF. The extraction also drops decimal points in the same table (LRHB reads 02 in Table XII and 0.2 in Table XIII), so 2.8 pF cannot be ruled out.
-- The power model. With the published Cs1 at the published point the model gives 6.33 uW, 33 % under the published 9.5 uW. Table III (the OTA coefficients) is missing from our copy and was derived here, equation (37) of the comparator had to be rebuilt, and the last integrator's load is taken as zero.
+- The power model. With the published Cs1 at the published point the model gives 6.28 uW, 34 % under the published 9.5 uW. Table III (the OTA coefficients) is missing from our copy and was derived here, equation (37) of the comparator had to be rebuilt, and the last integrator's load is taken as zero.
 
 The choice is close. With our smaller Cs1 the quantiser and DWA terms, which grow with fs and not with Cs1, are a third of the total, so halving the OSR almost pays for the lower OL of the third-order loop (0.940 against 0.993). The 50 nA floor on the OTA currents of Section 3.2.5.7 decides it. In a run of the same model without the floor, made while it was built and not kept, the class-AB OTA with F = 0.25 was allowed at these currents and the tool chose (3, 5, 32), 9 % below (2, 5, 64).
 
@@ -78,12 +78,12 @@ Each case was run with both rules, `.venv/bin/hodac optimise CASE --out DIR` on 
 
 | case | rule | kept | choice | total (uW) | formula margin (dB) | simulated margin (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| `cases/hrlb.toml` | formula | 39 of 120 | feed-forward, N = 2, B = 5, OSR 64 | 1.339 | +0.1 | -5.5 |
-| `cases/hrlb.toml` | simulated | 35 of 120 | feed-forward, N = 3, B = 5, OSR 32 | 1.374 | +5.6 | +2.1 |
+| `cases/hrlb.toml` | formula | 39 of 120 | feed-forward, N = 2, B = 5, OSR 64 | 1.295 | +0.1 | -5.5 |
+| `cases/hrlb.toml` | simulated | 35 of 120 | feed-forward, N = 3, B = 5, OSR 32 | 1.352 | +5.6 | +2.1 |
 | `cases/column.toml` | formula | 40 of 120 | feed-forward, N = 3, B = 5, OSR 8 | 144.6 | +1.7 | +0.6 |
 | `cases/column.toml` | simulated | 36 of 120 | feed-forward, N = 3, B = 5, OSR 8 | 144.6 | +1.7 | +0.6 |
 
-Under the simulated rule the published HRLB point is dropped, and the tool chooses the point that came second under the formula, 2.6 % higher in power. The column's choice is the same under both rules and clears the cut by only 0.6 dB simulated.
+Under the simulated rule the published HRLB point is dropped, and the tool chooses the point that came second under the formula, 4.4 % higher in power. The column's choice is the same under both rules and clears the cut by only 0.6 dB simulated.
 
 ### Column case
 
@@ -142,4 +142,4 @@ Results of `.venv/bin/python -m pytest tests/test_ktc_gate.py` (68 s on one core
 
 The planted fault drops the differential factor of 2 from the kT/C term. Cs1 halves while the prediction, which uses the same faulty term, stays where it was, so the simulated SNDR falls 3 dB below it and the gate fails. It is a `[[fault]]` of `signoff/integrator1.toml` whose command runs the gate on the patched copy.
 
-spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) `.venv/bin/hodac optimise cases/column.toml --step 2` gives the bounds 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the minimum capacitor, so the minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).
+spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) `.venv/bin/hodac optimise cases/column.toml --step 2` gives the bounds 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the smallest unit (7 times 2.15 fF), so the unit minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).
