@@ -45,10 +45,11 @@ The project is signed off with `signoff`, a tool that must be on PATH (`make sig
 | `spec.threshold` | V | threshold voltage, for the comparator power, below supply |
 | `sweep.topologies` | | `feedback`, `feed-forward` |
 | `sweep.order`, `sweep.bits`, `sweep.osr` | | inclusive ranges, OSR over the powers of two inside |
+| `sweep.keep` | | optional: `formula` (the default, the thesis's SQNR formula at OL) or `simulated` (the simulated SQNR at OL), the figure that must clear SNDR + 10 dB |
 | `[[ntf]]` | | `order`, `bits`, `hinf` and a written `reason`, one row per (N, B) |
-| `[published]` | | optional: `source`, `topology`, `order`, `bits`, `osr`, `cs1`, `power`, `fom` of a published design, printed beside the choice |
+| `[published]` | | optional: `source`, `topology`, `order`, `bits`, `osr` (a power of two), `cs1`, `power`, `fom` of a published design, printed beside the choice |
 
-Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`. Every key but `[published]` is required and an unknown key is an error.
+Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`. Every key but `sweep.keep` and `[published]` is required and an unknown key is an error. A byte-order mark at the start of the file is skipped.
 
 ## Documents
 
