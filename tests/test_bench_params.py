@@ -51,7 +51,7 @@ def test_bench_copies_match_params(bench):
     rows = copied_values(bench)
     assert rows, f"{bench.name} copies no value of params.toml"
     for line, section, key, field, value in rows:
-        assert value == pytest.approx(expected(params, devices, section, key, field), rel=1e-9), line
+        assert value == pytest.approx(expected(params, devices, section, key, field), rel=1e-9, abs=0), line
 
 
 def test_changed_value_is_caught(tmp_path):
@@ -59,7 +59,7 @@ def test_changed_value_is_caught(tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text(".param p_vcmo=0.56                       $ operating.vcmo\n")
     (line, section, key, field, value), = copied_values(bench)
-    assert value != pytest.approx(expected(params, devices, section, key, field), rel=1e-9)
+    assert value != pytest.approx(expected(params, devices, section, key, field), rel=1e-9, abs=0)
 
 
 def test_garbled_number_fails(tmp_path):

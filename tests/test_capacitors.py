@@ -34,13 +34,13 @@ def test_column_keeps_its_modulator(column_point):
 # so 8.4185e-15 F at OL = 0.958, and 3.09050e-14 F at OL = 0.5.
 @pytest.mark.parametrize("overload,expected", [(0.958, 8.4185e-15), (0.5, 3.0905e-14)])
 def test_ktc_bound_by_hand(column, overload, expected):
-    assert capacitors.ktc_bound(column, 32, overload) == pytest.approx(expected, rel=1e-4)
-    assert capacitors.eq10_bound(column, 32, overload) == pytest.approx(expected / 2, rel=1e-4)
+    assert capacitors.ktc_bound(column, 32, overload) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert capacitors.eq10_bound(column, 32, overload) == pytest.approx(expected / 2, rel=1e-4, abs=0)
 
 
 def test_thermal_noise_by_hand(column):
     # 4 k T / (OSR Cs1) at 358.15 K, OSR 32 and 15 fF: 1.97792e-20 / 4.8e-13
-    assert capacitors.thermal_noise(column, 32, 15e-15) == pytest.approx(4.1207e-8, rel=1e-4)
+    assert capacitors.thermal_noise(column, 32, 15e-15) == pytest.approx(4.1207e-8, rel=1e-4, abs=0)
 
 
 def test_prediction_adds_thermal_and_quantisation_noise(column, column_point):
@@ -59,8 +59,8 @@ def test_prediction_adds_thermal_and_quantisation_noise(column, column_point):
 # 2 pi^2 SNR K^2 C_A (M^2 - 1) / (9 M^2 OSR^3 OL^2) with SNR = 1e6, K = 1e-8 m,
 # C_A = 1.5e-3 F/m^2, M = 7, OSR = 32, OL = 1: 19.7392 * 1e6 * 1.5e-19 * 48 / 14450688
 def test_matching_bound_by_hand(column):
-    assert capacitors.matching_bound(column, 3, 32, 1.0) == pytest.approx(9.835e-18, rel=1e-3)
-    assert capacitors.matching_bound(column, 3, 32, 0.5) == pytest.approx(4 * 9.835e-18, rel=1e-3)
+    assert capacitors.matching_bound(column, 3, 32, 1.0) == pytest.approx(9.835e-18, rel=1e-3, abs=0)
+    assert capacitors.matching_bound(column, 3, 32, 0.5) == pytest.approx(4 * 9.835e-18, rel=1e-3, abs=0)
 
 
 def test_single_bit_dac_needs_no_matching(column):
@@ -203,7 +203,7 @@ def test_later_capacitor_uses_the_scaled_gain():
     gain = modulator.integrator_gains(2, 5, point.hinf, "feedback", amplitude, case.swing)[0]
     expected = sizes.cs1_f * math.pi**2 / (3 * 64**2 * gain**2)
     assert expected > case.min_capacitor_f
-    assert sizes.later_f == (pytest.approx(expected),)
+    assert sizes.later_f == (pytest.approx(expected, abs=0),)
 
 
 def test_hrlb_is_set_by_kt_over_c():
@@ -211,20 +211,20 @@ def test_hrlb_is_set_by_kt_over_c():
     point = modulator.evaluate(case, "feed-forward", 2, 5, 64)
     sizes = capacitors.size(case, point)
     assert sizes.binding == "kT/C"
-    assert sizes.cs1_f == pytest.approx(sizes.ktc_f)
-    assert sizes.unit_f == pytest.approx(sizes.ktc_f / 31)
+    assert sizes.cs1_f == pytest.approx(sizes.ktc_f, abs=0)
+    assert sizes.unit_f == pytest.approx(sizes.ktc_f / 31, abs=0)
 
 
 def test_later_capacitor_by_hand():
     # equation (18) for i = 2: Cs1 pi^2 / (3 OSR^2 a1^2), 15 fF at OSR 32 and a1 = 0.5 gives 0.19277 fF
-    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 0.0) == (pytest.approx(1.92766e-16, rel=1e-4),)
-    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 2e-16) == (pytest.approx(2e-16),)
+    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 0.0) == (pytest.approx(1.92766e-16, rel=1e-4, abs=0),)
+    assert capacitors.later_capacitors(15e-15, 32, (0.5,), 2e-16) == (pytest.approx(2e-16, abs=0),)
 
 
 def test_third_integrator_by_hand():
     # i = 3: Cs1 pi^4 / (5 OSR^4 (a1 a2)^2) = 1e-12 * 97.409 / (5 * 65536 * 0.25) = 1.18907e-15
     values = capacitors.later_capacitors(1e-12, 16, (0.5, 1.0), 0.0)
-    assert values[1] == pytest.approx(1.18907e-15, rel=1e-4)
+    assert values[1] == pytest.approx(1.18907e-15, rel=1e-4, abs=0)
 
 
 def test_gains_scale_each_state_to_the_swing():

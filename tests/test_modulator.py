@@ -16,14 +16,14 @@ def test_noise_gain_first_order_differentiator():
     # |1 - exp(-jw)|^2 = 2 - 2 cos w, so the integral to W is 2 (W - sin W)
     width = math.pi / 32
     expected = 2.0 * (width - math.sin(width)) / math.pi
-    assert modulator.inband_noise_gain(DIFFERENTIATOR_1, 32) == pytest.approx(expected, rel=1e-9)
+    assert modulator.inband_noise_gain(DIFFERENTIATOR_1, 32) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_noise_gain_second_order_differentiator():
     # 16 sin^4(w/2) = 6 - 8 cos w + 2 cos 2w
     width = math.pi / 64
     expected = (6.0 * width - 8.0 * math.sin(width) + math.sin(2.0 * width)) / math.pi
-    assert modulator.inband_noise_gain(DIFFERENTIATOR_2, 64) == pytest.approx(expected, rel=1e-8)
+    assert modulator.inband_noise_gain(DIFFERENTIATOR_2, 64) == pytest.approx(expected, rel=1e-8, abs=0)
 
 
 def test_predicted_sqnr_by_hand():

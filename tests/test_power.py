@@ -36,11 +36,11 @@ def test_coefficients_from_branch_currents():
 # large signal alpha theta 0.2 * 1e-12 * 1e6; Ceq = 1 + 0.5 (1 + 0.5) = 1.75 pF;
 # settling current 5 * 1e6 * 2 pi * 1.4 * 0.0258520 * 1.75e-12 = 1.98995e-6 A.
 def test_effective_load_by_hand():
-    assert power.effective_load(1e-12, 2e-12, 0.5e-12) == pytest.approx(1.75e-12)
+    assert power.effective_load(1e-12, 2e-12, 0.5e-12) == pytest.approx(1.75e-12, abs=0)
 
 
 def test_settling_current_by_hand(hrlb):
-    assert power.settling_current(hrlb, 1e6, 1.75e-12) == pytest.approx(1.98995e-6, rel=1e-4)
+    assert power.settling_current(hrlb, 1e6, 1.75e-12) == pytest.approx(1.98995e-6, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("name,expected", [
@@ -49,7 +49,7 @@ def test_settling_current_by_hand(hrlb):
     ("class-AB F=0.25", 1.5 * 1 * 0.2e-6 + 3.5 * 1.98995e-6),
 ])
 def test_ota_power_by_hand(hrlb, name, expected):
-    assert power.ota_power(hrlb, ota(name), 0.2, 1e6, 1e-12, 2e-12, 0.5e-12) == pytest.approx(expected, rel=1e-4)
+    assert power.ota_power(hrlb, ota(name), 0.2, 1e6, 1e-12, 2e-12, 0.5e-12) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 # LARGE-SIGNAL CHARGE
@@ -81,13 +81,13 @@ def test_second_feed_forward_stage_moves_its_swing(hrlb):
 # feed-forward 2 * 1 (1 + 2) = 6 pF, at 1 V and 1 MHz.
 @pytest.mark.parametrize("topology,expected", [("feedback", 6.3e-6), ("feed-forward", 6.0e-6)])
 def test_dynamic_power_by_hand(hrlb, topology, expected):
-    assert power.dynamic_power(hrlb, topology, (1e-12, 0.1e-12), (0.5, 2.0), 1e6) == pytest.approx(expected)
+    assert power.dynamic_power(hrlb, topology, (1e-12, 0.1e-12), (0.5, 2.0), 1e6) == pytest.approx(expected, abs=0)
 
 
 # QUANTISER BY HAND
 # Veff = 0.6 * 1 - 0.3 * 0.45 = 0.465 V; 1 * 180e-9 * 32768 * 0.465^2 / (32100 * 1) = 3.9729e-8 W
 def test_comparator_by_hand(hrlb):
-    assert power.comparator_power(hrlb, 32768) == pytest.approx(3.9729e-8, rel=1e-4)
+    assert power.comparator_power(hrlb, 32768) == pytest.approx(3.9729e-8, rel=1e-4, abs=0)
 
 
 # The flash's level shifter and the SAR's array unit are the case's smallest
@@ -111,14 +111,14 @@ def test_quantiser_takes_the_lesser():
 def test_dwa_by_hand(hrlb):
     # B = 3: 7 * 4 + (8 - 1) + (8 - 2) + (8 - 4) + 8 * 3 = 69 gates, 2 * 5 fJ each at 32768 Hz
     assert power.dwa_gates(3) == 69
-    assert power.dwa_power(hrlb, 3, 32768) == pytest.approx(2 * 5e-15 * 32768 * 69)
+    assert power.dwa_power(hrlb, 3, 32768) == pytest.approx(2 * 5e-15 * 32768 * 69, abs=0)
     assert power.dwa_power(hrlb, 1, 32768) == 0.0
 
 
 def test_figure_of_merit_by_hand(hrlb):
     # 1 uW / (2 * 256 Hz * 2^16) with ENOB 16 from 98.08 dB
     assert power.enob(hrlb) == pytest.approx(16.0)
-    assert power.figure_of_merit(hrlb, 1e-6) == pytest.approx(2.9802e-14, rel=1e-4)
+    assert power.figure_of_merit(hrlb, 1e-6) == pytest.approx(2.9802e-14, rel=1e-4, abs=0)
 
 
 # BUDGET
@@ -126,9 +126,16 @@ def test_budget_adds_its_terms(hrlb):
     point = modulator.evaluate(hrlb, "feed-forward", 2, 5, 64)
     sizes = capacitors.size(hrlb, point)
     budget = power.budget(hrlb, point, sizes)
-    assert budget.total_w == pytest.approx(budget.static_w + budget.dynamic_w + budget.quantiser_w + budget.dwa_w)
-    assert budget.fs_hz == 2 * 256 * 64
-    assert budget.fom_j == pytest.approx(power.figure_of_merit(hrlb, budget.total_w))
+    # total_w is the sum of the four fields by construction, so each term is held to its own function
+    fs = 2 * 256 * 64
+    sampling = (sizes.cs1_f,) + sizes.later_f
+    charges = power.stage_charges(point, hrlb.swing, sizes.gains)
+    static = min(power.static_power(hrlb, ota, charges, sampling, sizes.gains, fs) for ota in power.otas())
+    terms = (static, power.dynamic_power(hrlb, "feed-forward", sampling, sizes.gains, fs),
+             power.quantiser_power(hrlb, 5, fs)[1], power.dwa_power(hrlb, 5, fs))
+    assert (budget.static_w, budget.dynamic_w, budget.quantiser_w, budget.dwa_w) == pytest.approx(terms, abs=0)
+    assert budget.fs_hz == fs
+    assert budget.fom_j == pytest.approx(power.figure_of_merit(hrlb, budget.total_w), abs=0)
 
 
 # CHOICE
@@ -176,7 +183,7 @@ def test_published_point_outside_step1_is_named(hrlb):
 @pytest.mark.parametrize("settling,expected", [(49e-9, 3 * 50e-9), (51e-9, 3 * 51e-9)])
 def test_tail_is_held_at_50_na(hrlb, monkeypatch, settling, expected):
     monkeypatch.setattr(power, "settling_current", lambda *args: settling)
-    assert power.ota_power(hrlb, ota("current-mirror"), 0.0, 1e6, 1e-12, 2e-12, 0.0) == pytest.approx(expected)
+    assert power.ota_power(hrlb, ota("current-mirror"), 0.0, 1e6, 1e-12, 2e-12, 0.0) == pytest.approx(expected, abs=0)
 
 
 @pytest.mark.parametrize("settling,usable", [(199e-9, False), (201e-9, True)])
@@ -185,4 +192,4 @@ def test_class_ab_needs_50_na_of_output_bias(hrlb, monkeypatch, settling, usable
     value = power.ota_power(hrlb, ota("class-AB F=0.25"), 0.0, 1e6, 1e-12, 2e-12, 0.0)
     assert math.isfinite(value) == usable
     if usable:
-        assert value == pytest.approx(3.5 * 201e-9)
+        assert value == pytest.approx(3.5 * 201e-9, abs=0)

@@ -58,9 +58,9 @@ def test_second_tone_and_harmonic_exact():
 
     assert result.tone_bin == 13 and result.band_bins == 64
     assert result.harmonic_bins == (26, 39, 52)
-    assert result.signal_power == pytest.approx(0.5, rel=1e-12)
-    assert result.noise_power == pytest.approx(0.01**2 / 2, rel=1e-9)
-    assert result.harmonic_power == pytest.approx(0.003**2 / 2, rel=1e-9)
+    assert result.signal_power == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert result.noise_power == pytest.approx(0.01**2 / 2, rel=1e-9, abs=0)
+    assert result.harmonic_power == pytest.approx(0.003**2 / 2, rel=1e-9, abs=0)
     assert result.snr_db == pytest.approx(40.0, abs=1e-9)
     assert result.sndr_db == pytest.approx(-10 * math.log10(0.01**2 + 0.003**2), abs=1e-9)
     assert result.in_band_bins_used == 64 - 1 - 3
@@ -73,12 +73,12 @@ def test_harmonics_fold_into_band():
 
     result = analyse(record, fs, 147.0, 256.0)
     assert result.harmonic_bins == (142, 5)
-    assert result.harmonic_power == pytest.approx((0.01**2 + 0.002**2) / 2, rel=1e-9)
+    assert result.harmonic_power == pytest.approx((0.01**2 + 0.002**2) / 2, rel=1e-9, abs=0)
     assert result.snr_db == pytest.approx(80.0, abs=1e-6)
 
     sixth_only = analyse(record, fs, 147.0, 256.0, harmonics=6)
     assert sixth_only.harmonic_bins == (142,)
-    assert sixth_only.noise_power == pytest.approx((0.002**2 + 1e-8) / 2, rel=1e-9)
+    assert sixth_only.noise_power == pytest.approx((0.002**2 + 1e-8) / 2, rel=1e-9, abs=0)
 
 
 def test_shared_factor_is_reported():
