@@ -142,4 +142,4 @@ Results of `.venv/bin/python -m pytest tests/test_ktc_gate.py` (68 s on one core
 
 The planted fault drops the differential factor of 2 from the kT/C term. Cs1 halves while the prediction, which uses the same faulty term, stays where it was, so the simulated SNDR falls 3 dB below it and the gate fails. It is a `[[fault]]` of `signoff/integrator1.toml` whose command runs the gate on the patched copy.
 
-spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) `.venv/bin/hodac optimise cases/column.toml --step 2` gives the bounds 8.4 fF for kT/C, 0.011 fF for matching and 15.0 fF for the smallest unit (7 times 2.15 fF), so the unit minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).
+spec:sndr cannot see this fault, for three reasons. In `cases/column.toml` at the column's point (N = 2, B = 3, OSR 32) `.venv/bin/hodac optimise cases/column.toml --step 2` gives the bounds 8.4 fF for kT/C (`test_ktc_bound_by_hand`), 0.011 fF for matching and 15.0 fF for the smallest unit (7 times 2.15 fF), so the unit minimum binds and the fault, which takes kT/C to 4.2 fF, leaves the tool's Cs1 at 15.0 fF. The drawn integrator1 does not take its capacitors from the tool yet: its Cs of 172.5 fF per side is sized by hand in `design/integrator1/params.toml`. And the sndr bench is not built yet (`integrator1:spec:sndr` in `signoff/pending`).

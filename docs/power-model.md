@@ -15,7 +15,7 @@ Throughout, Vref is the differential full scale of the DAC (REFP - REFN for inte
 
 The noise budget of the slides on power-efficient data converters sets the noise power to V_FS^2 / (8 * 10^(SNR/10)). With V_FS the differential peak-to-peak input at overload, 2 OL Vref, the budget is (OL Vref)^2 / 2 / SNR, the power of the largest sine over the SNR.
 
-In phase 1 each side samples kT/Cs1 onto its capacitor. In phase 2 the switches and the OTA leave about another kT/Cs1 on each side when the charge moves onto Ci (second review, case 2). The four samples are independent and white, so the differential noise is 4kT/Cs1 per cycle and 4kT/(OSR Cs1) in band. Setting this equal to the budget gives
+In phase 1 each side samples kT/Cs1 onto its capacitor. In phase 2 the switches and the OTA leave about another kT/Cs1 on each side when the charge moves onto Ci (second review, case 2). The four samples are independent and white, so the differential noise is 4kT/Cs1 per cycle and 4kT/(OSR Cs1) in band (`test_thermal_noise_by_hand`). Setting this equal to the budget gives
 
     Cs1 = 8kT SNR / (OSR (OL Vref)^2)
 
@@ -29,7 +29,7 @@ Equation (9) of the thesis is SNDR = (V_in,max^2 / 2) / (P_th + P_Q + P_HD) with
 
     Cs1 = 4kT SNR / (OSR (OL Vref)^2)
 
-which is the "eq. (10)" column of the Step 2 table, half of our bound. Equation (13) is garbled in our copy. Its readable parts are SNR and a kT term over OSR (Vr OL)^2, which is the form above, but the factor in front cannot be read, so we take it from (9) and (10). Without OL the bound would depend on OSR only, and a larger B would no longer lower Cs1 through a larger OL (DR-1). `tests/test_capacitors.py` checks both figures by hand at OL = 0.958 and OL = 0.5.
+which is the "eq. (10)" column of the Step 2 table, half of our bound. Equation (13) is garbled in our copy. Its readable parts are SNR and a kT term over OSR (Vr OL)^2, which is the form above, but the factor in front cannot be read, so we take it from (9) and (10). Without OL the bound would depend on OSR only, and a larger B would no longer lower Cs1 through a larger OL (DR-1). `test_ktc_bound_by_hand` checks both figures by hand at OL = 0.958 and OL = 0.5.
 
 ### A reading of Table XII
 
@@ -64,7 +64,7 @@ Taking E as white, the DAC error is E shaped by (1 - z^-1), whose in-band gain i
 
     P_DAC = (2/M)^2 var E pi^2 / (3 OSR^3) = sigma^2 pi^2 (M^2 - 1) / (9 M^3 OSR^3)
 
-The thesis asks that the DAC's signal-to-distortion ratio equal the SNDR (Section 3.2.1, Step 2), which gives sigma^2 <= 9 M^3 OSR^3 OL^2 / (2 pi^2 SNR (M^2 - 1)). The capacitor matching of equation (16), sigma = K / sqrt(A) with A = Cu / C_A, turns it into a bound on the unit, and with Cs1 = M Cu
+The thesis asks that the DAC's signal-to-distortion ratio equal the SNDR (Section 3.2.1, Step 2), which gives sigma^2 <= 9 M^3 OSR^3 OL^2 / (2 pi^2 SNR (M^2 - 1)). The capacitor matching of equation (16), sigma = K / sqrt(A) with A = Cu / C_A, turns it into a bound on the unit, and with Cs1 = M Cu (`test_matching_bound_by_hand`)
 
     Cs1 = 2 pi^2 SNR K^2 C_A (M^2 - 1) / (9 M^2 OSR^3 OL^2)
 
@@ -78,7 +78,7 @@ The sampling noise of integrator i (i > 1) reaches the input through the integra
 
     Cs,i = Cs1 pi^(2i-2) / ((2i - 1) OSR^(2i-2) prod_{j<i} g_j^2)
 
-and each Cs,i is at least the minimum capacitor as a whole. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which the largest output of every integrator, with the tone 0.5 dB below OL, equals the case's share of Vref. `tests/test_capacitors.py` checks i = 2 and i = 3 by hand, and that the HRLB feedback point uses its scaled gain.
+and each Cs,i is at least the minimum capacitor as a whole. The gains are those of the scaled loop (Step 3, Integrator scaling below), in which the largest output of every integrator, with the tone 0.5 dB below OL, equals the case's share of Vref. `test_later_capacitor_by_hand` and `test_third_integrator_by_hand` check i = 2 and i = 3 by hand, and `test_later_capacitor_uses_the_scaled_gain` checks that the HRLB feedback point uses its scaled gain.
 
 ## Minimum capacitor and smallest unit
 
@@ -104,7 +104,7 @@ The quantiser's capacitors take min_unit. The C of the SAR array in equation (41
 | hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 50 fF | 1116 fF | kT/C | 3374 fF (31 x 108.8 fF) | 119.2 fF feedback, 50 fF feed-forward |
 | column | both topologies, N = 2, B = 3, OSR 32, OL 0.958 | 8.4 fF | 4.2 fF | 0.011 fF | 2.15 fF | 15.05 fF | unit minimum | 15.05 fF (7 x 2.15 fF) | 2.15 fF |
 
-kT/C binds at every HRLB point. In the column case the unit minimum binds for 33 of the 40 kept combinations and kT/C for the 7 others, and the whole minimum binds nowhere. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
+kT/C binds at every HRLB point (`test_hrlb_is_set_by_kt_over_c` holds it at feed-forward N = 2, B = 5, OSR 64). In the column case the unit minimum binds for 33 of the 40 kept combinations and kT/C for the 7 others, and the whole minimum binds nowhere. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
 
 ## Step 3, power
 
@@ -122,7 +122,7 @@ Each integrator's OTA must settle its small-signal error with GBW = 5 fs and mov
 
     I_ss = GBW * 2 pi * n * V_T * Ceq,   Ceq = Cs + CL (1 + Cs / Ci)
 
-with n = 1.4 (the thesis gives 1.3 to 1.5), V_T = kT/q at the case temperature, and Ceq from equation (22) without the OTA's input capacitance. The load CL of integrator i is the sampling capacitor of integrator i + 1 in the phase in which it connects. The last integrator's load is taken as zero, as the thesis does for the small adder and quantiser capacitors. The static power of one OTA is equation (20) in currents,
+with n = 1.4 (the thesis gives 1.3 to 1.5), V_T = kT/q at the case temperature, and Ceq from equation (22) without the OTA's input capacitance (`test_effective_load_by_hand`, `test_settling_current_by_hand`). The load CL of integrator i is the sampling capacitor of integrator i + 1 in the phase in which it connects. The last integrator's load is taken as zero, as the thesis does for the small adder and quantiser capacitors. The static power of one OTA is equation (20) in currents,
 
     P = VDD * (alpha * theta * q * Cs * Vref * fs + beta * zeta * I_ss)
 
@@ -140,7 +140,7 @@ The rows follow from these currents:
 - The folded cascode has a tail of 2 I1, and each pmos source carries 2 I1 so that neither folded branch turns off while the whole tail is steered (integrator1 is drawn the same way, 90 uA in the tail and in each source). The supply carries 4 I1 for a transconductance of gm1, so beta = 4, and the output slews with 2 I1, so alpha = 2.
 - The class-AB (Castello) OTA has the current-mirror input stage and a class-AB output branch biased at F times the tail current on each side. At rest the supply carries 2 I1 (1 + M + 2F). While slewing it delivers the output current and the mirrored input current that drives it, so alpha is (1 + M)/M as for the current mirror.
 
-The thesis holds every tail current and every class-AB output bias at 50 nA or more, for matching (Section 3.2.5.7). The tail is raised to 50 nA where settling needs less, and a class-AB OTA whose output bias F times its tail falls below 50 nA is not used, so at the small currents of the HRLB case F = 0.25 and 0.5 often drop out.
+The thesis holds every tail current and every class-AB output bias at 50 nA or more, for matching (Section 3.2.5.7). The tail is raised to 50 nA where settling needs less (`test_tail_is_held_at_50_na`), and a class-AB OTA whose output bias F times its tail falls below 50 nA is not used, so at the small currents of the HRLB case F = 0.25 and 0.5 often drop out.
 
 theta and zeta turn the charge and the current of the integrating phase into an average over the period. A class-A OTA carries a fixed current, which must move the largest charge of any period within the integrating phase, a share 1/(1 + rho) of the period, with rho = 1 for equal phases. Its current flows in the sampling phase as well, so theta = 1 + rho. A class-AB OTA draws the charge when it moves it, once per period, so theta = 1. For both, the settling current I_ss is a bias current that flows the whole period, and GBW = 5 fs already refers to the whole period, so zeta = 1. The thesis sets F to 0.25, 0.5 or 1, and every value is tried.
 
@@ -152,7 +152,7 @@ With this model a multi-bit loop moves little charge (|u - v| is a few LSB), so 
 
 ### Dynamic power
 
-Equation (34) charges the switched capacitance to Vref once a period, P = Vref^2 Ctot fs. In feedback every integrator has a DAC, so Ctot counts the sampling and integrating capacitors of both sides of all N integrators, Ctot = 2 sum Cs,i (1 + 1/g_i), equation (35). In feed-forward only the first integrator has one, Ctot = 2 Cs,1 (1 + 1/g_1), equation (36).
+Equation (34) charges the switched capacitance to Vref once a period, P = Vref^2 Ctot fs. In feedback every integrator has a DAC, so Ctot counts the sampling and integrating capacitors of both sides of all N integrators, Ctot = 2 sum Cs,i (1 + 1/g_i), equation (35). In feed-forward only the first integrator has one, Ctot = 2 Cs,1 (1 + 1/g_1), equation (36). `test_dynamic_power_by_hand` checks both by hand.
 
 ### Quantiser
 
@@ -160,14 +160,14 @@ A single-bit loop uses one dynamic comparator, equation (37). Our copy of (37) i
 
     P_comp = VDD * Lmin * fs * Veff^2 / (eta * Vin)
 
-with Lmin in metres and Vin = Vref. With the HRLB case's inputs it gives 1.2 pJ per comparison (by hand, 180e-9 * 0.465^2 / 32100). With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
+with Lmin in metres and Vin = Vref. With the HRLB case's inputs it gives 1.2 pJ per comparison (by hand, 180e-9 * 0.465^2 / 32100, `test_comparator_by_hand`). With eta in the numerator, or with Lmin squared, the energy is off by many orders of magnitude, but the form is not certain. The case gives Lmin and Vth (`min_length` and `threshold`).
 
 A multi-bit loop uses the lesser of a flash and a SAR quantiser. The flash has 2^B - 1 comparators and a resistor ladder that settles to 2^-(B+1) in half a period through the level-shifter capacitor, equation (40), P_flash = (2^B - 1) P_comp + VDD^2 (fs/2) C_ls (B + 1) ln 2. The SAR makes B comparisons and switches a binary array of 2^B unit capacitors with an average factor of 1.5, equation (41), P_SAR = B P_comp + 2 VDD^2 1.5 2^B C fs. Both take the case's smallest unit for C_ls and C (Minimum capacitor and smallest unit, above). Table IV of our copy writes (2^B - 1) in place of 2^B for the array, and we follow the text.
 
 ### DWA
 
-Equation (44) counts the switched inverter loads of the DWA logic per sample, (2^B - 1)(B + 1) + sum over n from 0 to B - 1 of (2^B - 2^n) + 8B, with the lower limit of the sum read from a garbled line. Each load switches C_inv VDD^2 per sample, equation (43), and the case's gate energy is C_inv VDD^2 / 2 (5 fJ for 10 fF at 1 V in the thesis), so P_DWA = 2 E_gate fs times the count. A single-bit loop has no DWA.
+Equation (44) counts the switched inverter loads of the DWA logic per sample, (2^B - 1)(B + 1) + sum over n from 0 to B - 1 of (2^B - 2^n) + 8B, with the lower limit of the sum read from a garbled line. Each load switches C_inv VDD^2 per sample, equation (43), and the case's gate energy is C_inv VDD^2 / 2 (5 fJ for 10 fF at 1 V in the thesis), so P_DWA = 2 E_gate fs times the count (`test_dwa_by_hand`). A single-bit loop has no DWA.
 
 ### Figure of merit
 
-The FoM is P / (2 BW 2^ENOB), equation (1), with the ENOB of the case's SNDR target, (SNDR - 1.76)/6.02. It is not the ENOB the point would reach, which the tool does not predict.
+The FoM is P / (2 BW 2^ENOB), equation (1) (`test_figure_of_merit_by_hand`), with the ENOB of the case's SNDR target, (SNDR - 1.76)/6.02. It is not the ENOB the point would reach, which the tool does not predict.
