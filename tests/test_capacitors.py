@@ -195,6 +195,17 @@ def test_whole_minimum_binds_cs1_and_later_capacitors(column, column_point):
     assert [femto(value) for value in sizes.later_f] == [30.0]
 
 
+def test_matching_binds_at_the_largest_mismatch(column, column_point):
+    # 10 %um on 100 fF/um2, the largest that a case file takes: 2 pi^2 SNR K^2 C_A (M^2 - 1) / (9 M^2 OSR^3 OL^2)
+    # is 19.7392 * 1e6 * 1e-15 * 48 / (14450688 OL^2), 71.5 fF at OL = 0.9575, over 8.4 fF of kT/C and 7 x 2.15 fF
+    sizes = capacitors.size(dataclasses.replace(column, cap_matching_m=1e-7, cap_density_f_m2=0.1), column_point)
+    expected = 2 * math.pi**2 * 1e6 * 1e-15 * 48 / (9 * 49 * 32**3 * column_point.overload**2) * 1e15
+    assert sizes.binding == "matching"
+    assert 71.4 < expected < 71.6
+    assert sizes.cs1_f * 1e15 == pytest.approx(expected, rel=1e-9, abs=0)
+    assert sizes.unit_f * 1e15 == pytest.approx(expected / 7, rel=1e-9, abs=0)
+
+
 def test_later_capacitor_uses_the_scaled_gain():
     case = case_file.load_case(HRLB)
     point = modulator.evaluate(case, "feedback", 2, 5, 64)

@@ -48,6 +48,25 @@ def test_ideal_loop_gain(tmp_path, gains):
         assert abs(figures["ocm_error_mv"]) < 1
 
 
+def test_pole_near_40_khz_is_read_at_3_khz(tmp_path):
+    # rout 6 Mohm puts the output pole near 40 kHz, where the 1 Mohm network has it near
+    # 240 kHz; at 3 kHz the gain is 0.02 dB under A0 beta, at 18.9 kHz 0.9 dB.
+    path = netlist(tmp_path, "slow.spice", old=".param rout=1e6", new=".param rout=6e6")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.1)
+
+
+def test_gain_falling_off_the_plateau_is_rejected(tmp_path):
+    # rout 20 Mohm puts the pole near 12 kHz, and the gain falls 1.8 dB from 3 kHz to 9.49 kHz
+    path = netlist(tmp_path, "sloped.spice", old=".param rout=1e6", new=".param rout=20e6")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode == 3, done.stderr
+    assert re.search(r"the loop gain is 51\.\d\d dB at 9\.49e\+03 Hz against 53\.\d\d dB at 3000 Hz, "
+                     r"so the read-out is not on a plateau", done.stderr), done.stderr
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.5)
+
+
 def test_no_gate_on_xp(tmp_path):
     path = netlist(tmp_path, "ungated.spice", old="XOTA XP XN", new="XOTA XQ XN")
     done, figures = loopgain(tmp_path, path)

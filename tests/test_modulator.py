@@ -282,3 +282,10 @@ def test_unstable_row_is_dropped_with_its_reason(unstable_case):
 def test_unstable_row_stays_an_error_for_a_direct_caller():
     with pytest.raises(modulator.ModulatorError, match="does not fall 6 dB below its peak of -29.0 dB"):
         modulator.overload_level(5, 3, 8.0)
+
+
+# INTEGRATOR SCALING
+def test_scaling_reads_half_a_db_below_overload():
+    # 10^(-0.5/20) = 0.944061
+    assert modulator.scaling_amplitude(1.0) == pytest.approx(0.944061, rel=1e-6, abs=0)
+    assert modulator.scaling_amplitude(0.958) == pytest.approx(0.958 * 0.944061, rel=1e-6, abs=0)

@@ -92,3 +92,12 @@ def test_missing_section_fails(tmp_path):
     path = tmp_path / "params.toml"
     path.write_text(text[:start] + text[end:])
     rejected(path, "load: missing section")
+
+
+@pytest.mark.parametrize("section, after", [("load", "# OTA CORE"), ("operating", "[capacitors]")])
+def test_empty_section_fails(tmp_path, section, after):
+    text = GOOD.read_text()
+    start = text.index(f"[{section}]\n") + len(f"[{section}]\n")
+    path = tmp_path / "params.toml"
+    path.write_text(text[:start] + "\n" + text[text.index(after):])
+    rejected(path, f"{section}: empty section")

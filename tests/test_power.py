@@ -76,6 +76,18 @@ def test_second_feed_forward_stage_moves_its_swing(hrlb):
     assert charges.mean[1] < charges.largest[1]
 
 
+# With 1 uA of settling current, Cs 1 pF, Ci 2 pF, no load, 1 MHz and 1 V, and charges
+# of 0.4 (largest) and 0.1 (mean): current mirror 1.5 * 2 * 0.4 + 3 = 4.2 uA, folded
+# cascode 2 * 2 * 0.4 + 4 = 5.6 uA, class AB with F = 0.25 1.5 * 0.1 + 3.5 = 3.65 uA.
+@pytest.mark.parametrize("name,expected_uw", [("current-mirror", 4.2), ("folded-cascode", 5.6),
+                                              ("class-AB F=0.25", 3.65)])
+def test_class_a_carries_the_largest_charge_and_class_ab_the_mean(hrlb, monkeypatch, name, expected_uw):
+    monkeypatch.setattr(power, "settling_current", lambda *args: 1e-6)
+    charges = power.Charges(largest=(0.4,), mean=(0.1,))
+    value = power.static_power(hrlb, ota(name), charges, (1e-12,), (0.5,), 1e6)
+    assert value * 1e6 == pytest.approx(expected_uw, rel=1e-9, abs=0)
+
+
 # DYNAMIC POWER BY HAND
 # Cs (1, 0.1) pF and gains (0.5, 2): feedback 2 (1 (1 + 2) + 0.1 (1 + 0.5)) = 6.3 pF,
 # feed-forward 2 * 1 (1 + 2) = 6 pF, at 1 V and 1 MHz.
@@ -131,6 +143,23 @@ def test_budget_adds_its_terms(hrlb):
     assert budget.fom_j == pytest.approx(power.figure_of_merit(hrlb, budget.total_w))
 
 
+@pytest.mark.parametrize("names", [("current-mirror", "folded-cascode"), ("folded-cascode", "current-mirror")],
+                         ids=["least_first", "least_second"])
+def test_budget_takes_the_ota_of_least_static_power(hrlb, monkeypatch, names):
+    point = modulator.evaluate(hrlb, "feed-forward", 2, 5, 64)
+    sizes = capacitors.size(hrlb, point)
+    candidates = tuple(ota(name) for name in names)
+    charges = power.stage_charges(point, hrlb.swing, sizes.gains)
+    sampling = (sizes.cs1_f,) + sizes.later_f
+    statics = {item.name: power.static_power(hrlb, item, charges, sampling, sizes.gains, 2 * 256 * 64)
+               for item in candidates}
+    assert statics["current-mirror"] < 0.9 * statics["folded-cascode"] < math.inf
+    monkeypatch.setattr(power, "otas", lambda: candidates)
+    budget = power.budget(hrlb, point, sizes)
+    assert budget.ota == "current-mirror"
+    assert budget.static_w == statics["current-mirror"]
+
+
 # CHOICE
 def row(total, label):
     return SimpleNamespace(budget=SimpleNamespace(total_w=total), label=label, topology="feedback")
@@ -170,6 +199,15 @@ def test_published_point_outside_step1_is_named(hrlb):
     assert [line[0] for line in lines] == ["hodac choice", "hodac at the published point", "published"]
 
 
+def test_published_cs1_row_scales_the_dynamic_power(hrlb):
+    # feed-forward switches Cs1 and Ci1 alone, so the dynamic power goes as Cs1
+    point = modulator.evaluate(hrlb, "feed-forward", 2, 5, 64)
+    row, forced = optimise.published_rows(hrlb, optimise.step3(hrlb, optimise.step2(hrlb, [point])))
+    ratio = hrlb.published.cs1_f / row.capacitors.cs1_f
+    assert ratio > 8
+    assert forced.dynamic_w / row.budget.dynamic_w == pytest.approx(ratio, rel=1e-9, abs=0)
+
+
 # CURRENT FLOOR
 # The current mirror's tail equals its settling current (M = 2); a class-AB OTA with
 # F = 0.25 needs a tail of 200 nA for its 50 nA output bias.
@@ -186,3 +224,19 @@ def test_class_ab_needs_50_na_of_output_bias(hrlb, monkeypatch, settling, usable
     assert math.isfinite(value) == usable
     if usable:
         assert value == pytest.approx(3.5 * 201e-9)
+
+
+# On the floor: beta (3.5, 4 and 5 for F = 0.25, 0.5 and 1) times a tail of 200, 100 and
+# 50 nA, the last also where settling needs only 10 nA and the tail is held at 50 nA.
+@pytest.mark.parametrize("name,settling,expected_uw", [
+    ("class-AB F=0.25", 200e-9, 0.7),
+    ("class-AB F=0.5", 100e-9, 0.4),
+    ("class-AB F=1", 50e-9, 0.25),
+    ("class-AB F=1", 10e-9, 0.25),
+], ids=["F=0.25", "F=0.5", "F=1", "F=1_held_tail"])
+def test_class_ab_bias_on_the_floor_is_used(hrlb, monkeypatch, name, settling, expected_uw):
+    monkeypatch.setattr(power, "settling_current", lambda *args: settling)
+    class_ab = ota(name)
+    assert class_ab.bias * max(settling, power.MIN_CURRENT) == power.MIN_CURRENT
+    value = power.ota_power(hrlb, class_ab, 0.0, 1e6, 1e-12, 2e-12, 0.0)
+    assert value * 1e6 == pytest.approx(expected_uw, rel=1e-9, abs=0)
