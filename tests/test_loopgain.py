@@ -53,8 +53,8 @@ def test_pole_near_40_khz_is_read_at_3_khz(tmp_path):
     # 240 kHz; at 3 kHz the gain is 0.02 dB under A0 beta, at 18.9 kHz 0.9 dB.
     path = netlist(tmp_path, "slow.spice", old=".param rout=1e6", new=".param rout=6e6")
     done, figures = loopgain(tmp_path, path)
+    assert figures.get("loop_gain_db") == pytest.approx(20 * math.log10(1000 * BETA), abs=0.1), done.stderr
     assert done.returncode == 0, done.stderr
-    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.1)
 
 
 def test_gain_falling_off_the_plateau_is_rejected(tmp_path):
