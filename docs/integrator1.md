@@ -174,7 +174,7 @@ The generators needed some care:
 
 DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults are caught: a short of the CMFB net to CMBP fails LVS, and a column pitch that puts the MIM plates 0.5 um apart fails DRC (MIM.b). The run took 6 s for DRC, 1 s for LVS, 3 s for extraction, 317 s for the benches at three corners and 8 s for the faults, and the whole `.ci/run` 6 min 44 s.
 
-The loopgain bench's figure was checked once against a second simulation: on the schematic of the first sizing at tt, an open-loop ac run of the OTA at the same operating point gave A0 = 54.96 dB, and with the DC feedback factor 0.497 (Miller capacitance included) A0 * beta is 48.88 dB, equal to the probe's reading. `tests/test_loopgain.py` holds the script to 20 log(A0 beta) within 0.5 dB on an ideal network at two gains. The current was checked against the bias currents (240 uA from the mirror ratios against 246.7 uA) and the settle time against the closed-loop time constant (Settling above).
+The loopgain bench's figure was checked once against a second simulation: on the schematic of the first sizing at tt, an open-loop ac run of the OTA at the same operating point gave A0 = 54.96 dB, and with the DC feedback factor 0.497 (Miller capacitance included) A0 * beta is 48.88 dB, equal to the probe's reading. `tests/test_loopgain.py` holds the script to 20 log(A0 beta) within 0.5 dB on an ideal network at two gains. With the network's output pole moved from near 240 kHz to near 40 kHz the reading at 3 kHz stays within 0.1 dB (`test_pole_near_40_khz_is_read_at_3_khz`), and with the pole near 12 kHz, where the gain falls 1.8 dB from 3 kHz to 9.49 kHz, the read-out is rejected as off the plateau (`test_gain_falling_off_the_plateau_is_rejected`). The current was checked against the bias currents (240 uA from the mirror ratios against 246.7 uA) and the settle time against the closed-loop time constant (Settling above).
 
 The input common mode reads 0 by construction, because the loopgain bench holds the OTA inputs at VCMI through its DC paths. The output common mode is the real check of the CMFB and its replica. The loopgain bench needs the supply of the row (1.2 V) for the loop gain and the corner's own supply for the common-mode rows, so it runs twice at ss and ff.
 

@@ -104,7 +104,7 @@ The quantiser's capacitors take min_unit. The C of the SAR array in equation (41
 | hrlb | both topologies, N = 2, B = 5, OSR 64, OL 0.993 | 3374 fF | 1687 fF | 68.1 fF | 50 fF | 1116 fF | kT/C | 3374 fF (31 x 108.8 fF) | 119.2 fF feedback, 50 fF feed-forward |
 | column | both topologies, N = 2, B = 3, OSR 32, OL 0.958 | 8.4 fF | 4.2 fF | 0.011 fF | 2.15 fF | 15.05 fF | unit minimum | 15.05 fF (7 x 2.15 fF) | 2.15 fF |
 
-kT/C binds at every HRLB point. In the column case the unit minimum binds for 33 of the 40 kept combinations and kT/C for the 7 others, and the whole minimum binds nowhere. integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
+kT/C binds at every HRLB point. In the column case the unit minimum binds for 33 of the 40 kept combinations and kT/C for the 7 others, and the whole minimum binds nowhere. Matching binds in neither case. At the largest matching constant and density that a case file takes (10 %um and 100 fF/um2) the matching bound of the column point rises to 71.5 fF and sets Cs1 and its units (`test_matching_binds_at_the_largest_mismatch`). integrator1 is drawn with Cs = 172.5 fF per side, far above all three bounds, because the coefficient row (cap_cmim mismatch) and the loop gain set its unit (`docs/integrator1.md`, Capacitors).
 
 ## Step 3, power
 
@@ -114,7 +114,7 @@ Each point that Step 2 sizes gets a power budget of four terms, as in equation (
 
 The loop of `hodac.modulator` is a chain of unscaled integrators. Before any capacitor ratio can be given, each state is scaled so that its largest magnitude with a tone at the overload level equals the case's swing, as a share of Vref (the thesis scales its coefficients the same way, Section 4.2.2). The gain of integrator i, Cs,i / Ci,i, is then its scale over the scale of integrator i - 1, and integrator 1 also carries the input weight (a1 in feedback, 1 in feed-forward). Equation (18) of Step 2 uses these gains.
 
-The states are read 0.5 dB below OL, one step of the overload grid, because at OL itself three feedback loops of the HRLB case (N = 3, B = 4 and 5, and N = 4, B = 4) run away in the difference equations and others show the excursions of overload (a scan of `modulator.state_peaks` over every (N, B) of the case at 1, 0.94, 0.89 and 0.5 times OL, run while building and not kept). `test_loop_that_diverges_is_refused` keeps the case N = 3, B = 4. A loop whose states pass 100 times full scale at the scaling amplitude is refused.
+The states are read 0.5 dB below OL (0.944 OL, `test_scaling_reads_half_a_db_below_overload`), one step of the overload grid, because at OL itself three feedback loops of the HRLB case (N = 3, B = 4 and 5, and N = 4, B = 4) run away in the difference equations and others show the excursions of overload (a scan of `modulator.state_peaks` over every (N, B) of the case at 1, 0.94, 0.89 and 0.5 times OL, run while building and not kept). `test_loop_that_diverges_is_refused` keeps the case N = 3, B = 4. A loop whose states pass 100 times full scale at the scaling amplitude is refused.
 
 ### Static power
 
@@ -140,13 +140,13 @@ The rows follow from these currents:
 - The folded cascode has a tail of 2 I1, and each pmos source carries 2 I1 so that neither folded branch turns off while the whole tail is steered (integrator1 is drawn the same way, 90 uA in the tail and in each source). The supply carries 4 I1 for a transconductance of gm1, so beta = 4, and the output slews with 2 I1, so alpha = 2.
 - The class-AB (Castello) OTA has the current-mirror input stage and a class-AB output branch biased at F times the tail current on each side. At rest the supply carries 2 I1 (1 + M + 2F). While slewing it delivers the output current and the mirrored input current that drives it, so alpha is (1 + M)/M as for the current mirror.
 
-The thesis holds every tail current and every class-AB output bias at 50 nA or more, for matching (Section 3.2.5.7). The tail is raised to 50 nA where settling needs less, and a class-AB OTA whose output bias F times its tail falls below 50 nA is not used, so at the small currents of the HRLB case F = 0.25 and 0.5 often drop out.
+The thesis holds every tail current and every class-AB output bias at 50 nA or more, for matching (Section 3.2.5.7). The tail is raised to 50 nA where settling needs less, and a class-AB OTA whose output bias F times its tail falls below 50 nA is not used, so at the small currents of the HRLB case F = 0.25 and 0.5 often drop out. A bias of exactly 50 nA is used, as F = 1 on a tail held at 50 nA has it (`test_class_ab_bias_on_the_floor_is_used`).
 
 theta and zeta turn the charge and the current of the integrating phase into an average over the period. A class-A OTA carries a fixed current, which must move the largest charge of any period within the integrating phase, a share 1/(1 + rho) of the period, with rho = 1 for equal phases. Its current flows in the sampling phase as well, so theta = 1 + rho. A class-AB OTA draws the charge when it moves it, once per period, so theta = 1. For both, the settling current I_ss is a bias current that flows the whole period, and GBW = 5 fs already refers to the whole period, so zeta = 1. The thesis sets F to 0.25, 0.5 or 1, and every value is tried.
 
 #### Large-signal charge
 
-Equations (25) to (28) are partly garbled in our copy. They express the charge of the integrating phase through the normalised input x and the DAC level k/M, and (30) to (32) average it over a sine for a class-AB OTA. We take the same charge from the loop itself. Integrator i moves Ci times the step of its scaled output in each period, which over Cs,i Vref is the step of its unscaled state times the scale of the integrator before it (or divided by the input weight for integrator 1). For integrator 1 that is |u - v| over the full scale, the input less the DAC level. The loop runs with the tone at the scaling amplitude, and a class-A OTA is sized for the largest charge of the run while a class-AB OTA takes the mean. `test_first_stage_charge_is_input_minus_feedback` checks integrator 1 against |u - v| from the codes, and `test_second_feed_forward_stage_moves_its_swing` checks that the second feed-forward integrator, which integrates the scaled output of the first alone, moves exactly the swing at most.
+Equations (25) to (28) are partly garbled in our copy. They express the charge of the integrating phase through the normalised input x and the DAC level k/M, and (30) to (32) average it over a sine for a class-AB OTA. We take the same charge from the loop itself. Integrator i moves Ci times the step of its scaled output in each period, which over Cs,i Vref is the step of its unscaled state times the scale of the integrator before it (or divided by the input weight for integrator 1). For integrator 1 that is |u - v| over the full scale, the input less the DAC level. The loop runs with the tone at the scaling amplitude, and a class-A OTA is sized for the largest charge of the run while a class-AB OTA takes the mean (`test_class_a_carries_the_largest_charge_and_class_ab_the_mean`). `test_first_stage_charge_is_input_minus_feedback` checks integrator 1 against |u - v| from the codes, and `test_second_feed_forward_stage_moves_its_swing` checks that the second feed-forward integrator, which integrates the scaled output of the first alone, moves exactly the swing at most.
 
 With this model a multi-bit loop moves little charge (|u - v| is a few LSB), so the small-signal term decides and the current mirror wins, while a single-bit loop moves a large charge and the class-AB OTA wins. In the HRLB case (`make optimise`, `step3.csv`) the current mirror is chosen at every multi-bit point and the class-AB OTA (F = 1) at the single-bit one (feedback, N = 4, B = 1), which is the trend of Fig. 15 of the thesis. The OTA is chosen for each point, so it may change with the OSR.
 
