@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system kit optimise test netlists layout build char signoff clean
+.PHONY: install system kit optimise test tables netlists layout build char signoff clean
 
 install: system $(BIN)/hodac
 
@@ -64,7 +64,16 @@ $(BLOCK)/integrator1.gds: $(BLOCK)/params.tcl $(LAYOUT_SCRIPTS) | kit
 		$(abspath $(DESIGN)/layout.tcl) </dev/null
 	test -s $@
 
-build: netlists layout
+# DEVICE TABLES
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, three corners in parallel
+TABLES := $(foreach corner,tt ss ff,build/devices/$(corner).pkl)
+
+tables: $(TABLES)
+
+$(TABLES) &: hodac/backend/characterise.py | install kit
+	$(BIN)/hodac characterise --out build/devices
+
+build: netlists layout tables
 
 signoff: build
 	signoff run signoff/integrator1.toml

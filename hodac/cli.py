@@ -7,6 +7,7 @@ from pathlib import Path
 try:
     from hodac import case as case_file
     from hodac import capacitors, modulator, optimise, power
+    from hodac.backend import characterise
 except KeyboardInterrupt:
     print("hodac: interrupted", file=sys.stderr)
     sys.exit(130)
@@ -78,9 +79,13 @@ def main(argv=None):
     optimiser.add_argument("--out", help="output folder, default build/optimise/CASE")
     optimiser.add_argument("--force", action="store_true",
                            help="replace the outputs of another case file in the output folder")
+    characteriser = commands.add_parser("characterise", help="gm/ID tables of sg13_lv_nmos and sg13_lv_pmos")
+    characterise.add_arguments(characteriser)
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "characterise":
+            return characterise.run(args)
         return run_optimise(args)
     except (case_file.CaseError, optimise.EmptySolutionSpace, modulator.ModulatorError,
             capacitors.CapacitorError, power.PowerError, optimise.OutputError) as error:
