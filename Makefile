@@ -94,5 +94,5 @@ char: netlists
 		sed -e "s/CORNER/$$1/; s/^.temp TEMP/.temp $$2/; s/^.param vdd=VDD/.param vdd=$$3/" \
 			$(DESIGN)/char/ota_openloop.sp > $(BLOCK)/char/ota_openloop_$$1_$$2_$$3.sp; \
 		(cd $(BLOCK)/char && ngspice -b ota_openloop_$$1_$$2_$$3.sp > ota_openloop_$$1_$$2_$$3.out 2>&1) || exit 1; \
-		printf '%s ' $$point; grep -E '^(a0|gm1|gmid1) ' $(BLOCK)/char/ota_openloop_$$1_$$2_$$3.out | tr -s ' ' | tr '\n' ' '; echo; \
+		printf '%s ' $$point; grep -E '^(a0|gm1|id1|gmid1|vds1|vsb1) ' $(BLOCK)/char/ota_openloop_$$1_$$2_$$3.out | tr -s ' ' | tr '\n' ' '; echo; \
 	done

@@ -142,3 +142,107 @@ def test_table_holds_every_grid_point_once(corner):
     assert len(table) == int(np.prod(sizes))
     assert (table.loc[table["vds"] > 0, "id"] > 0).all()
     assert np.isfinite(table[list(characterise.FIGURES)].to_numpy()).all()
+
+
+# SECOND SIMULATION
+# One point per device and corner, off the grid on every axis, at the corner's
+# sign-off temperature: a direct operating point of the same device and a .noise
+# run whose output is the drain current, read through a 1 ohm current-controlled source.
+SIGN_OFF = {"tt": 27.0, "ss": 85.0, "ff": -20.0}
+OFF_GRID = {"length": 0.6, "vgs": 0.5125, "vds": 0.6125, "vsb": 0.1}
+RUNS = ROOT / "build" / "tests" / "characterise"
+NOISE_HZ = (1.0, 1e8)
+
+
+def direct_run(device, corner, point):
+    sign = 1 if device == "nmos" else -1
+    model = characterise.MODELS[device]
+    folder = RUNS / f"{device}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(characterise.kit_init(os.environ.get("PDK_ROOT")), folder / ".spiceinit")
+    names = list(characterise.FIGURES.values())
+    deck = "\n".join([
+        f"* direct operating point of {model} at mos_{corner}",
+        f".lib cornerMOSlv.lib mos_{corner}",
+        f".temp {SIGN_OFF[corner]:g}",
+        f"vd d 0 {sign * point['vds']:g}",
+        f"vg g 0 dc {sign * point['vgs']:g} ac 1",
+        f"vb b 0 {-sign * point['vsb']:g}",
+        f"xm d g 0 b {model} w={characterise.WIDTH:g}u l={point['length']:g}u ng=1",
+        "hsense out 0 vd 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *(f"let figure_{name} = @n.xm.n{model}[{name}]" for name in names),
+        *(f"echo figure {name} $&figure_{name}" for name in names),
+        f"noise v(out) vg dec 1 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}",
+        "setplot noise1",
+        "let low = onoise_spectrum[0] * onoise_spectrum[0]",
+        "let high = onoise_spectrum[8] * onoise_spectrum[8]",
+        "echo noise 0 $&low",
+        "echo noise 1 $&high",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (folder / "direct.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
+                            capture_output=True, text=True, timeout=120)
+    (folder / "direct.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, f"{folder}/direct.log"
+    figures = {name: float(value) for name, value in re.findall(r"^figure (\w+) (\S+)$", result.stdout, re.M)}
+    noise = [float(value) for _, value in re.findall(r"^noise (\d) (\S+)$", result.stdout, re.M)]
+    assert sorted(figures) == sorted(names) and len(noise) == 2, f"{folder}/direct.log"
+    return {figure: figures[name] for figure, name in characterise.FIGURES.items()}, noise
+
+
+@pytest.fixture(scope="module")
+def tables():
+    from hodac.backend import devices
+
+    return devices.load(folder=TABLES)
+
+
+@pytest.mark.parametrize("corner", characterise.CORNERS)
+@pytest.mark.parametrize("device", characterise.MODELS)
+def test_table_against_a_direct_operating_point(tables, device, corner):
+    looked = tables.lookup(device, corner, SIGN_OFF[corner], OFF_GRID["length"], OFF_GRID["vds"],
+                           OFF_GRID["vsb"], vgs=OFF_GRID["vgs"])
+    direct, noise = direct_run(device, corner, OFF_GRID)
+    errors = {figure: getattr(looked, figure) / value - 1 for figure, value in direct.items()}
+    assert {figure: round(100 * error, 2) for figure, error in errors.items() if abs(error) > 0.03} == {}
+    assert noise[0] == pytest.approx(looked.sfl / NOISE_HZ[0] + looked.sid, rel=0.03, abs=0)
+    assert noise[1] == pytest.approx(looked.sfl / NOISE_HZ[1] + looked.sid, rel=0.03, abs=0)
+
+
+# INPUT PAIR OF INTEGRATOR1
+# The OTA's open-loop deck of make char at two of its points; the pair's gm is
+# looked up at its own drain current, VDS and VSB and scaled from one 5 um
+# finger to the pair's 24 um.
+CHAR_DECK = ROOT / "design" / "integrator1" / "char" / "ota_openloop.sp"
+NETLIST = ROOT / "build" / "integrator1" / "integrator1.spice"
+PAIR_WIDTH = 24.0
+PAIR_LENGTH = 0.5
+
+
+def char_run(corner, temperature, supply):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: make netlists builds it"
+    folder = NETLIST.parent / f"char_lookup_{corner}"
+    folder.mkdir(exist_ok=True)
+    shutil.copy(characterise.kit_init(os.environ.get("PDK_ROOT")), folder / ".spiceinit")
+    deck = CHAR_DECK.read_text().replace("CORNER", corner)
+    deck = deck.replace(".temp TEMP", f".temp {temperature:g}").replace(".param vdd=VDD", f".param vdd={supply:g}")
+    (folder / "ota_openloop.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ota_openloop.sp"], cwd=folder,
+                            env=os.environ | {"PDK": "ihp-sg13g2"}, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values = dict(re.findall(r"^(gm1|id1|vds1|vsb1) = (\S+)$", result.stdout, re.M))
+    assert sorted(values) == ["gm1", "id1", "vds1", "vsb1"], result.stdout[-2000:]
+    return {name: float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("corner,temperature", [("tt", 27.0), ("ss", 85.0)])
+def test_input_pair_gm_against_make_char(tables, corner, temperature):
+    char = char_run(corner, temperature, 1.2)
+    looked = tables.lookup("nmos", corner, temperature, PAIR_LENGTH, char["vds1"], char["vsb1"],
+                           id_w=char["id1"] / PAIR_WIDTH)
+    assert looked.gm / looked.width * PAIR_WIDTH == pytest.approx(char["gm1"], rel=0.05, abs=0)

@@ -27,7 +27,9 @@ let gm1 = @n.x1.xm1.nsg13_lv_nmos[gm]
 let id1 = @n.x1.xm1.nsg13_lv_nmos[ids]
 let gmid1 = gm1/id1
 let cgg1 = @n.x1.xm1.nsg13_lv_nmos[cgg]
-print gm1 id1 gmid1 cgg1
+let vds1 = @n.x1.xm1.nsg13_lv_nmos[vds]
+let vsb1 = @n.x1.xm1.nsg13_lv_nmos[vsb]
+print gm1 id1 gmid1 cgg1 vds1 vsb1
 ac dec 20 1 10G
 let a = db(v(VOP)-v(VON))
 meas ac a0 find a at=10
