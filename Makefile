@@ -40,9 +40,9 @@ kit:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
 
 # PARAMETERS
-# hodac.params needs only the standard library, so the layout builds without the venv
-$(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/params.py
-	PYTHONPATH=. $(PYTHON) -m hodac.params $< $@
+# hodac.backend.params needs only the standard library, so the layout builds without the venv
+$(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/backend/params.py
+	PYTHONPATH=. $(PYTHON) -m hodac.backend.params $< $@
 
 # NETLISTS
 netlists: $(BLOCK)/integrator1.spice
@@ -77,7 +77,7 @@ build: netlists layout tables
 
 signoff: build
 	signoff run signoff/integrator1.toml
-	$(BIN)/python -m hodac.stretch signoff/integrator1.toml
+	$(BIN)/python -m hodac.backend.stretch signoff/integrator1.toml
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hodac.params import load_params
+from hodac.backend.params import load_params
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "integrator1"

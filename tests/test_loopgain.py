@@ -32,7 +32,7 @@ def loopgain(folder, netlist_path, run="run"):
         "SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_HEADER": str(HEADER), "SIGNOFF_DIR": str(folder / run),
         "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(folder),
     }
-    done = subprocess.run([sys.executable, "-m", "hodac.loopgain"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "hodac.backend.loopgain"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures

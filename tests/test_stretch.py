@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hodac import stretch
+from hodac.backend import stretch
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = """

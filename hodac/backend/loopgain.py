@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hodac.params import ParamsError, load_params
+from hodac.backend.params import ParamsError, load_params
 
 PARAMS = Path("design/integrator1/params.toml")
 CELL = "integrator1"
@@ -457,7 +457,7 @@ def measure(netlist, header, folder, params_path, cell, read_hz, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodac.loopgain",
+    parser = argparse.ArgumentParser(prog="python -m hodac.backend.loopgain",
                                      description="differential loop gain of integrator1 in its integrating phase")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))

@@ -107,7 +107,7 @@ def check(configuration, report=None, pending="signoff/pending"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodac.stretch",
+    parser = argparse.ArgumentParser(prog="python -m hodac.backend.stretch",
                                      description="hold the hodac:stretch rows of the pending list to signoff's report")
     parser.add_argument("configuration", help="sign-off configuration, such as signoff/integrator1.toml")
     parser.add_argument("--report", help="default build/signoff/NAME/report.json")

@@ -19,13 +19,13 @@ make test
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice.
 
-The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners.
+The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners. `make tables` (part of `make build`) runs `.venv/bin/hodac characterise`, which writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -20 C, 27 C and 85 C to `build/devices/` in about 20 s on 8 cores (`docs/devices.md`). `hodac.backend.devices` looks figures up in them.
 
-matplotlib draws `power.png`. The plan lists pandas and spicelib as well. Nothing imports them yet, so they are not installed, and ngspice runs as a subprocess.
+matplotlib draws `power.png`, spicelib reads ngspice's raw files of the device tables and pandas holds the tables. ngspice runs as a subprocess.
 
 ## Sign-off
 
-The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists and the layout, runs the tests and the whole sign-off, and prints that list.
+The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.backend.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists and the layout, runs the tests and the whole sign-off, and prints that list.
 
 ## Case files
 
@@ -56,5 +56,6 @@ Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`.
 - `docs/optimiser.md`: the three steps, the HRLB proof, the SQNR and kT/C gates and their results.
 - `docs/power-model.md`: the capacitor bounds of Step 2 and the power model of Step 3, with their derivations.
 - `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
+- `docs/devices.md`: the device tables of sg13_lv_nmos and sg13_lv_pmos, their lookup, plots and checks (plots made by `docs/devices_plots.py`).
 - `docs/integrator1.md`: the first cut of integrator1, its hand sizing and its results.
 - `docs/review.md`: the design-review findings and the test that covers each.

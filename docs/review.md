@@ -7,7 +7,7 @@ This is the project's copy of the design-review table. Each finding names the te
 | id | finding | shown by |
 | --- | --- | --- |
 | DR-1 | Step 2 kT/C bound ignores the overload level | `hodac/capacitors.py` sizes Cs1 = 8kT SNR / (OSR (OL Vref)^2) with OL of each (N, B); `test_ktc_bound_by_hand` checks it at OL = 0.958 and 0.5, and the kT/C gate (`tests/test_ktc_gate.py`) holds the simulated SNDR at the tool's Cs1 to the prediction at the tone amplitude (-0.02 dB, `docs/optimiser.md`) |
-| DR-2 | Held-phase benches have no real operating point and no place for the probe | loopgain `command` bench (`hodac/loopgain.py`): splits the input-pair gate nets for a differential and a common-mode probe, gives the OTA inputs and the CMFB control net DC paths open at the read-out frequency, and checks its operating point; `tests/test_loopgain.py` holds it to A0 * beta on a known network; the [[goal]] rows hold the OTA input and output common modes within 20 mV of VCMI and VCMO |
+| DR-2 | Held-phase benches have no real operating point and no place for the probe | loopgain `command` bench (`hodac/backend/loopgain.py`): splits the input-pair gate nets for a differential and a common-mode probe, gives the OTA inputs and the CMFB control net DC paths open at the read-out frequency, and checks its operating point; `tests/test_loopgain.py` holds it to A0 * beta on a known network; the [[goal]] rows hold the OTA input and output common modes within 20 mV of VCMI and VCMO |
 | DR-3 | The coefficient bench counts OTA offset as coefficient error | not built yet (coefficient bench) |
 | DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). The bench case with the input common mode 0.1 V off nominal is not built yet (`hodac:crossings:integrator1`) |
 | DR-5 | sndr runs at three corners, budgeted for one | not built yet (sndr bench) |
