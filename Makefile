@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system kit optimise test tables netlists layout build char signoff clean
+.PHONY: install system kit optimise test tables netlists layout build char signoff crossings clean
 
 install: system $(BIN)/hodac
 
@@ -45,7 +45,7 @@ $(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/backend/params.py
 	PYTHONPATH=. $(PYTHON) -m hodac.backend.params $< $@
 
 # NETLISTS
-netlists: $(BLOCK)/integrator1.spice
+netlists: $(BLOCK)/integrator1.spice $(BLOCK)/integrator1_wired.spice
 
 $(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS) | kit
 	mkdir -p $(HOME)/.xschem $(BLOCK)
@@ -54,6 +54,11 @@ $(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS) | kit
 		-o $(abspath $(BLOCK)) -N integrator1.spice integrator1.sch
 	@grep -q '^.subckt integrator1 ' $@ || { echo "netlist has no integrator1 subcircuit"; exit 1; }
 	@! grep -n 'IS MISSING' $@
+
+# The schematic with the wiring that the extraction puts on the outputs and the
+# summing nodes, for schematic runs of the benches
+$(BLOCK)/integrator1_wired.spice: $(BLOCK)/integrator1.spice $(DESIGN)/params.toml hodac/backend/wiring.py
+	PYTHONPATH=. $(PYTHON) -m hodac.backend.wiring $< $(DESIGN)/params.toml $@
 
 # LAYOUT
 layout: $(BLOCK)/integrator1.gds
@@ -78,6 +83,14 @@ build: netlists layout tables
 signoff: build
 	signoff run signoff/integrator1.toml
 	$(BIN)/python -m hodac.backend.stretch signoff/integrator1.toml
+
+# CROSSINGS
+# signoff exits 1 when a row misses, and the table still gets written, because the
+# misses are what it reports; an error (2) stops here, and a point without a figure
+# fails in the script.
+crossings: build
+	signoff run signoff/integrator1-crossings.toml || test $$? -eq 1
+	$(BIN)/python docs/crossings_table.py
 
 clean:
 	rm -rf build

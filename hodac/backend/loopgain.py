@@ -220,8 +220,14 @@ def read_params(path):
     return params, devices
 
 
-def bench_text(ports, devices, carried, drive, params, switches, header, read_hz):
-    missing = [port for port in ports if port.upper() not in PORT_DRIVE and port.upper() not in (*OUTPUTS, BIAS_PORT)]
+RUNS = ("dm_v", "dm_i", "cm_v", "cm_i")
+
+
+def bench_text(ports, devices, carried, drive, params, switches, header, read_hz, port_drive=PORT_DRIVE,
+               sweep=None, cmfb_probe=False, runs=RUNS):
+    """The probe deck; sweep is (start, stop, points a decade), by default around read_hz."""
+    start, stop, points = sweep or (read_hz * 1e-3, read_hz * 1e6, POINTS_A_DECADE)
+    missing = [port for port in ports if port.upper() not in port_drive and port.upper() not in (*OUTPUTS, BIAS_PORT)]
     if missing:
         raise LoopGainError(f"the cell has ports that the probe bench cannot drive: {', '.join(missing)}")
     names = {port.upper(): port for port in ports}
@@ -233,6 +239,20 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
     vcr = find_net(devices, VCR_NET, "VCR")
     if cmfb and not vcr:
         raise LoopGainError(f"the CMFB net {cmfb} was found, but no VCR net to model its charge balance")
+    if cmfb_probe:
+        # The common-mode loop is broken at the gates on the CMFB net, with a voltage
+        # and a current injection as at the input pair.
+        if not cmfb:
+            raise LoopGainError("the cell has no CMFB net, so its common-mode loop cannot be probed")
+        devices = [Device(device.name, list(device.nodes), device.rest) for device in devices]
+        # the extraction splits the net into pieces joined by resistors, and every piece's gates are moved
+        piece = re.compile(rf"(?i){re.escape(cmfb)}(__\w+)?")
+        slots = [(device, slot) for device in devices for slot in gate_slots(device)
+                 if piece.fullmatch(device.nodes[slot])]
+        if not slots:
+            raise LoopGainError(f"no device has its gate on {cmfb}, so the common-mode loop cannot be broken")
+        for device, slot in slots:
+            device.nodes[slot] = "LG_GCM"
 
     switch_n, switch_p = switches["sw_top_n"], switches["sw_top_p"]
     lines = [
@@ -248,7 +268,7 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         *(device.text() for device in devices),
         "",
         "* PORTS",
-        *(f"V_{port} {port} 0 {PORT_DRIVE[port.upper()]}" for port in ports if port.upper() in PORT_DRIVE),
+        *(f"V_{port} {port} 0 {port_drive[port.upper()]}" for port in ports if port.upper() in port_drive),
     ]
     if BIAS_PORT in names:
         lines.append(f"I_{BIAS_PORT} 0 {names[BIAS_PORT]} {{ibias}}")
@@ -296,12 +316,24 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         "cm_v": ("1", "1", "0", "0"), "cm_i": ("0", "0", "1", "1"),
     }
     vectors = f"v({drive['P']}) v({drive['N']}) v(lg_gp) v(lg_gn) i(v_lg_p) i(v_lg_n)"
+    if cmfb_probe:
+        lines += [
+            "",
+            "* COMMON-MODE PROBE",
+            f"V_LG_C LG_GCM {cmfb} DC 0 AC 0",
+            f"I_LG_C 0 {cmfb} DC 0 AC 0",
+        ]
+        excitations |= {"cmfb_v": ("0", "0", "0", "0", "1", "0"), "cmfb_i": ("0", "0", "0", "0", "0", "1")}
+        vectors += f" v({cmfb}) v(lg_gcm) i(v_lg_c)"
+        runs = (*runs, "cmfb_v", "cmfb_i")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "op", "print all > op.txt"]
-    for run, (vp, vn, ip, in_) in excitations.items():
+    for run in runs:
+        vp, vn, ip, in_, vc, ic = (*excitations[run], "0", "0")[:6]
         lines += [
             f"alter @v_lg_p[acmag] = {vp}", f"alter @v_lg_n[acmag] = {vn}",
             f"alter @i_lg_p[acmag] = {ip}", f"alter @i_lg_n[acmag] = {in_}",
-            f"ac dec {POINTS_A_DECADE} {read_hz * 1e-3:g} {read_hz * 1e6:g}",
+            *((f"alter @v_lg_c[acmag] = {vc}", f"alter @i_lg_c[acmag] = {ic}") if cmfb_probe else ()),
+            f"ac dec {points} {start:g} {stop:g}",
             f"wrdata ac_{run}.txt {vectors}",
         ]
     lines += [".endc", ".end", ""]
@@ -325,14 +357,17 @@ def read_op(path):
     return values
 
 
-def read_ac(path):
+def read_ac(path, count=6):
     if not path.is_file():
         raise LoopGainError(f"ngspice wrote no {path.name}")
     rows = path.read_text().split("\n")
-    table = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
-    if not table or any(len(row) != 13 for row in table):
-        raise LoopGainError(f"{path.name} is not a table of six complex vectors")
-    return [(row[0], [complex(row[1 + 2 * index], row[2 + 2 * index]) for index in range(6)]) for row in table]
+    try:
+        table = [[float(word) for word in row.split()] for row in rows[1:] if row.strip()]
+    except ValueError:
+        raise LoopGainError(f"{path.name} holds a value that is not a number") from None
+    if not table or any(len(row) != 1 + 2 * count for row in table):
+        raise LoopGainError(f"{path.name} is not a table of {count} complex vectors")
+    return [(row[0], [complex(row[1 + 2 * index], row[2 + 2 * index]) for index in range(count)]) for row in table]
 
 
 def return_ratio(voltage_run, current_run, sign):
@@ -357,7 +392,7 @@ def decibels(value):
 
 
 def run_ngspice(deck, folder):
-    log = folder / "loopgain.log"
+    log = folder / f"{deck.stem}.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
@@ -395,8 +430,9 @@ def check_point(op, nets, vdd):
     return problems, gates, (outp, outn)
 
 
-def measure(netlist, header, folder, params_path, cell, read_hz, vdd):
-    netlist, header, folder = Path(netlist), Path(header), Path(folder)
+def prepare(netlist, header, params_path, cell, vdd):
+    """The flattened cell with its input-pair gates moved, and what a probe deck needs beside it."""
+    netlist, header = Path(netlist), Path(header)
     try:
         text = netlist.read_text()
     except OSError as error:
@@ -412,7 +448,15 @@ def measure(netlist, header, folder, params_path, cell, read_hz, vdd):
     global_nets = {word.lower() for line in carried if line.lower().startswith(".global") for word in line.split()[1:]}
     ports, devices = flatten(subcircuits, cell, global_nets)
     drive = move_gates(devices)
-    deck_text, nets = bench_text(ports, devices, carried, drive, params, switches, header.resolve(), read_hz)
+    return dict(ports=ports, devices=devices, carried=carried, drive=drive, params=params, switches=switches,
+                header=header.resolve()), vdd
+
+
+def measure(netlist, header, folder, params_path, cell, read_hz, vdd):
+    folder = Path(folder)
+    cell_parts, vdd = prepare(netlist, header, params_path, cell, vdd)
+    params = cell_parts["params"]
+    deck_text, nets = bench_text(**cell_parts, read_hz=read_hz)
 
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("op.txt", *(f"ac_{run}.txt" for run in ("dm_v", "dm_i", "cm_v", "cm_i"))):
