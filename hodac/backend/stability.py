@@ -23,13 +23,17 @@ START_PHASE_LIMIT = 45.0  # deg, a loop that starts further from 0 is not a nega
 def margins(sweep):
     """Phase margin (deg), unity-gain frequency (Hz) and gain margin (dB) of a return ratio.
 
-    The gain margin is read where the phase first reaches -180 deg; where it never
-    does inside the sweep, the margin at the top of the sweep is given, a lower bound.
+    A gain that comes back above 0 dB crosses it more than once, so the least
+    margin of all crossings is given, and likewise the least gain margin of all
+    crossings of -180 deg. Where the phase never reaches -180 deg inside the
+    sweep, the margin at the top of the sweep is given, a lower bound.
     """
     frequency = np.array([point[0] for point in sweep], dtype=float)
     ratio = np.array([point[1] for point in sweep], dtype=complex)
-    if len(frequency) < 2 or not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
-        raise LoopGainError("the sweep of the return ratio is too short or holds a zero or a value that is not finite")
+    if (len(frequency) < 2 or not np.all(np.isfinite(frequency)) or frequency[0] <= 0
+            or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(ratio)) or np.any(ratio == 0)):
+        raise LoopGainError("the sweep of the return ratio is too short, not rising in frequency, "
+                            "or holds a zero or a value that is not finite")
     gain = 20 * np.log10(np.abs(ratio))
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if abs(phase[0]) > START_PHASE_LIMIT:
@@ -37,17 +41,18 @@ def margins(sweep):
                             f"not near 0, so it is not a negative-feedback loop")
     if gain[0] <= 0:
         raise LoopGainError(f"the loop gain is {gain[0]:.2f} dB at {frequency[0]:.3g} Hz, already below 0 dB")
-    below = np.flatnonzero(gain < 0)
-    if not below.size:
+    unity = np.flatnonzero(np.diff(np.sign(gain)) != 0) + 1
+    if not unity.size:
         raise LoopGainError(f"the loop gain does not cross 0 dB up to {frequency[-1]:.3g} Hz "
                             f"({gain[-1]:.2f} dB there)")
-    crossing = interpolate(frequency, gain, phase, below[0], gain, 0.0)
-    past = np.flatnonzero(phase <= -180)
-    if past.size:
-        gain_margin = -interpolate(frequency, gain, phase, past[0], phase, -180.0)[1]
+    crossings = [interpolate(frequency, gain, phase, index, gain, 0.0) for index in unity]
+    worst = min(crossings, key=lambda crossing: 180 + crossing[2])
+    turns = np.flatnonzero(np.diff(np.sign(phase + 180)) != 0) + 1
+    if turns.size:
+        gain_margin = min(-interpolate(frequency, gain, phase, index, phase, -180.0)[1] for index in turns)
     else:
         gain_margin = -gain[-1]
-    return 180 + crossing[2], crossing[0], gain_margin
+    return 180 + worst[2], worst[0], gain_margin
 
 
 def interpolate(frequency, gain, phase, index, along, level):
