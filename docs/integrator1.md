@@ -100,6 +100,35 @@ with beta near 0.5 at the crossing frequency, where the Miller gain is small. 0.
 
 The first differential error at the OTA input is about beta times the 0.3 V output step, beyond the input pair's linear range, so the output first slews on the 90 uA tail.
 
+### Stability
+
+The stability bench (`hodac/backend/stability.py`, a command bench beside loopgain) breaks the differential loop at the input-pair gates and the common-mode loop at the gates on the CMFB net, and injects a voltage and a current at each break as the loopgain bench does. It sweeps 10 kHz to 10 GHz at 40 points a decade in both clock phases: phase 2 with the next-stage load switched in, and phase 1 with PH1 and PH1E high, Ci alone in the feedback and the load behind the open PH2 gates. It prints the phase margin, the unity-gain frequency and the gain margin of each loop in each phase, and four rows of `signoff/integrator1.toml` hold each phase margin at 45 degrees or more.
+
+The sign-off run of the stability bench on the extracted netlist (`signoff run signoff/integrator1.toml --only spec` at commit ef19e9c) gave:
+
+| loop, phase | tt (1.2 V, 27 C) | ss (1.08 V, 85 C) | ff (1.32 V, -20 C) |
+| --- | --- | --- | --- |
+| differential, phase 2 | 75.6 deg, 103 MHz, 18.1 dB | 84.4 deg, 86 MHz, 16.8 dB | 68.9 deg, 124 MHz, 18.4 dB |
+| differential, phase 1 | 40.1 deg, 231 MHz, 9.3 dB | 47.8 deg, 181 MHz, 11.1 dB | 35.5 deg, 275 MHz, 8.1 dB |
+| common mode, phase 2 | 82.5 deg, 39 MHz, 28.9 dB | 86.7 deg, 29 MHz, 29.2 dB | 80.7 deg, 47 MHz, 28.7 dB |
+| common mode, phase 1 | 81.3 deg, 74 MHz, 28.7 dB | 89.6 deg, 53 MHz, 29.1 dB | 79.0 deg, 89 MHz, 28.1 dB |
+
+Each cell gives the phase margin, the unity-gain frequency and the gain margin.
+
+Phase 1 is the weak phase. There the feedback factor is about 0.77 against 0.5 in phase 2 and the next-stage load is gone, so the crossover is about twice as high and meets the folding-node pole. The hand sizing reads 40.1 degrees there at tt on the extracted netlist, so the phase-1 row stands in `signoff/pending` until a sizing meets it.
+
+The schematic lacks the wiring that the extraction puts on the outputs (93.8 fF and 103.0 fF) and the summing nodes (53.6 fF and 55.8 fF), and that wiring steadies phase 1. `make netlists` therefore also writes `build/integrator1/integrator1_wired.spice`, the schematic with 98 fF on each output and 55 fF on each summing node (`output_wiring` and `summing_wiring` of `[load]`), for schematic runs of the benches. The stability bench on each netlist, with the sign-off corner's models, temperature and supply:
+
+| netlist | tt, phase 2 | tt, phase 1 | ff, phase 2 | ff, phase 1 |
+| --- | --- | --- | --- | --- |
+| schematic | 73.2 deg, 150 MHz | 17.7 deg, 422 MHz | 64.2 deg, 179 MHz | 11.2 deg, 510 MHz |
+| schematic with the extracted wiring | 75.9 deg, 109 MHz | 42.5 deg, 246 MHz | 69.5 deg, 132 MHz | 37.7 deg, 295 MHz |
+| extracted (sign-off run) | 75.6 deg, 103 MHz | 40.1 deg, 231 MHz | | |
+
+The schematic runs are `python -m hodac.backend.stability --netlist NETLIST --header HEADER` with the sign-off header of each corner. With the wiring the schematic lies within 2.4 degrees of the extracted block in phase 1, where without it the schematic nearly oscillates.
+
+The phase-1 figure was compared once with the ringing of the settling bench's own waveform. The sign-off settling deck at ff (1.32 V, -20 C) was run on the extracted netlist with its differential output written out, and `python -m hodac.backend.ringing vod.txt 400.5` fits the ringing from 0.5 ns to 10 ns after the PH1 edge at 400.5 ns as a damped sinusoid (zeta 0.329, 330 MHz, 0.03 mV rms residual on a 24 mV envelope). The two-pole loop with those closed-loop poles has a phase margin of 36.25 degrees, against 35.54 degrees from the stability bench at the same corner and supply, 0.71 degrees apart. At tt the fit gives 42.50 degrees against 40.14 degrees. Other fit windows move the fitted figure by under 0.7 degrees. The crossovers differ more (314 MHz against 275 MHz at ff), because the real loop has more than two poles, while the closed-loop peaks of the bench's own loop and of the fit lie within 2 % (316 MHz and 309 MHz).
+
 ### Current
 
 The supply carries the two pmos sources (180 uA), the three pmos bias branches (45 uA) and the pmos cascode bias branch (15 uA), 240 uA in all. The switches and the D inverters draw only dynamic current, and IBIAS comes from its own source. The current bench reads 246.7 uA at tt.

@@ -15,7 +15,7 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | not built yet (`hodac size`) |
 | DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. The input-pair fault and the predicted pair are not built yet (`hodac:fault:input_pair`) |
 | DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
-| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables and the schematic crossing run are not built yet (`hodac:gmid:tables`, `hodac:crossings:integrator1`) |
+| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). The crossing run is not built yet (`hodac:crossings:integrator1`) |
 
 ## Second review
 
