@@ -217,4 +217,4 @@ The settling bench's first operating point falls back to ngspice's transient ope
 
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables, which are not built yet (`hodac:gmid:tables`). The sndr and coefficient benches, the noise benches, the input-pair fault, the crossings of the specification ranges (including the input common mode 0.1 V off nominal) and the guard-ring rule are later work, and each has its row in `signoff/pending`. The width stretch row is missed, and a narrower block needs the OTA folded into two columns. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there the phase-1 margin misses at three of the four crossings, as at tt and ff. The width stretch row is missed, and a narrower block needs the OTA folded into two columns. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.

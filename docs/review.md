@@ -9,13 +9,13 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-1 | Step 2 kT/C bound ignores the overload level | `hodac/capacitors.py` sizes Cs1 = 8kT SNR / (OSR (OL Vref)^2) with OL of each (N, B); `test_ktc_bound_by_hand` checks it at OL = 0.958 and 0.5, and the kT/C gate (`tests/test_ktc_gate.py`) holds the simulated SNDR at the tool's Cs1 to the prediction at the tone amplitude (-0.02 dB, `docs/optimiser.md`) |
 | DR-2 | Held-phase benches have no real operating point and no place for the probe | loopgain `command` bench (`hodac/backend/loopgain.py`): splits the input-pair gate nets for a differential and a common-mode probe, gives the OTA inputs and the CMFB control net DC paths open at the read-out frequency, and checks its operating point; `tests/test_loopgain.py` holds it to A0 * beta on a known network; the [[goal]] rows hold the OTA input and output common modes within 20 mV of VCMI and VCMO |
 | DR-3 | The coefficient bench counts OTA offset as coefficient error | not built yet (coefficient bench) |
-| DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). The bench case with the input common mode 0.1 V off nominal is not built yet (`hodac:crossings:integrator1`) |
+| DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). `make crossings` runs current and settling at tt with the column common mode 0.1 V either side of nominal (settling 8.04 ns and 9.95 ns against 9.21 ns, `docs/crossings.md`). The loopgain and stability benches hold the OTA inputs at VCMI and do not take the offset yet, and the offset is run at tt only |
 | DR-5 | sndr runs at three corners, budgeted for one | not built yet (sndr bench) |
 | DR-6 | Wideband trnoise triples the sndr time, and trnoise does not repeat | not built yet (sndr bench) |
 | DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | not built yet (`hodac size`) |
 | DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. The input-pair fault and the predicted pair are not built yet (`hodac:fault:input_pair`) |
 | DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
-| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). The crossing run is not built yet (`hodac:crossings:integrator1`) |
+| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout (settling 15.67 ns on a step 14.3 mV short of 0.3 V, `docs/crossings.md`). The schematic crossing run before layout belongs to the tool's sizing |
 
 ## Second review
 
