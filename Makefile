@@ -89,7 +89,7 @@ signoff: build
 # misses are what it reports; an error (2) stops here, and a point without a figure
 # fails in the script.
 crossings: build
-	signoff run signoff/integrator1-crossings.toml || test $$? -eq 1
+	signoff run signoff/integrator1-crossings.toml
 	$(BIN)/python docs/crossings_table.py
 
 clean:
