@@ -85,9 +85,8 @@ signoff: build
 	$(BIN)/python -m hodac.backend.stretch signoff/integrator1.toml
 
 # CROSSINGS
-# signoff exits 1 when a row misses, and the table still gets written, because the
-# misses are what it reports; an error (2) stops here, and a point without a figure
-# fails in the script.
+# A row that misses outside signoff/pending stops the run; the misses on the list
+# are reported in the table.
 crossings: build
 	signoff run signoff/integrator1-crossings.toml
 	$(BIN)/python docs/crossings_table.py
