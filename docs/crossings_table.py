@@ -1,6 +1,7 @@
 """Writes docs/crossings.md from the signoff run of signoff/integrator1-crossings.toml."""
 import csv
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -43,8 +44,12 @@ def read_values(path):
     for number, line in enumerate(lines, 2):
         try:
             key, value, netlist = (line["row"], line["where"]), float(line["value"]), line["netlist"]
+            if None in line or netlist is None or not math.isfinite(value):
+                raise ValueError
         except (KeyError, TypeError, ValueError):
             raise CrossingsError(f"{path}, line {number}: not a row, a place, a number and a netlist") from None
+        if key in values:
+            raise CrossingsError(f"{path}, line {number}: {key[0]} at {key[1]} is given twice")
         if netlist != "layout":
             raise CrossingsError(f"{path}, line {number}: {key[0]} at {key[1]} comes from the {netlist}, not the extracted layout")
         values[key] = value
@@ -75,7 +80,8 @@ def margin(row, value):
     if not sides:
         return None, None
     scale = (high - low) / 2 if low is not None and high is not None else abs(low if low is not None else high)
-    return min(sides), min(sides) / scale if scale else None
+    # a limit of zero has no scale, so its distance stands for the share
+    return min(sides), min(sides) / scale if scale else min(sides)
 
 
 def check_common_mode(corners, params):

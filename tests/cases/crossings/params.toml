@@ -1,0 +1,3 @@
+[operating]
+vdd = 1.2
+vcm = 0.6
