@@ -100,11 +100,11 @@ def test_step2_sizes_every_kept_row(good_run):
         bounds = {"kT/C": float(row["ktc_ff"]), "matching": float(row["matching_ff"]),
                   "minimum": float(row["minimum_ff"]), "unit minimum": float(row["unit_minimum_ff"])}
         assert bounds[row["binding"]] == max(bounds.values()), row
-        assert float(row["eq10_ff"]) == pytest.approx(bounds["kT/C"] / 2, rel=1e-5)
+        assert float(row["eq10_ff"]) == pytest.approx(bounds["kT/C"] / 2, rel=1e-5, abs=0)
         levels = 2 ** int(row["bits"]) - 1
-        assert float(row["cs1_ff"]) == pytest.approx(levels * float(row["unit_ff"]), rel=1e-5)
+        assert float(row["cs1_ff"]) == pytest.approx(levels * float(row["unit_ff"]), rel=1e-5, abs=0)
         assert float(row["minimum_ff"]) == case.min_capacitor_f * 1e15
-        assert float(row["unit_minimum_ff"]) == pytest.approx(levels * case.min_unit_f * 1e15, rel=1e-5)
+        assert float(row["unit_minimum_ff"]) == pytest.approx(levels * case.min_unit_f * 1e15, rel=1e-5, abs=0)
         assert float(row["unit_ff"]) >= case.min_unit_f * 1e15 * (1 - 1e-9)
         assert len(row["later_ff"].split("/")) == int(row["order"]) - 1
     assert "binding" in stdout and "Cs1 (fF)" in stdout
@@ -119,7 +119,7 @@ def test_step3_writes_table_report_and_plot(good_run):
     totals = [float(row["total_uw"]) for row in powered]
     for row in powered:
         terms = sum(float(row[name]) for name in ("static_uw", "dynamic_uw", "quantiser_uw", "dwa_uw"))
-        assert float(row["total_uw"]) == pytest.approx(terms, rel=1e-4)
+        assert float(row["total_uw"]) == pytest.approx(terms, rel=1e-4, abs=0)
     best = powered[totals.index(min(totals))]
     chosen = f"chosen: {best['topology']} N={best['order']} B={best['bits']} OSR={best['osr']}"
     assert chosen in stdout

@@ -147,7 +147,7 @@ def test_nearest_point_is_the_one_closest_to_the_limit(name, near, far, distance
     nearest = {row["name"]: (value, where, inside) for _, row, value, where, inside in crossings.closest(rows, corners, values)}
 
     assert nearest[name][:2] == (near, near_at)
-    assert nearest[name][2] == pytest.approx(distance, rel=1e-9)
+    assert nearest[name][2] == pytest.approx(distance, rel=1e-9, abs=0)
     assert "loop_gain_supply" not in nearest
 
 

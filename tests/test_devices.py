@@ -52,9 +52,9 @@ def test_grid_points_give_the_extract_values(tables, extract, device, length, vs
         assert getattr(point, figure) == pytest.approx(expected[figure], rel=1e-9, abs=0), figure
     assert point.width == WIDTH
     assert point.id_w == pytest.approx(expected["id"] / WIDTH, rel=1e-9, abs=0)
-    assert point.gm_id == pytest.approx(expected["gm"] / expected["id"], rel=1e-9)
-    assert point.gm_gds == pytest.approx(expected["gm"] / expected["gds"], rel=1e-9)
-    assert point.ft == pytest.approx(expected["gm"] / (2 * math.pi * expected["cgg"]), rel=1e-9)
+    assert point.gm_id == pytest.approx(expected["gm"] / expected["id"], rel=1e-9, abs=0)
+    assert point.gm_gds == pytest.approx(expected["gm"] / expected["gds"], rel=1e-9, abs=0)
+    assert point.ft == pytest.approx(expected["gm"] / (2 * math.pi * expected["cgg"]), rel=1e-9, abs=0)
 
 
 # INTERPOLATION
@@ -88,7 +88,7 @@ OFF_GRID = {"device": "nmos", "corner": "tt", "temperature": 27.0, "length": 0.7
 
 def test_lookup_by_gm_id_returns_that_gm_id(tables):
     point = tables.lookup(**OFF_GRID, gm_id=15.0)
-    assert point.gm_id == pytest.approx(15.0, rel=1e-9)
+    assert point.gm_id == pytest.approx(15.0, rel=1e-9, abs=0)
     assert point.gm == pytest.approx(15.0 * point.id, rel=1e-9, abs=0)
 
 
@@ -115,7 +115,7 @@ def test_gm_id_met_at_two_vgs_returns_the_upper(tables):
     lower = curve["vgs"].iloc[:peak + 1][curve["gm_id"].iloc[:peak + 1] >= target].iloc[0]
     point = tables.lookup(**bias, gm_id=target)
     assert point.vgs > curve["vgs"].iloc[peak] > lower
-    assert point.gm_id == pytest.approx(target, rel=1e-9)
+    assert point.gm_id == pytest.approx(target, rel=1e-9, abs=0)
 
 
 def test_id_w_met_at_two_vgs_returns_the_upper(extract):

@@ -34,7 +34,7 @@ def test_fit_of_a_two_pole_step_gives_its_margin(zeta):
     expected_margin, expected_crossover = loop_margin(zeta, 350e6)
     assert fitted_zeta == pytest.approx(zeta, abs=1e-3)
     assert phase_margin == pytest.approx(expected_margin, abs=0.05)
-    assert crossover == pytest.approx(expected_crossover, rel=1e-3)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-3, abs=0)
 
 
 def test_wrong_sign_of_the_margin_formula_is_caught():

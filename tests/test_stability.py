@@ -61,7 +61,7 @@ def test_two_pole_margin(margin, gain):
 
     phase_margin, unity_gain, gain_margin = stability.margins(sampled(ratio))
     assert phase_margin == pytest.approx(margin, abs=2)
-    assert unity_gain == pytest.approx(unity, rel=0.03)
+    assert unity_gain == pytest.approx(unity, rel=0.03, abs=0)
     assert gain_margin == pytest.approx(-20 * math.log10(abs(ratio(stability.SWEEP[1]))), abs=0.01)
 
 
@@ -73,7 +73,7 @@ def test_three_pole_gain_margin(gain):
     lag = math.sqrt(gain ** (2 / 3) - 1)
     assert gain_margin == pytest.approx(20 * math.log10(8 / gain), abs=0.05)
     assert phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(lag)), abs=2)
-    assert unity_gain == pytest.approx(1e7 * lag, rel=0.03)
+    assert unity_gain == pytest.approx(1e7 * lag, rel=0.03, abs=0)
 
 
 @pytest.mark.parametrize("order", ["worst_first", "worst_second"])
@@ -114,7 +114,7 @@ def test_positive_feedback_fails():
 def test_start_below_unity_gain(gain, passes):
     sweep = sampled(poles(gain, FIRST_POLE))
     if passes:
-        assert stability.margins(sweep)[1] == pytest.approx(FIRST_POLE * math.sqrt(gain ** 2 - 1), rel=0.03)
+        assert stability.margins(sweep)[1] == pytest.approx(FIRST_POLE * math.sqrt(gain ** 2 - 1), rel=0.03, abs=0)
     else:
         with pytest.raises(LoopGainError, match=r"the loop gain is -0\.18 dB at 1e\+04 Hz, already below 0 dB"):
             stability.margins(sweep)
@@ -253,7 +253,7 @@ def test_stand_in_margins_in_both_phases(tmp_path, margin):
         if name.startswith(("pm", "cm_pm")):
             assert figures[name] == pytest.approx(value, abs=2), name
         elif "ugf" in name:
-            assert figures[name] == pytest.approx(value, rel=0.03), name
+            assert figures[name] == pytest.approx(value, rel=0.03, abs=0), name
         else:
             assert figures[name] == pytest.approx(value, abs=0.5), name
 
