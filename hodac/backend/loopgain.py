@@ -500,37 +500,49 @@ def measure(netlist, header, folder, params_path, cell, read_hz, vdd):
     return figures, problems
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodac.backend.loopgain",
-                                     description="differential loop gain of integrator1 in its integrating phase")
+# COMMAND
+def command_parser(name, description):
+    parser = argparse.ArgumentParser(prog=f"python -m hodac.backend.{name}", description=description)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/integrator1/loopgain"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", f"build/integrator1/{name}"))
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--cell", default=CELL)
-    parser.add_argument("--read-hz", type=float, default=READ_HZ)
-    args = parser.parse_args(argv)
+    return parser
+
+
+def run_command(name, args, measure_at):
+    """Print the figures of a probe bench for signoff: exit 1 on an error or a figure that is not
+    finite, 2 without a netlist, 3 when the operating point is rejected."""
     vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
     if not args.netlist or not args.header:
-        print("loopgain: give --netlist and --header, or run under signoff", file=sys.stderr)
+        print(f"{name}: give --netlist and --header, or run under signoff", file=sys.stderr)
         return 2
     try:
-        figures, problems = measure(args.netlist, args.header, args.dir, args.params, args.cell, args.read_hz, vdd)
+        figures, problems = measure_at(vdd)
     except LoopGainError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     sys.stdout.flush()
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    bad = [figure for figure, value in figures.items() if not math.isfinite(value)]
     if bad:
-        print(f"loopgain: no finite value for {', '.join(bad)}", file=sys.stderr)
+        print(f"{name}: no finite value for {', '.join(bad)}", file=sys.stderr)
         return 1
     if problems:
         for problem in problems:
-            print(f"loopgain: operating point rejected, {problem}", file=sys.stderr)
+            print(f"{name}: operating point rejected, {problem}", file=sys.stderr)
         return 3
     return 0
+
+
+def main(argv=None):
+    parser = command_parser("loopgain", "differential loop gain of integrator1 in its integrating phase")
+    parser.add_argument("--read-hz", type=float, default=READ_HZ)
+    args = parser.parse_args(argv)
+    return run_command("loopgain", args, lambda vdd: measure(args.netlist, args.header, args.dir, args.params,
+                                                             args.cell, args.read_hz, vdd))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -115,31 +113,10 @@ def measure(netlist, header, folder, params_path, cell, vdd, sweep=SWEEP):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hodac.backend.stability",
-                                     description="phase and gain margins of integrator1 in both clock phases")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/integrator1/stability"))
-    parser.add_argument("--params", default=str(loopgain.PARAMS))
-    parser.add_argument("--cell", default=loopgain.CELL)
+    parser = loopgain.command_parser("stability", "phase and gain margins of integrator1 in both clock phases")
     args = parser.parse_args(argv)
-    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
-    if not args.netlist or not args.header:
-        print("stability: give --netlist and --header, or run under signoff", file=sys.stderr)
-        return 2
-    try:
-        figures, problems = measure(args.netlist, args.header, args.dir, args.params, args.cell, vdd)
-    except LoopGainError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
-    if problems:
-        for problem in problems:
-            print(f"stability: operating point rejected, {problem}", file=sys.stderr)
-        return 3
-    return 0
+    return loopgain.run_command("stability", args, lambda vdd: measure(args.netlist, args.header, args.dir,
+                                                                       args.params, args.cell, vdd))
 
 
 if __name__ == "__main__":
