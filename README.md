@@ -25,7 +25,7 @@ matplotlib draws `power.png`, spicelib reads ngspice's raw files of the device t
 
 ## Sign-off
 
-The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.backend.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists and the layout, runs the tests and the whole sign-off, and prints that list.
+The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.backend.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists, the layout and the device tables, runs the tests, the whole sign-off and the stretch check, and prints that list.
 
 ## Case files
 
