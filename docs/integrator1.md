@@ -129,6 +129,26 @@ The schematic runs are `python -m hodac.backend.stability --netlist NETLIST --he
 
 The phase-1 figure was compared once with the ringing of the settling bench's own waveform. The sign-off settling deck at ff (1.32 V, -20 C) was run on the extracted netlist with its differential output written out, and `python -m hodac.backend.ringing vod.txt 400.5` fits the ringing from 0.5 ns to 10 ns after the PH1 edge at 400.5 ns as a damped sinusoid (zeta 0.329, 330 MHz, 0.03 mV rms residual on a 24 mV envelope). The two-pole loop with those closed-loop poles has a phase margin of 36.25 degrees, against 35.54 degrees from the stability bench at the same corner and supply, 0.71 degrees apart. At tt the fit gives 42.50 degrees against 40.14 degrees. Other fit windows move the fitted figure by under 0.7 degrees. The crossovers differ more (314 MHz against 275 MHz at ff), because the real loop has more than two poles, while the closed-loop peaks of the bench's own loop and of the fit lie within 2 % (316 MHz and 309 MHz).
 
+### Drift
+
+On the extracted netlist the integrator's state climbs at every clock period even with a balanced input. `docs/drift.py` runs 12 clock periods of the extracted block from the sign-off settling deck with code 4 and an input of 57.14 mV, so that the ideal step is zero, and reads OUTP - OUTN at the end of each phase 2, then repeats the run with the netlist edited to remove one cause at a time (`python docs/drift.py run --decks DECKS --cycles 12 --corner CORNER --edit EDIT`):
+
+| mV of output a period | tt, 1.2 V | ss, 1.08 V | ff, 1.32 V |
+| --- | --- | --- | --- |
+| as extracted | 1.337 | 1.192 | 1.439 |
+| OTA offset cancelled (`--edit offset=`) | 0.864 | 0.776 | 0.969 |
+| offset cancelled and the bottom-plate strays to TP and XP removed | 0.109 | 0.112 | 0.130 |
+| the PH1 coupling to XP removed (`--edit no-ph1-xp`) | 1.363 | 1.236 | 1.486 |
+
+Two causes make up nine tenths of it:
+
+- The extracted OTA has an input offset of 0.86 mV (0.898 mV between the input-pair gates in the DC loopgain deck, `python docs/drift.py offset`). It comes from the resistance of the extracted wiring, mostly in the tail (0.48 mV), the VBP gate line (0.23 mV) and IBIAS (0.19 mV), and goes to 0.1 uV with every wiring resistor set to 1 mohm. It moves the state by (Cs + stray)/Ci times the offset, 0.42 mV to 0.47 mV a period, and acts as a constant input offset of about 1 mV.
+- The bottom plates of the seven DAC units couple unequally to TP and XP: 0.46 fF for unit 0, 0.59 fF to 0.62 fF for units 1 to 5 and 1.07 fF for unit 6, the same on the minus side (`python docs/drift.py weights`). Unit 6 is about 1.7 % heavy and unit 0 0.8 % light. This part depends on the code (0.97, 1.10, 1.34 and 1.50 mV at tt for codes 1, 2, 4 and 6, each the offset part plus the predicted unit term within 0.05 mV) and not on the input level (1.338 mV for the mean of steps at +-40 mV against 1.340 mV balanced). It is DAC element mismatch, which DWA should shape to first order, so it is not an offset. That is inferred, not simulated, because the sndr bench is not built.
+
+The PH1 coupling causes the dip of 11.6 mV at tt (9.5 mV at ss, 14.1 mV at ff) through phase 1 and nothing of the climb: removing its 3.15 fF takes the dip to 1.2 mV and raises the step by 0.03 mV to 0.05 mV. A clock period of 100 ns instead of 50 ns gives 1.344 mV against 1.345 mV, so no leak takes part, and ideal DAC switches leave the step at 1.343 mV. Started from -150 mV of state, as the settling bench starts, the finite gain adds a state-dependent part and the step reads 1.50 mV to 1.94 mV, which is the 1.3 mV to 2.5 mV seen before. The schematic gives 0.13 mV at tt from that state and exactly 0 from a zero state.
+
+The same runs show two more weak spots. Under clocking the output common mode settles 25.5 mV (tt), 10.6 mV (ss) and 36.6 mV (ff) above VCMO at the end of phase 2, against +3 mV on the schematic, while the output_cm row, read at DC by the loopgain bench, gives +1.7, -7.3 and +6.3 mV, so a clocked reading would miss the 20 mV bound at tt and ff. And the extracted stray from XP to OUTP is 10.8 fF against 14.1 fF from XN to OUTN, so Ci differs by about 0.9 % between the two sides.
+
 ### Current
 
 The supply carries the two pmos sources (180 uA), the three pmos bias branches (45 uA) and the pmos cascode bias branch (15 uA), 240 uA in all. The switches and the D inverters draw only dynamic current, and IBIAS comes from its own source. The current bench reads 246.7 uA at tt.
