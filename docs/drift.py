@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SETTLING = ROOT / "build/signoff/integrator1/spec/settling"
 LOOPGAIN = ROOT / "build/signoff/integrator1/spec/loopgain"
 SCHEMATIC = ROOT / "build/integrator1/integrator1.spice"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 CLOCKS = {"ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb"}
 ISLANDS = {"xp", "xn", "tp", "tn"}
@@ -38,8 +37,14 @@ def value(text):
     return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
 
 
+def spiceinit():
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("drift: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+
 def run_ngspice(directory, deck):
-    (directory / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (directory / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     run = subprocess.run(["ngspice", "-b", deck], cwd=directory, env=environment,
                          capture_output=True, text=True, timeout=3600)

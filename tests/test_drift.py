@@ -56,3 +56,9 @@ def test_offset_goes_into_the_gates_on_xp_alone():
 def test_unknown_edit_stops():
     with pytest.raises(SystemExit, match="unknown edit"):
         drift.edit_netlist(NETLIST, ["no-such-edit"])
+
+
+def test_missing_pdk_root_stops(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        drift.spiceinit()
