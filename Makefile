@@ -33,7 +33,7 @@ $(BIN)/hodac: pyproject.toml
 optimise: install
 	$(BIN)/hodac optimise $(CASE)
 
-test: install
+test: install tables netlists
 	$(BIN)/python -m pytest -rxX
 
 kit:

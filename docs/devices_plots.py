@@ -1,5 +1,4 @@
 """Draws docs/devices-nmos.png and docs/devices-pmos.png from the tables in build/devices."""
-import math
 import sys
 from pathlib import Path
 
@@ -8,6 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import pandas
 from matplotlib import pyplot, ticker
+
+from hodac.backend.characterise import FIGURES
+from hodac.backend.devices import derived
 
 SIGN_OFF = (("tt", 27.0), ("ss", 85.0), ("ff", -20.0))
 LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0)
@@ -19,13 +21,8 @@ WIDTH = 5.0
 def curves(table, device, temperature, length):
     curve = table[(table["device"] == device) & (table["temperature"] == temperature) & (table["length"] == length)
                   & (table["vds"] == VDS) & (table["vsb"] == VSB) & (table["vgs"] >= 0.1)].sort_values("vgs")
-    gm_id = curve["gm"] / curve["id"]
-    return {
-        "id_w": curve["id"] / WIDTH,
-        "gm_id": gm_id,
-        "ft": curve["gm"] / (2 * math.pi * curve["cgg"]),
-        "gain": curve["gm"] / curve["gds"],
-    }
+    figures = derived({name: curve[name].to_numpy(dtype=float) for name in FIGURES}, WIDTH)
+    return {"id_w": figures["id_w"], "gm_id": figures["gm_id"], "ft": figures["ft"], "gain": figures["gm_gds"]}
 
 
 def draw(folder, device, out):

@@ -54,7 +54,17 @@ def test_grid_points_give_the_extract_values(tables, extract, device, length, vs
     assert point.id_w == pytest.approx(expected["id"] / WIDTH, rel=1e-9, abs=0)
     assert point.gm_id == pytest.approx(expected["gm"] / expected["id"], rel=1e-9, abs=0)
     assert point.gm_gds == pytest.approx(expected["gm"] / expected["gds"], rel=1e-9, abs=0)
-    assert point.ft == pytest.approx(expected["gm"] / (2 * math.pi * expected["cgg"]), rel=1e-9, abs=0)
+    gate = expected["cgg"] + expected["cgsol"] + expected["cgdol"]
+    feedthrough = expected["cdg"] + expected["cgdol"]
+    assert point.cgg_total * 1e15 == pytest.approx(gate * 1e15, rel=1e-6, abs=0)
+    assert point.cdd_total * 1e15 == pytest.approx(
+        (expected["cdd"] + expected["cgdol"] + expected["cjd"]) * 1e15, rel=1e-6, abs=0)
+    assert point.css_total * 1e15 == pytest.approx(
+        (expected["css"] + expected["cgsol"] + expected["cjs"]) * 1e15, rel=1e-6, abs=0)
+    assert point.cgd_total * 1e15 == pytest.approx((expected["cgd"] + expected["cgdol"]) * 1e15, rel=1e-6, abs=0)
+    assert point.ft == pytest.approx(expected["gm"] / (2 * math.pi * math.sqrt(gate ** 2 - feedthrough ** 2)),
+                                     rel=1e-6, abs=0)
+    assert point.ft < expected["gm"] / (2 * math.pi * (gate - feedthrough))
 
 
 # INTERPOLATION

@@ -25,7 +25,8 @@ FLICKER_HZ = 1.0  # frequency of the sfl density that PSP reports
 # the pmos figures as magnitudes, so both devices share one sign convention.
 FIGURES = {
     "id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb",
-    "cgg": "cgg", "cgd": "cgd", "cdd": "cdd", "cgdol": "cgdol", "cjd": "cjd",
+    "cgg": "cgg", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "css": "css",
+    "cgsol": "cgsol", "cgdol": "cgdol", "cjs": "cjs", "cjd": "cjd",
     "vth": "vth", "vdsat": "vdss", "sid": "sid", "sfl": "sfl",
 }
 AXES = ("temperature", "length", "vsb", "vds", "vgs")

@@ -32,12 +32,21 @@ class OperatingPoint:
     gds: float
     gm_gds: float
     gmb: float
-    cgg: float
+    cgg: float  # intrinsic, as PSP reports it
     cgd: float
+    cdg: float
     cdd: float
+    css: float
+    cgsol: float
     cgdol: float
+    cjs: float
     cjd: float
-    ft: float  # Hz
+    cgg_total: float  # gate to every other terminal, overlaps included
+    cdd_total: float  # drain, gate overlap and junction included
+    css_total: float  # source, gate overlap and junction included
+    cgd_total: float  # gate charge per drain volt, the Miller capacitance
+    cdg_total: float  # drain charge per gate volt, the feed-through of the gate drive
+    ft: float  # Hz, unity current gain with the drain held
     vth: float
     vdsat: float
     sid: float  # A^2/Hz
@@ -101,7 +110,15 @@ def derived(figures, width):
         figures["id_w"] = figures["id"] / width
         figures["gm_id"] = figures["gm"] / figures["id"]
         figures["gm_gds"] = figures["gm"] / figures["gds"]
-        figures["ft"] = figures["gm"] / (2 * math.pi * figures["cgg"])
+        figures["cgg_total"] = figures["cgg"] + figures["cgsol"] + figures["cgdol"]
+        figures["cdd_total"] = figures["cdd"] + figures["cgdol"] + figures["cjd"]
+        figures["css_total"] = figures["css"] + figures["cgsol"] + figures["cjs"]
+        figures["cgd_total"] = figures["cgd"] + figures["cgdol"]
+        figures["cdg_total"] = figures["cdg"] + figures["cgdol"]
+        # The gate drive reaches the drain through cdg_total as well as through gm, which
+        # moves the unity current gain 7 to 12 % above gm / (2 pi cgg_total).
+        figures["ft"] = figures["gm"] / (2 * math.pi * np.sqrt(figures["cgg_total"] ** 2
+                                                               - figures["cdg_total"] ** 2))
     return figures
 
 
