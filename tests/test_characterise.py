@@ -37,6 +37,47 @@ def test_deck_loads_the_models_once_and_sweeps_every_axis():
     assert "set num_threads=1" in deck
 
 
+# SMALL RUN
+# The product's own deck at one length and temperature keeps the run short.
+SMALL = {"lengths": (0.5,), "temperatures": (27.0,), "source_bulk": (0.0, 0.4)}
+
+
+@pytest.fixture(scope="module")
+def small_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("small_run")
+    shutil.copy(characterise.kit_init(os.environ.get("PDK_ROOT")), folder / ".spiceinit")
+    (folder / "tables.sp").write_text(characterise.deck_text("tt", **SMALL))
+    subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
+                   capture_output=True, check=True, timeout=120)
+    return folder
+
+
+def small_figure(folder, device, vsb, figure, vgs, vds):
+    columns = characterise.read_raw(folder / characterise.raw_name(device, 27.0, 0.5, vsb), device)
+    chosen = np.flatnonzero(np.isclose(columns["vgs"], vgs) & np.isclose(columns["vds"], vds))
+    assert chosen.size == 1, (device, vgs, vds)
+    return float(columns[figure][chosen[0]])
+
+
+# The pmos bulk sits above its source for reverse bias. Driven below it, the
+# junction is forward biased and |VTH| falls instead.
+@pytest.mark.parametrize("device", characterise.MODELS)
+def test_threshold_rises_with_reverse_body_bias(small_run, device):
+    thresholds = [small_figure(small_run, device, vsb, "vth", 0.6, 0.6) for vsb in SMALL["source_bulk"]]
+    assert thresholds[1] - thresholds[0] > 0.02, thresholds
+
+
+# In saturation the drain current grows by decades with VGS and little with VDS,
+# so gate and drain columns read the wrong way round fail both checks.
+@pytest.mark.parametrize("device", characterise.MODELS)
+def test_drain_current_follows_the_gate_sweep(small_run, device):
+    def current(vgs, vds):
+        return small_figure(small_run, device, 0.0, "id", vgs, vds)
+
+    assert current(1.2, 1.2) / current(0.1, 1.2) > 1e4
+    assert current(1.2, 1.2) / current(1.2, 0.6) < 1.3
+
+
 # BAD INPUT
 def test_kit_not_on_this_machine_fails(tmp_path, capsys):
     assert cli.main(["characterise", "--kit", "nokit", "--out", str(tmp_path / "tables")]) == 2
@@ -64,25 +105,15 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         characterise.run_corner("tt", tmp_path / "run_tt")
 
 
-def test_raw_file_cut_short_fails(tmp_path):
-    folder = tmp_path / "run_tt"
-    deck = characterise.deck_text("tt")
-    # one temperature, length and vsb keep the run short
-    deck = re.sub(r"foreach temperature [-\d ]+", "foreach temperature 27", deck)
-    deck = re.sub(r"foreach length [\d. ]+", "foreach length 0.5", deck)
-    deck = re.sub(r"foreach vsb [\d. ]+", "foreach vsb 0", deck)
-    folder.mkdir()
-    shutil.copy(characterise.kit_init(os.environ.get("PDK_ROOT")), folder / ".spiceinit")
-    (folder / "tables.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "tables.sp"], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
-                   capture_output=True, check=True)
-    raw = folder / characterise.raw_name("nmos", 27.0, 0.5, 0.0)
+def test_raw_file_cut_short_fails(small_run, tmp_path):
+    raw = tmp_path / "cut.raw"
+    shutil.copy(small_run / characterise.raw_name("nmos", 27.0, 0.5, 0.0), raw)
     assert set(characterise.read_raw(raw, "nmos")) == {"vgs", "vds", *characterise.FIGURES}
     raw.write_bytes(raw.read_bytes()[: raw.stat().st_size * 3 // 4])
     with pytest.raises(DeviceError, match=str(raw)):
         characterise.read_raw(raw, "nmos")
     with pytest.raises(DeviceError, match="no such file"):
-        characterise.read_raw(folder / "absent.raw", "nmos")
+        characterise.read_raw(tmp_path / "absent.raw", "nmos")
 
 
 def test_failed_corner_leaves_no_table(tmp_path, monkeypatch):

@@ -47,7 +47,7 @@ def instance(device):
 # DECK
 # reset returns the circuit to its netlist temperature, so the temperature is set
 # after each reset and the length loop is the outer one.
-def deck_text(corner):
+def deck_text(corner, lengths=LENGTHS, temperatures=TEMPERATURES, source_bulk=SOURCE_BULK):
     sweep = grid()
     lines = [
         f"* hodac device tables, {MODELS['nmos']} and {MODELS['pmos']} at mos_{corner}",
@@ -69,12 +69,12 @@ def deck_text(corner):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"foreach length {' '.join(f'{value:g}' for value in LENGTHS)}",
+        f"foreach length {' '.join(f'{value:g}' for value in lengths)}",
         "  alterparam length=$length",
         "  reset",
-        f"  foreach temperature {' '.join(f'{value:g}' for value in TEMPERATURES)}",
+        f"  foreach temperature {' '.join(f'{value:g}' for value in temperatures)}",
         "    option temp=$temperature",
-        f"    foreach vsb {' '.join(f'{value:g}' for value in SOURCE_BULK)}",
+        f"    foreach vsb {' '.join(f'{value:g}' for value in source_bulk)}",
         "      alter vbn dc=-$vsb",
         "      alter vbp dc=$vsb",
         f"      dc vdn 0 {TOP:g} {STEP:g} vgn 0 {TOP:g} {STEP:g}",
