@@ -51,6 +51,16 @@ def unity_crossing(ratio, low=1e3, high=1e11):
 
 
 # MARGINS OF ANALYTIC LOOPS
+def piecewise_sweep(gain_knots, phase_knots):
+    """A return ratio whose gain (dB) and phase (deg) are straight lines in log f between the knots."""
+    sweep = []
+    for frequency in frequencies():
+        gain = np.interp(math.log10(frequency), *gain_knots)
+        phase = np.interp(math.log10(frequency), *phase_knots)
+        sweep.append((frequency, 10 ** (gain / 20) * np.exp(1j * math.radians(phase))))
+    return sweep
+
+
 @pytest.mark.parametrize("margin", [30, 60])
 @pytest.mark.parametrize("gain", [100, 3000])
 def test_two_pole_margin(margin, gain):
@@ -84,13 +94,19 @@ def test_worst_of_three_unity_crossings(order):
     gain_knots = ([4, 6, 7, 8, 10], [40, -10, 10, -30, -70])
     phase_knots = {"worst_first": ([4, 5, 6, 6.2, 10], [0, -170, -170, -90, -90]),
                    "worst_second": ([4, 5, 6.8, 7, 10], [0, -90, -90, -170, -170])}[order]
-    sweep = []
-    for frequency in frequencies():
-        gain = np.interp(math.log10(frequency), *gain_knots)
-        phase = np.interp(math.log10(frequency), *phase_knots)
-        sweep.append((frequency, 10 ** (gain / 20) * np.exp(1j * math.radians(phase))))
-    phase_margin, _, _ = stability.margins(sweep)
+    phase_margin, _, _ = stability.margins(piecewise_sweep(gain_knots, phase_knots))
     assert phase_margin == pytest.approx(10, abs=2)
+
+
+@pytest.mark.parametrize("order", ["least_first", "least_second"])
+def test_least_gain_margin_of_two_phase_crossings(order):
+    # The phase falls through -180 deg at 9.2 MHz and comes back at 112 MHz, where
+    # the gain lies flat at -10 dB at one of them and -30 dB at the other.
+    levels = {"least_first": (-10, -30), "least_second": (-30, -10)}[order]
+    gain_knots = ([4, 6.7, 7.1, 7.9, 8.3, 10], [40, levels[0], levels[0], levels[1], levels[1], -80])
+    phase_knots = ([4, 5, 6.8, 7, 8, 8.2, 10], [0, -90, -90, -200, -200, -120, -120])
+    _, _, gain_margin = stability.margins(piecewise_sweep(gain_knots, phase_knots))
+    assert gain_margin == pytest.approx(10, abs=0.01)
 
 
 @pytest.mark.parametrize("lag, passes", [(44, True), (46, False)], ids=["44_deg", "46_deg"])
