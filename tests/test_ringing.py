@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -42,6 +43,18 @@ def test_wrong_sign_of_the_margin_formula_is_caught():
     zeta, _, phase_margin, _ = ringing.margin(0.33 * 2 * math.pi * 350e6,
                                               math.sqrt(1 - 0.33**2) * 2 * math.pi * 350e6)
     assert phase_margin == pytest.approx(loop_margin(0.33, 350e6)[0], abs=0.05)
+
+
+def test_printed_frequencies_of_a_two_pole_step(tmp_path, capsys):
+    # At zeta 0.5 the loop crosses unity gain where x^4 + x^2 = 1 with x = omega / wn,
+    # at 0.7862 wn (275.15 MHz for wn at 350 MHz), and it rings at 0.8660 wn (303.11 MHz).
+    time, value = two_pole_step(0.5, 350e6)
+    path = tmp_path / "vod.txt"
+    path.write_text("time vod\n" + "".join(f"{at:.9e} {level:.9e}\n" for at, level in zip(time, value)))
+    assert ringing.main([str(path), "50"]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["crossover_mhz"]) == pytest.approx(275.15, rel=0.01, abs=0)
+    assert float(printed["ringing_mhz"]) == pytest.approx(303.11, rel=0.01, abs=0)
 
 
 def test_window_past_the_record_fails():
