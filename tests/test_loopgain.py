@@ -48,6 +48,19 @@ def test_ideal_loop_gain(tmp_path, gains):
         assert abs(figures["ocm_error_mv"]) < 1
 
 
+@pytest.mark.parametrize("offset_mv", [30, -30])
+def test_output_common_mode_off_vcmo(tmp_path, offset_mv):
+    # The stand-in's output resistors return to a node this far from VCMO, and the
+    # differential drive leaves the output common mode there.
+    path = netlist(tmp_path, "offset.spice", old="RP VON VCMO {rout}\nRN VOP VCMO {rout}\n",
+                   new=f"RP VON LIFT {{rout}}\nRN VOP LIFT {{rout}}\nVLIFT LIFT VCMO {offset_mv}m\n")
+    done, figures = loopgain(tmp_path, path)
+    assert done.returncode == 0, done.stderr
+    assert figures["ocm_error_mv"] == pytest.approx(offset_mv, abs=0.01)
+    assert abs(figures["icm_error_mv"]) < 0.01
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(1000 * BETA), abs=0.5)
+
+
 def test_pole_near_40_khz_is_read_at_3_khz(tmp_path):
     # rout 6 Mohm puts the output pole near 40 kHz, where the 1 Mohm network has it near
     # 240 kHz; at 3 kHz the gain is 0.02 dB under A0 beta, at 18.9 kHz 0.9 dB.
