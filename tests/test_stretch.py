@@ -128,4 +128,4 @@ def test_project_lists_every_stretch_row_of_its_limits():
     _, rows = stretch.stretch_rows(ROOT / "signoff" / "integrator1.limits.toml")
     listed = stretch.listed_rows(ROOT / "signoff" / "pending")
     assert {stretch.row_key(row["name"]) for row in rows} == {"hodac:stretch:width", "hodac:stretch:sndr"}
-    assert all(listed[key].startswith("tool:") for key in listed)
+    assert not any(listed[key].startswith("tool:") for key in listed)

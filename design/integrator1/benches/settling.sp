@@ -20,6 +20,7 @@
 .param tin2={(ncycles-1)*tper+half+half/4}
 .param tstep={ncycles*tper+half+tgap/2}  $ PH2 rising edge of the step
 .param tstop={tstep+half+tlong}
+.param tcm={ncycles*tper-tgap/2-tearly}  $ PH2E fall of cycle 15, where the next stage samples
 
 * INPUTS AND CODE
 VINP inp 0 pwl(0 {p_vcm+vid_pre/2} {tin1} {p_vcm+vid_pre/2} {tin1+tedge} {p_vcm+vid_hold/2}
@@ -54,11 +55,19 @@ BPH2EB ph2eb 0 v={vdd}-v(ph2e)
 * The 0.3 mV band is 1e-3 of the step, so the default reltol is too coarse.
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 .tran 10p {tstop} 0 {tmax}
-.csparam tstep={tstep} tstop={tstop}
+.csparam tstep={tstep} tstop={tstop} tcm={tcm} vcmo_v={p_vcmo}
 
 * FIGURES
 .control
 run
+
+* OUTPUT COMMON MODE UNDER CLOCKING
+let voc = (v(outp) + v(outn)) / 2
+meas tran voc_clocked find voc at=$&tcm
+let ocm_clocked_mv = (voc_clocked - $&vcmo_v) * 1e3
+print ocm_clocked_mv
+
+* SETTLING
 let vod = v(outp) - v(outn)
 meas tran vod_before find vod at=$&tstep
 meas tran vod_final find vod at=$&tstop
