@@ -147,7 +147,7 @@ Two causes make up nine tenths of it:
 
 The PH1 coupling causes the dip of 11.6 mV at tt (9.5 mV at ss, 14.1 mV at ff) through phase 1 and nothing of the climb: removing its 3.15 fF takes the dip to 1.2 mV and raises the step by 0.03 mV to 0.05 mV. A clock period of 100 ns instead of 50 ns gives 1.344 mV against 1.345 mV, so no leak takes part, and ideal DAC switches leave the step at 1.343 mV. Started from -150 mV of state, as the settling bench starts, the finite gain adds a state-dependent part and the step reads 1.50 mV to 1.94 mV, which is the 1.3 mV to 2.5 mV seen before. The schematic gives 0.13 mV at tt from that state and exactly 0 from a zero state.
 
-The same runs show two more weak spots. Under clocking the output common mode settles 25.5 mV (tt), 10.6 mV (ss) and 36.6 mV (ff) above VCMO at the end of phase 2, against +3 mV on the schematic, while the output_cm row, read at DC by the loopgain bench, gives +1.7, -7.3 and +6.3 mV, so a clocked reading would miss the 20 mV bound at tt and ff. And the extracted stray from XP to OUTP is 10.8 fF against 14.1 fF from XN to OUTN, so Ci differs by about 0.9 % between the two sides.
+The same runs show two more weak spots. Under clocking the output common mode settles 25.5 mV (tt), 10.6 mV (ss) and 36.6 mV (ff) above VCMO at the end of phase 2, against +3 mV on the schematic, while the output_cm row, read at DC by the loopgain bench, gives +1.7, -7.3 and +6.3 mV, so a clocked reading would miss the 20 mV bound at tt and ff. The settling bench now prints that figure at the PH2E fall of its last clocked cycle (`ocm_clocked_mv`), where the next stage samples, and the row `output_cm_clocked` holds it within 20 mV of VCMO. On the extracted hand sizing it reads 25.6 mV at tt, 14.7 mV at ss and 36.6 mV at ff (`signoff sim signoff/integrator1.toml settling` at each corner, commit a336d5c with the bench change), so the row stands in `signoff/pending`. And the extracted stray from XP to OUTP is 10.8 fF against 14.1 fF from XN to OUTN, so Ci differs by about 0.9 % between the two sides.
 
 ### Current
 
