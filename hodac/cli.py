@@ -7,7 +7,7 @@ from pathlib import Path
 try:
     from hodac import case as case_file
     from hodac import capacitors, modulator, optimise, power
-    from hodac.backend import characterise
+    from hodac.backend import characterise, coefficient, ota, params, size
 except KeyboardInterrupt:
     print("hodac: interrupted", file=sys.stderr)
     sys.exit(130)
@@ -81,14 +81,23 @@ def main(argv=None):
                            help="replace the outputs of another case file in the output folder")
     characteriser = commands.add_parser("characterise", help="gm/ID tables of sg13_lv_nmos and sg13_lv_pmos")
     characterise.add_arguments(characteriser)
+    sizer = commands.add_parser("size", help="integrator1's OTA, CMFB and capacitors for a case file")
+    size.add_size_arguments(sizer)
+    predictor = commands.add_parser("predict", help="the OTA model's predictions for a params file")
+    size.add_predict_arguments(predictor)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "characterise":
             return characterise.run(args)
+        if args.command == "size":
+            return size.run_size(args)
+        if args.command == "predict":
+            return size.run_predict(args)
         return run_optimise(args)
     except (case_file.CaseError, optimise.EmptySolutionSpace, modulator.ModulatorError,
-            capacitors.CapacitorError, power.PowerError, optimise.OutputError) as error:
+            capacitors.CapacitorError, power.PowerError, optimise.OutputError, size.SizingError,
+            ota.ModelError, params.ParamsError, characterise.DeviceError, coefficient.CoefficientError) as error:
         print(f"hodac: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -25,7 +25,7 @@ FLICKER_HZ = 1.0  # frequency of the sfl density that PSP reports
 # the pmos figures as magnitudes, so both devices share one sign convention.
 FIGURES = {
     "id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb",
-    "cgg": "cgg", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "css": "css",
+    "cgg": "cgg", "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "css": "css", "cds": "cds",
     "cgsol": "cgsol", "cgdol": "cgdol", "cjs": "cjs", "cjd": "cjd",
     "vth": "vth", "vdsat": "vdss", "sid": "sid", "sfl": "sfl",
 }

@@ -37,6 +37,7 @@ class OperatingPoint:
     cdg: float
     cdd: float
     css: float
+    cds: float  # drain charge per source volt, which puts a right-half-plane zero in a cascode
     cgsol: float
     cgdol: float
     cjs: float
