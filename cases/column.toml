@@ -23,6 +23,34 @@ order = [2, 4]
 bits = [1, 5]
 osr = [4, 32]               # the column clock is at most 20 MHz
 
+# INTEGRATOR1
+# The point that hodac size sizes: the column modulator of the architecture,
+# at fs = 2 * 312.5 kHz * 32 = 20 MHz.
+[target]
+topology = "feed-forward"
+order = 2
+bits = 3
+osr = 32
+
+# Operating point of design/integrator1/params.toml. REFP and REFN are
+# centred on VCM and differ by the reference of the spec.
+[operating]
+vcm = "0.6 V"
+refp = "0.8 V"
+refn = "0.4 V"
+vcmi = "0.7 V"              # OTA input common mode, on the top plates in phase 1
+vcmo = "0.55 V"             # between the nmos and pmos stacks of the folded cascode
+ibias = "15 uA"             # from the column bias line
+
+# Phase-2 load of integrator1, as in design/integrator1/params.toml. The two
+# wiring terms inside the block come from the sign-off extraction.
+[load]
+next_stage = "100 fF"       # sampling capacitor of the second integrator
+adder = "50 fF"
+wiring = "10 fF"            # between the block and the next stage
+output_wiring = "98 fF"     # on OUTP and OUTN
+summing_wiring = "55 fF"    # on XP and XN
+
 # NTF INFINITY NORMS
 # Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The
 # multi-bit values come from docs/hinf-study.md: the highest predicted SQNR at

@@ -30,8 +30,12 @@ EXAMPLES = {
     "density": 'a capacitance density such as "2 fF/um2"',
     "length": 'a length such as "180 nm"',
     "power": 'a power such as "9.5 uW"',
+    "current": 'a current such as "15 uA"',
 }
-SI_UNITS = {"voltage": "V", "frequency": "Hz", "capacitance": "F", "energy": "J", "length": "m", "power": "W"}
+SI_UNITS = {
+    "voltage": "V", "frequency": "Hz", "capacitance": "F", "energy": "J", "length": "m", "power": "W",
+    "current": "A",
+}
 
 NUMBER = re.compile(r"\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(.*?)\s*")
 MATCHING_UNIT = re.compile(f"%\\s*{PREFIX_PATTERN}m")
@@ -60,8 +64,16 @@ SWEEP_OPTIONAL_KEYS = ("keep",)
 KEEP_RULES = ("formula", "simulated")
 NTF_KEYS = ("order", "bits", "hinf", "reason")
 TOP_KEYS = ("spec", "sweep", "ntf")
-OPTIONAL_KEYS = ("published",)
+OPTIONAL_KEYS = ("published", "target", "operating", "load")
 PUBLISHED_KEYS = ("source", "topology", "order", "bits", "osr", "cs1", "power", "fom")
+
+# SIZING TABLES
+TARGET_KEYS = ("topology", "order", "bits", "osr")
+OPERATING_VOLTAGES = ("vcm", "refp", "refn", "vcmi", "vcmo")
+OPERATING_KEYS = OPERATING_VOLTAGES + ("ibias",)
+IBIAS_LIMIT = Decimal("1e-3")
+LOAD_KEYS = ("next_stage", "adder", "wiring", "output_wiring", "summing_wiring")
+LOAD_LIMIT = Decimal("1e-9")
 
 
 class CaseError(ValueError):
@@ -102,6 +114,37 @@ class Case:
     published: "Published | None" = None
     keep: str = "formula"  # Step 1 keeps a point on the formula's SQNR at OL or on the simulated one
     ntf_row: dict[tuple[int, int], int] = field(default_factory=dict, hash=False)
+    target: "Target | None" = None
+    operating: "Operating | None" = None
+    load: "Load | None" = None
+
+
+@dataclass(frozen=True)
+class Target:
+    topology: str
+    order: int
+    bits: int
+    osr: int
+    fs_hz: float  # 2 * bandwidth * osr
+
+
+@dataclass(frozen=True)
+class Operating:
+    vcm_v: float
+    refp_v: float
+    refn_v: float
+    vcmi_v: float
+    vcmo_v: float
+    ibias_a: float
+
+
+@dataclass(frozen=True)
+class Load:
+    next_stage_f: float
+    adder_f: float
+    wiring_f: float
+    output_wiring_f: float
+    summing_wiring_f: float
 
 
 @dataclass(frozen=True)
@@ -350,6 +393,59 @@ def _published(table):
     )
 
 
+def _target(table, spec, topologies, orders, bits, osrs):
+    _check_keys(table, TARGET_KEYS, "target")
+    topology = _topology(table["topology"], "target.topology")
+    if topology not in topologies:
+        raise CaseError(f"{_show(topology)} is not a topology of the sweep, {_show(list(topologies))}",
+                        "target.topology")
+    order = _integer(table["order"], "target.order", *ORDER_LIMITS)
+    target_bits = _integer(table["bits"], "target.bits", *BITS_LIMITS)
+    osr = _integer(table["osr"], "target.osr", OSR_MINIMUM)
+    for name, value, allowed in (("order", order, orders), ("bits", target_bits, bits), ("osr", osr, osrs)):
+        if value not in allowed:
+            raise CaseError(f"{value} is not a point of the sweep, which has {_show(list(allowed))}",
+                            f"target.{name}")
+    return Target(topology, order, target_bits, osr, float(2 * spec["bandwidth"] * osr))
+
+
+def _operating(table, spec):
+    _check_keys(table, OPERATING_KEYS, "operating")
+    values = {}
+    for name in OPERATING_VOLTAGES:
+        key = f"operating.{name}"
+        value = _quantity(table[name], "voltage", key)
+        if not 0 <= value <= spec["supply"]:
+            raise CaseError(f"out of range, allowed 0 V to the supply {float(spec['supply']):g} V, "
+                            f"got {_show(table[name])}", key)
+        values[name] = value
+
+    if values["refp"] - values["refn"] != spec["reference"]:
+        raise CaseError(f"REFP - REFN is {float(values['refp'] - values['refn']):g} V, "
+                        f"not the reference of the spec, {float(spec['reference']):g} V", "operating.refp")
+    if values["refp"] + values["refn"] != 2 * values["vcm"]:
+        raise CaseError(f"REFP and REFN are centred on {float(values['refp'] + values['refn']) / 2:g} V, "
+                        f"not on VCM {_show(table['vcm'])}", "operating.vcm")
+
+    ibias = _quantity(table["ibias"], "current", "operating.ibias")
+    if not 0 < ibias <= IBIAS_LIMIT:
+        raise CaseError(f"out of range, allowed above 0 A and at most 1 mA, got {_show(table['ibias'])}",
+                        "operating.ibias")
+    return Operating(*(float(values[name]) for name in OPERATING_VOLTAGES), ibias_a=float(ibias))
+
+
+def _load(table):
+    _check_keys(table, LOAD_KEYS, "load")
+    values = []
+    for name in LOAD_KEYS:
+        key = f"load.{name}"
+        value = _quantity(table[name], "capacitance", key)
+        if not 0 <= value <= LOAD_LIMIT:
+            raise CaseError(f"out of range, allowed 0 F to 1 nF, got {_show(table[name])}", key)
+        values.append(float(value))
+    return Load(*values)
+
+
 # LOADING
 def load_case(path):
     path = Path(path)
@@ -373,6 +469,13 @@ def load_case(path):
         topologies, orders, bits, osrs, keep = _sweep(_table(document["sweep"], "sweep"))
         hinf, reasons, rows = _ntf(document["ntf"], orders, bits)
         published = _published(_table(document["published"], "published")) if "published" in document else None
+        target = operating = load = None
+        if "target" in document:
+            target = _target(_table(document["target"], "target"), spec, topologies, orders, bits, osrs)
+        if "operating" in document:
+            operating = _operating(_table(document["operating"], "operating"), spec)
+        if "load" in document:
+            load = _load(_table(document["load"], "load"))
     except CaseError as error:
         raise error.at(path) from None
 
@@ -401,4 +504,7 @@ def load_case(path):
         published=published,
         keep=keep,
         ntf_row=rows,
+        target=target,
+        operating=operating,
+        load=load,
     )

@@ -1,8 +1,11 @@
 import dataclasses
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
+from hodac import case as case_file
 from hodac.case import CaseError, load_case, parse_quantity
 
 GOOD = Path(__file__).parent / "cases" / "case" / "good.toml"
@@ -265,3 +268,127 @@ def test_keep_rejects_another_value(tmp_path, value):
 def test_keep_belongs_in_the_sweep_table(tmp_path):
     path = edited(tmp_path, ('threshold = "450 mV"', 'threshold = "450 mV"\nkeep = "simulated"'))
     assert "unknown key" in rejected(path, "spec.keep")
+
+
+# SIZING TABLES
+SIZING = """
+[target]
+topology = "feed-forward"
+order = 2
+bits = 2
+osr = 32
+
+[operating]
+vcm = "0.5 V"
+refp = "0.95 V"
+refn = "50 mV"
+vcmi = "0.6 V"
+vcmo = "0.45 V"
+ibias = "15 uA"
+
+[load]
+next_stage = "100 fF"
+adder = "50 fF"
+wiring = "10 fF"
+output_wiring = "0.098 pF"
+summing_wiring = "55fF"
+"""
+
+
+def sized(tmp_path, *changes):
+    text = GOOD.read_text() + SIZING
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "sized.toml"
+    path.write_text(text)
+    return path
+
+
+def test_sizing_tables_convert_to_si(tmp_path):
+    case = load_case(sized(tmp_path))
+    assert case.target == case_file.Target("feed-forward", 2, 2, 32, 16384.0)
+    assert case.operating == case_file.Operating(0.5, 0.95, 0.05, 0.6, 0.45, 15e-6)
+    assert case.load == case_file.Load(100e-15, 50e-15, 10e-15, 98e-15, 55e-15)
+
+
+def test_sizing_tables_are_optional():
+    case = load_case(GOOD)
+    assert (case.target, case.operating, case.load) == (None, None, None)
+    hrlb = load_case(ROOT / "cases" / "hrlb.toml")
+    assert (hrlb.target, hrlb.operating, hrlb.load) == (None, None, None)
+
+
+def test_column_tables_hold_the_hand_design():
+    case = load_case(ROOT / "cases" / "column.toml")
+    params = tomllib.loads((ROOT / "design" / "integrator1" / "params.toml").read_text())
+    operating, load = params["operating"], params["load"]
+    assert case.target == case_file.Target("feed-forward", 2, 3, 32, operating["fs"])
+    assert case.operating == case_file.Operating(*(operating[name] for name in case_file.OPERATING_KEYS))
+    assert case.load == case_file.Load(*(load[name] for name in case_file.LOAD_KEYS))
+
+
+@pytest.mark.parametrize(
+    "old, new, key, words",
+    [
+        ("[target]\n", "[targets]\n", "targets", "did you mean target?"),
+        ("osr = 32\n", "osr = 32\nfs = 1\n", "target.fs", "unknown key"),
+        ("bits = 2\nosr = 32\n", "osr = 32\n", "target.bits", "missing"),
+        ('topology = "feed-forward"\norder = 2', 'topology = "ciff"\norder = 2', "target.topology",
+         "unknown topology"),
+        ("bits = 2\nosr = 32", "bits = 2\nosr = 48", "target.osr", "not a point of the sweep"),
+        ("bits = 2\nosr = 32", "bits = 2\nosr = 256", "target.osr", "[16, 32, 64, 128]"),
+        ("order = 2\nbits = 2\nosr", "order = 4\nbits = 2\nosr", "target.order", "[2, 3]"),
+        ("bits = 2\nosr = 32", "bits = 3\nosr = 32", "target.bits", "[1, 2]"),
+        ("bits = 2\nosr = 32", 'bits = "2"\nosr = 32', "target.bits", "integer"),
+        ('vcmo = "0.45 V"\n', "", "operating.vcmo", "missing"),
+        ('vcmo = "0.45 V"\n', 'vcmo = "0.45 V"\nvdd = "1.0 V"\n', "operating.vdd", "unknown key"),
+        ('vcmi = "0.6 V"', 'vcmi = "0.6"', "operating.vcmi", "voltage"),
+        ('vcmi = "0.6 V"', 'vcmi = "0.6 A"', "operating.vcmi", "voltage"),
+        ('vcmi = "0.6 V"', 'vcmi = "1.01 V"', "operating.vcmi", "to the supply 1 V"),
+        ('vcmi = "0.6 V"', 'vcmi = "-1 mV"', "operating.vcmi", "0 V to the supply"),
+        ('refp = "0.95 V"', 'refp = "0.9 V"', "operating.refp", "REFP - REFN is 0.85 V"),
+        ('vcm = "0.5 V"', 'vcm = "0.55 V"', "operating.vcm", "centred on 0.5 V"),
+        ('ibias = "15 uA"', 'ibias = "15 uV"', "operating.ibias", 'a current such as "15 uA"'),
+        ('ibias = "15 uA"', "ibias = 15e-6", "operating.ibias", "current"),
+        ('ibias = "15 uA"', 'ibias = "0 uA"', "operating.ibias", "above 0 A"),
+        ('ibias = "15 uA"', 'ibias = "1.001 mA"', "operating.ibias", "at most 1 mA"),
+        ('adder = "50 fF"\n', "", "load.adder", "missing"),
+        ('adder = "50 fF"', 'adder = "50 fF"\nadder_wiring = "1 fF"', "load.adder_wiring", "unknown key"),
+        ('adder = "50 fF"', 'adder = "50 fV"', "load.adder", "capacitance"),
+        ('adder = "50 fF"', "adder = 50e-15", "load.adder", "capacitance"),
+        ('wiring = "10 fF"', 'wiring = "-1 fF"', "load.wiring", "0 F to 1 nF"),
+        ('wiring = "10 fF"', 'wiring = "1001 pF"', "load.wiring", "0 F to 1 nF"),
+    ],
+)
+def test_sizing_table_rejection(tmp_path, old, new, key, words):
+    path = sized(tmp_path, (old, new))
+    assert words in rejected(path, key)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ('vcmi = "0.6 V"', 'vcmi = "1 V"'),
+        ('vcmo = "0.45 V"', 'vcmo = "0 V"'),
+        ('ibias = "15 uA"', 'ibias = "1 mA"'),
+        ('ibias = "15 uA"', 'ibias = "1 nA"'),
+        ('wiring = "10 fF"', 'wiring = "0 fF"'),
+        ('wiring = "10 fF"', 'wiring = "1 nF"'),
+        ("bits = 2\nosr = 32", "bits = 1\nosr = 128"),
+    ],
+)
+def test_sizing_table_limit_passes(tmp_path, old, new):
+    load_case(sized(tmp_path, (old, new)))
+
+
+@pytest.mark.parametrize("name", ["target", "operating", "load"])
+def test_sizing_table_must_be_a_table(tmp_path, name):
+    path = tmp_path / "flat.toml"
+    path.write_text(f"{name} = 1\n" + GOOD.read_text())
+    assert "expected a table, got 1" in rejected(path, name)
+
+
+def test_target_sample_rate_follows_the_osr(tmp_path):
+    case = load_case(sized(tmp_path, ("bits = 2\nosr = 32", "bits = 2\nosr = 16")))
+    assert case.target.fs_hz == 2 * 256.0 * 16
