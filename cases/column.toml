@@ -42,7 +42,7 @@ vcmi = "0.7 V"              # OTA input common mode, on the top plates in phase 
 vcmo = "0.55 V"             # between the nmos and pmos stacks of the folded cascode
 ibias = "15 uA"             # from the column bias line
 
-# Phase-2 load of integrator1, as in design/integrator1/params.toml. The two
+# Phase-2 load of integrator1, as in design/integrator1/params.toml. The three
 # wiring terms inside the block come from the sign-off extraction.
 [load]
 next_stage = "100 fF"       # sampling capacitor of the second integrator
@@ -50,6 +50,7 @@ adder = "50 fF"
 wiring = "10 fF"            # between the block and the next stage
 output_wiring = "98 fF"     # on OUTP and OUTN
 summing_wiring = "55 fF"    # on XP and XN
+folding_wiring = "50 fF"    # on FN and FP inside the OTA
 
 # NTF INFINITY NORMS
 # Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The

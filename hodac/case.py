@@ -72,7 +72,7 @@ TARGET_KEYS = ("topology", "order", "bits", "osr")
 OPERATING_VOLTAGES = ("vcm", "refp", "refn", "vcmi", "vcmo")
 OPERATING_KEYS = OPERATING_VOLTAGES + ("ibias",)
 IBIAS_LIMIT = Decimal("1e-3")
-LOAD_KEYS = ("next_stage", "adder", "wiring", "output_wiring", "summing_wiring")
+LOAD_KEYS = ("next_stage", "adder", "wiring", "output_wiring", "summing_wiring", "folding_wiring")
 LOAD_LIMIT = Decimal("1e-9")
 
 
@@ -145,6 +145,7 @@ class Load:
     wiring_f: float
     output_wiring_f: float
     summing_wiring_f: float
+    folding_wiring_f: float
 
 
 @dataclass(frozen=True)

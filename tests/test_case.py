@@ -292,6 +292,7 @@ adder = "50 fF"
 wiring = "10 fF"
 output_wiring = "0.098 pF"
 summing_wiring = "55fF"
+folding_wiring = "50 fF"
 """
 
 
@@ -309,7 +310,7 @@ def test_sizing_tables_convert_to_si(tmp_path):
     case = load_case(sized(tmp_path))
     assert case.target == case_file.Target("feed-forward", 2, 2, 32, 16384.0)
     assert case.operating == case_file.Operating(0.5, 0.95, 0.05, 0.6, 0.45, 15e-6)
-    assert case.load == case_file.Load(100e-15, 50e-15, 10e-15, 98e-15, 55e-15)
+    assert case.load == case_file.Load(100e-15, 50e-15, 10e-15, 98e-15, 55e-15, 50e-15)
 
 
 def test_sizing_tables_are_optional():

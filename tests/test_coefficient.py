@@ -264,10 +264,10 @@ def test_grid_side_needs_a_finite_estimate():
 
 # CMFB
 def test_cmfb_of_the_default_gate(column, sized):
-    assert coefficient.cmfb_sides(column) == (6.7, 4.75)
-    assert (sized.cmfb_sense_side_um, sized.cmfb_switched_side_um) == (6.7, 4.75)
-    assert femto(sized.cmfb_sense_f) >= 68.0 > femto(coefficient.cmim_capacitance(6.65, DENSITY))
-    assert 4.75**2 >= 6.7**2 / 2 > 4.7**2
+    assert coefficient.cmfb_sides(column) == (7.7, 5.45)
+    assert (sized.cmfb_sense_side_um, sized.cmfb_switched_side_um) == (7.7, 5.45)
+    assert femto(sized.cmfb_sense_f) >= 90.0 > femto(coefficient.cmim_capacitance(7.65, DENSITY))
+    assert 5.45**2 >= 7.7**2 / 2 > 5.4**2
 
 
 def test_cmfb_smallest_capacitor_binds(column):
@@ -278,8 +278,8 @@ def test_cmfb_bounds_in_both_orders(tmp_path):
     case = edited(tmp_path, ('min_capacitor = "2.15 fF"', 'min_capacitor = "100 fF"'))
     smallest = coefficient.side_for_capacitance(100e-15, DENSITY)
     assert coefficient.cmfb_sides(case, 17e-15) == (smallest, smallest)
-    sense, switched = coefficient.cmfb_sides(case, 90e-15)
-    assert sense == coefficient.side_for_capacitance(360e-15, DENSITY) > smallest
+    sense, switched = coefficient.cmfb_sides(case, 400e-15)
+    assert sense == coefficient.side_for_capacitance(400e-15, DENSITY) > smallest
     assert switched == coefficient.grid_side(1.0, lambda side: side**2 >= sense**2 / 2) > smallest
 
 

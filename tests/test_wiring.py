@@ -16,9 +16,11 @@ XCIN XN OUTN cap_cmim w=4u l=4u m=14
 .ends
 
 .subckt ota VDD VSS VIP VIN VOP VON
+XM1 FN VIP TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=6 m=1
+XM2 FP VIN TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=6 m=1
 .ends
 """
-LOAD = {"output_wiring": 98e-15, "summing_wiring": 55e-15}
+LOAD = {"output_wiring": 98e-15, "summing_wiring": 55e-15, "folding_wiring": 50e-15}
 
 
 def test_wiring_goes_inside_the_cell():
@@ -27,9 +29,11 @@ def test_wiring_goes_inside_the_cell():
     assert lines[0].startswith("* schematic of integrator1 with the extracted wiring")
     ends = lines.index(".ends")
     added = [line for line in lines if line.startswith("C_WIRE_")]
-    assert added == ["C_WIRE_OUTP OUTP VSS 9.8e-14", "C_WIRE_OUTN OUTN VSS 9.8e-14",
+    assert added[:4] == ["C_WIRE_OUTP OUTP VSS 9.8e-14", "C_WIRE_OUTN OUTN VSS 9.8e-14",
                      "C_WIRE_XP XP VSS 5.5e-14", "C_WIRE_XN XN VSS 5.5e-14"]
-    assert all(lines.index(line) < ends for line in added)
+    assert all(lines.index(line) < ends for line in added[:4])
+    assert added[4:] == ["C_WIRE_FN FN VSS 5e-14", "C_WIRE_FP FP VSS 5e-14"]
+    assert lines.index(".subckt ota VDD VSS VIP VIN VOP VON") < lines.index(added[4]) < len(lines) - 1
     assert text.count(".ends") == 2
 
 
@@ -69,3 +73,9 @@ def test_design_wiring_is_the_extracted_figure():
     params, _ = load_params(PARAMS)
     assert round(params["output_wiring"] * 1e15, 1) == 98.0
     assert round(params["summing_wiring"] * 1e15, 1) == 55.0
+    assert round(params["folding_wiring"] * 1e15, 1) == 50.0
+
+
+def test_ota_without_a_folding_node_fails():
+    with pytest.raises(wiring.WiringError, match="subcircuit ota has no net FP"):
+        wiring.wired_text(NETLIST.replace("XM2 FP", "XM2 FQ"), LOAD)

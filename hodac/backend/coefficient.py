@@ -16,13 +16,14 @@ EDGE_F_PER_M = 40e-18 / 1e-6  # cap_cmim sidewall of the kit model, 40 aF/um
 THREE_SIGMA_TARGET = 0.0042
 
 # CMFB
-# Gate on the CMFB node, M0C of the hand design (12 um x 1 um). Note that the
-# tt device table gives about 90 fF for it with the overlaps at 45 uA, so the
-# OTA model's own figure should be passed in.
-CMFB_GATE_F = 17e-15
-# Each sense capacitor forms a divider with the gate on the CMFB node, so at
-# four times the gate at least four fifths of the output common mode reach it.
-CMFB_SENSE_RATIO = 4.0
+# Gate on the CMFB node, M0C of the hand design (12 um x 1 um), with its
+# overlaps at 45 uA from the tt device table. hodac size passes its own M0C's.
+CMFB_GATE_F = 90e-15
+# The two sense capacitors form a divider with the gate on the CMFB node, so
+# at the gate's own size two thirds of the output common mode reach it. More
+# would load the outputs in both phases for little, because the common-mode
+# loop has some 29 dB of gain (docs/integrator1.md, Stability).
+CMFB_SENSE_RATIO = 1.0
 # The switched capacitors only refresh the charge of the sense capacitors over
 # a few periods, so half the area is enough and loads the outputs less.
 CMFB_SWITCHED_AREA = 0.5

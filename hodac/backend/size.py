@@ -431,6 +431,7 @@ FIGURES = (
     ("settle_ns", "settle time, 0.3 V to 0.1 % (ns)", "{:.2f}"),
     ("settle_half_pair_ns", "settle time with the input pair W halved (ns)", "{:.2f}"),
     ("noise_in_band_uv", "input-referred noise in band, thermal and flicker (uV rms)", "{:.2f}"),
+    ("noise_in_band_v2", "the same (V^2)", "{:.4g}"),
     ("noise_sampled_v2", "sampled OTA noise in band at the modulator input (V^2)", "{:.3g}"),
     ("sndr_db", "SNDR at -3 dBFS from kT/C, OTA and quantisation noise (dB)", "{:.1f}"),
     ("least_headroom_mv", "least VDS - VDSAT at VCMO (mV)", "{:.0f}"),

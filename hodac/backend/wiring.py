@@ -9,15 +9,15 @@ CELL = "integrator1"
 # Wiring of the drawn block that the sign-off extraction puts on these nets
 # (docs/integrator1.md, Simulation), added to the schematic for schematic runs.
 NETS = {"OUTP": "output_wiring", "OUTN": "output_wiring", "XP": "summing_wiring", "XN": "summing_wiring"}
+# the folding nodes lie inside the OTA
+INNER = ("ota", {"FN": "folding_wiring", "FP": "folding_wiring"})
 
 
 class WiringError(ValueError):
     pass
 
 
-def wired_text(netlist, params, cell=CELL):
-    """The schematic netlist with the extracted wiring of each listed net of the cell to ground."""
-    lines = netlist.splitlines()
+def add_to_cell(lines, cell, nets, params):
     start = next((index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
     if start is None:
         raise WiringError(f"the netlist has no .subckt {cell}")
@@ -25,12 +25,18 @@ def wired_text(netlist, params, cell=CELL):
     if end is None:
         raise WiringError(f"subcircuit {cell} has no .ends")
     body = " ".join(lines[start:end])
-    missing = [net for net in NETS if not re.search(rf"(?<![\w.]){net}(?![\w.])", body)]
+    missing = [net for net in nets if not re.search(rf"(?<![\w.]){net}(?![\w.])", body)]
     if missing:
         raise WiringError(f"subcircuit {cell} has no net {', '.join(missing)}")
-    added = [f"C_WIRE_{net} {net} VSS {params[key]:g}" for net, key in NETS.items()]
-    return "\n".join([f"* schematic of {cell} with the extracted wiring, written by hodac.backend.wiring",
-                      *lines[:end], "* EXTRACTED WIRING", *added, *lines[end:]]) + "\n"
+    added = [f"C_WIRE_{net} {net} VSS {params[key]:g}" for net, key in nets.items()]
+    return lines[:end] + ["* EXTRACTED WIRING", *added] + lines[end:]
+
+
+def wired_text(netlist, params, cell=CELL):
+    """The schematic netlist with the extracted wiring of each listed net to ground."""
+    lines = add_to_cell(netlist.splitlines(), cell, NETS, params)
+    lines = add_to_cell(lines, INNER[0], INNER[1], params)
+    return "\n".join([f"* schematic of {cell} with the extracted wiring, written by hodac.backend.wiring", *lines]) + "\n"
 
 
 def main(argv=None):
@@ -42,7 +48,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         params, _ = load_params(args.params)
-        missing = sorted({key for key in NETS.values() if key not in params})
+        missing = sorted({key for key in [*NETS.values(), *INNER[1].values()] if key not in params})
         if missing:
             raise WiringError(f"{args.params}: load.{missing[0]}: missing")
         text = wired_text(Path(args.netlist).read_text(), params)
