@@ -63,8 +63,10 @@ $(BLOCK)/integrator1_wired.spice: $(BLOCK)/integrator1.spice $(DESIGN)/params.to
 # LAYOUT
 layout: $(BLOCK)/integrator1.gds
 
+# Magic exits 0 after a script error, so the old GDS goes first and test -s
+# catches a layout that stopped
 $(BLOCK)/integrator1.gds: $(BLOCK)/params.tcl $(LAYOUT_SCRIPTS) | kit
-	rm -rf $(BLOCK)/layout && mkdir -p $(BLOCK)/layout
+	rm -rf $(BLOCK)/layout $@ && mkdir -p $(BLOCK)/layout
 	cd $(BLOCK)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(abspath $(DESIGN)/layout.tcl) </dev/null
 	test -s $@

@@ -1,6 +1,6 @@
+# Magic runs in BUILD/layout, and BUILD holds params.tcl and the GDS
 set design_dir [file dirname [file normalize [info script]]]
-set project_root [file dirname [file dirname $design_dir]]
-source $project_root/build/integrator1/params.tcl
+source [file join [pwd] .. params.tcl]
 foreach part {base array dac switch ota} {
     source $design_dir/layout_$part.tcl
 }

@@ -1,18 +1,34 @@
 # CAPACITOR ARRAY
 # Columns from left to right, with a dummy column on each side.  Each side
-# has its sampling column between its two integrating columns, so Cs and
-# Ci of one side share a centroid, and the N half mirrors the P half.  The
-# two sides meet only once, which keeps the summing nodes apart.
-set array_columns {VSS XP TP XP XN TN XN VSS}
+# has its sampling column in the middle of its integrating columns, half of
+# them on either hand, so Cs and Ci of one side share a centroid, and the N
+# half mirrors the P half.  The two sides meet only once, which keeps the
+# summing nodes apart.  With Ci = 2 Cs the columns are
+# VSS XP TP XP XN TN XN VSS.
+proc integrating_columns {} {
+    global p_sampling_units p_integrating_units
+    set rows [expr {int($p_sampling_units)}]
+    set units $p_integrating_units
+    set columns [expr {$units / double($rows)}]
+    if {$columns != int($columns) || int($columns) % 2 != 0 || $columns < 2} {
+        error "capacitor array: integrating units ($units) must be an even multiple of the sampling units ($rows), such as [expr {2 * $rows}] or [expr {4 * $rows}]"
+    }
+    expr {int($columns)}
+}
+
+proc array_column_nets {} {
+    set half [expr {[integrating_columns] / 2}]
+    set p_side [concat [lrepeat $half XP] TP [lrepeat $half XP]]
+    set n_side [concat [lrepeat $half XN] TN [lrepeat $half XN]]
+    concat VSS $p_side $n_side VSS
+}
+
+set array_columns [array_column_nets]
 set array_bottom_net [dict create XP OUTP XN OUTN TP BP TN BN]
 
 proc array_geometry {} {
-    global p_unit_w p_unit_l p_sampling_units p_integrating_units
+    global p_unit_w p_unit_l p_sampling_units
     set rows [expr {int($p_sampling_units)}]
-    set ci_columns [expr {int($p_integrating_units) / $rows}]
-    if {$ci_columns * $rows != int($p_integrating_units) || $ci_columns != 2} {
-        error "capacitor array: integrating units must be twice the sampling units"
-    }
     set plate_w [expr {$p_unit_w + 1.2}]
     set plate_h [expr {$p_unit_l + 1.2}]
     # Rows stand 0.7 um apart so that each bottom plate via4 fits in a gap,

@@ -195,6 +195,8 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 
 The capacitor array has 8 columns of 9 units, `VSS XP TP XP | XN TN XN VSS` from left to right. On each side Cs and Ci share a centroid, and the N half mirrors the P half. The outer columns and the bottom row are dummies with both plates on VSS. Each unit of the top row has both plates on its column's net and carries the column's top plate down to metal5, so it is a shorted dummy that adds its plate parasitic to that node. LVS drops every shorted dummy. Each sampling unit's bottom plate runs on its own metal4 track to its slice. The two sides meet in one place only, which holds the XP-XN coupling to 5.1 fF.
 
+The array script draws Ci = k Cs for any even k, with k integrating columns a side split evenly around the sampling column. At k = 4 the columns are `VSS XP XP TP XP XP | XN XN TN XN XN VSS` and the array is 65.7 um wide, so the block keeps its 81.27 um width, which the OTA sets. Any other ratio stops the layout with an error that names it.
+
 The OTA's input pair is interdigitated (A B B A, three fingers a unit), and the matched pairs and mirrors sit side by side. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows, and the top-plate switches have their own ring. The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses. The extracted netlist of the sign-off run gives 54 fF on XP and 56 fF on XN, 18 fF on each top-plate node, and under 0.5 fF from every clock line to a summing node but one: PH1 couples 3.15 fF to XP and nothing to XN, where a PH1 stub runs beside the VIP drop inside the OTA. In phase 1 XP is held by Ci alone, so the charge that the rising PH1 puts on it is taken back by the falling edge, and the output returns to its value by the end of the phase. It is still an asymmetry that the next layout should remove.
 
 The generators needed some care:
