@@ -17,7 +17,7 @@ FIXTURES = ROOT / "tests" / "fixtures" / "otabench"
 PARAMS = ROOT / "design" / "integrator1" / "params.toml"
 
 # docs/integrator1.md, schematic with the extracted wiring at tt, and the tt row of make char
-DOCUMENTED = {"crossover2_hz": 109e6, "margin2_deg": 75.9, "crossover1_hz": 246e6, "margin1_deg": 42.5}
+DOCUMENTED = {"crossover2_hz": 107.5e6, "margin2_deg": 73.0, "crossover1_hz": 234e6, "margin1_deg": 39.2}
 GM1 = 0.86e-3  # S
 A0 = 55.7  # dB
 

@@ -33,6 +33,7 @@ class Condition:
     process: str
     vdd: float
     temperature: float
+    capacitor: float = 1.0  # cap_cmim area capacitance against typical
 
 
 @dataclass(frozen=True)
@@ -48,10 +49,11 @@ class Design:
     load: dict
     operating: dict
     cmfb_sides: tuple = ()  # um: sense w and l, switched w and l
+    capacitor: float = 1.0  # cap_cmim corner, set for each condition
 
     @property
     def unit(self):
-        return cap_cmim(self.unit_w, self.unit_l)
+        return self.capacitor * cap_cmim(self.unit_w, self.unit_l)
 
     @property
     def cs(self):
@@ -249,7 +251,7 @@ def folding_capacitance(point, design):
 def output_capacitance(point, design, phase):
     d = point.devices
     own = d["pcas"].cdd_total + d["ncas"].cdd_total + design.load["output_wiring"] + design.load["wiring"]
-    cmfb = design.sense + (design.switched if phase == 2 else 0.0)
+    cmfb = design.capacitor * (design.sense + (design.switched if phase == 2 else 0.0))
     external = design.load["next_stage"] + design.load["adder"] if phase == 2 else 0.0
     return own + cmfb + external
 
@@ -344,6 +346,7 @@ class Prediction:
 
 
 def predict_at(design, lookup, condition, gain_condition, osr, band_hz, nodes=None, halved=True):
+    design = replace(design, capacitor=condition.capacitor)
     point = operating_point(design, lookup, condition, nodes)
     gain_point = point if gain_condition == condition else operating_point(design, lookup, gain_condition, nodes)
     dc_gain, _, miller = gain(gain_point)

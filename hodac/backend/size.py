@@ -12,6 +12,8 @@ from hodac.backend import ota
 from hodac.backend.ota import Condition, Design, ModelError
 
 SIGNOFF = Path("signoff/integrator1.toml")
+# cap_cmim area capacitance of the kit's cornerCAP.lib against typical
+CAPACITOR_CORNERS = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 FINGER = 5.0  # um, widest finger that the OTA's router places
 GRID = 0.1  # um, width step
 
@@ -22,6 +24,10 @@ GRID = 0.1  # um, width step
 # between VDD and the output's upper end.
 GM_ID = {"tail": 12.0, "tailc": 11.5, "psrc": 12.0, "nsink": 12.0, "pcas": 14.0, "ncas": 14.0}
 LENGTH = {"tail": 4.0, "tailc": 1.0, "psrc": 1.0, "nsink": 4.0, "bnc_foot": 2.0, "bpc_foot": 1.0}
+# Folded-branch current over the pair's. A ratio of 1.25 was tried so that a
+# fully steered pair leaves the pmos cascode conducting, and the settle time on
+# the schematic at ss stayed 23.4 ns, so the ratio stays at 1 (docs/sizing.md).
+FOLDED_RATIO = 1.0
 # Node voltages the bias stacks are sized for at tt: the sink drains and the drop across the pmos sources
 SINK_DRAIN = 0.25
 SOURCE_DROP = 0.25
@@ -48,7 +54,7 @@ OUTPUT_SWING = 0.075  # V each side, the 0.3 V differential step
 DYNAMIC_CURRENT = 10e-6
 SNDR_MARGIN_DB = 3.0
 # the cold end of the specification range at the low supply, where the input pair's VGS is largest
-COLD = Condition("ss_cold", "ss", 1.08, -20.0)
+COLD = Condition("ss_cold", "ss", 1.08, -20.0, CAPACITOR_CORNERS["wcs"])
 
 
 class SizingError(ValueError):
@@ -76,7 +82,11 @@ def read_limits(path=SIGNOFF):
         for include in [includes] if isinstance(includes, str) else includes:
             read(Path(include))
         for corner in document.get("corner", []):
-            corners.append(Condition(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"])))
+            capacitor = corner.get("cap", "typ")
+            if capacitor not in CAPACITOR_CORNERS:
+                raise SizingError(f"{part}: corner {corner['name']}: unknown capacitor corner {capacitor!r}")
+            corners.append(Condition(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]),
+                                     CAPACITOR_CORNERS[capacitor]))
         for row in document.get("spec", []):
             if not row.get("stretch"):
                 rows[row["name"]] = row
@@ -181,7 +191,9 @@ def build(choice, points, capacitors, base, lookup, condition):
     """A Design of the choice: core widths from the densities, the bias network from the mirrors."""
     ibias = base["operating"]["ibias"]
     pair = choice.pair_current
-    currents = {"in": pair, "tail": pair, "tailc": pair, "psrc": 2 * pair, "pcas": pair, "ncas": pair, "nsink": pair}
+    folded = FOLDED_RATIO * pair
+    currents = {"in": pair, "tail": pair, "tailc": pair, "psrc": pair + folded, "pcas": folded, "ncas": folded,
+                "nsink": folded}
     lengths = {"in": choice.pair_length, "pcas": choice.pcas_length, "ncas": choice.ncas_length, **LENGTH}
     devices = {name: device(currents[name] / points[name].id_w, lengths[name]) for name in currents}
     ratio = {name: ibias / currents[name] for name in currents}
@@ -196,11 +208,17 @@ def build(choice, points, capacitors, base, lookup, condition):
     for name, sizes in base["devices"].items():
         devices.setdefault(name, dict(sizes))
     unit = ota.cap_cmim(choice.unit_side, choice.unit_side)
+    sides = capacitors["cmfb_sides"]
+    if "case" in capacitors:
+        from hodac.backend import coefficient
+
+        gate = points["tailc"].cgg_total * devices["tailc"]["w"] / ota.WIDTH
+        sense, switched = coefficient.cmfb_sides(capacitors["case"], gate)
+        sides = (sense, sense, switched, switched)
     return Design(devices=devices, unit_w=choice.unit_side, unit_l=choice.unit_side,
                   sampling_units=ota.SAMPLING_UNITS, integrating_units=choice.integrating_units,
-                  sense=capacitors["sense"], switched=capacitors["switched"],
-                  load=dict(base["load"]), operating=dict(base["operating"]),
-                  cmfb_sides=capacitors["cmfb_sides"]), unit
+                  sense=ota.cap_cmim(sides[0], sides[1]), switched=ota.cap_cmim(sides[2], sides[3]),
+                  load=dict(base["load"]), operating=dict(base["operating"]), cmfb_sides=sides), unit
 
 
 # CHECKS
@@ -254,7 +272,7 @@ def conditions(corners):
 
 def gain_condition(condition, targets):
     return Condition(f"{condition.name}_{targets.loop_gain_vdd:g}v", condition.process, targets.loop_gain_vdd,
-                     condition.temperature)
+                     condition.temperature, condition.capacitor)
 
 
 def predict(design, lookup, corners, targets, context, solve=True, halved=True):
@@ -468,10 +486,16 @@ def load_tables(folder):
 
 def report_text(case_path, sizing, chosen, verified, targets, corners, lookup, log, seconds):
     design = chosen.design
+    sides = sorted({sizing.unit_side_um, *[side for side in UNIT_SIDES if side > sizing.unit_side_um]})
     lines = [f"<!-- generated by hodac size from {case_path} -->", "", "# Sizing of integrator1", "",
              f"Chosen for the least supply current that the model predicts to meet every row: {chosen.choice.label()}.", ""]
     lines += ["## Capacitors", "", "| item | value |", "| --- | --- |"]
-    lines += [f"| {label} | {value} |" for label, value in sizing.rows()]
+    lines += [f"| {label} | {value} |" for label, value in sizing.rows() if not label.startswith("CMFB")]
+    sense_w, _, switched_w, _ = design.cmfb_sides
+    lines += [f"| unit side of the sizing | {design.unit_w:g} um, {design.unit * 1e15:.2f} fF, the least current "
+              f"among the sides {', '.join(f'{side:g}' for side in sides)} um |",
+              f"| CMFB sense, switched | {sense_w:g} um ({design.sense * 1e15:.1f} fF), {switched_w:g} um "
+              f"({design.switched * 1e15:.1f} fF), the sense capacitor at the gate capacitance of tailc |"]
     lines += ["", "## Targets", "", "| row | target of the sizing |", "| --- | --- |",
               f"| loop gain at {targets.loop_gain_vdd:g} V | at least {targets.loop_gain_db:g} dB |",
               f"| settle time | at most {targets.settle_ns:g} ns |",
@@ -517,9 +541,8 @@ def run_size(args):
     sizing = coefficient.size_capacitors(case)
     lookup = load_tables(args.tables)
     capacitors = {"unit_side": sizing.unit_side_um, "integrating_units": (sizing.integrating_units,),
-                  "sense": sizing.cmfb_sense_f, "switched": sizing.cmfb_switched_f,
                   "cmfb_sides": (sizing.cmfb_sense_side_um, sizing.cmfb_sense_side_um,
-                                 sizing.cmfb_switched_side_um, sizing.cmfb_switched_side_um)}
+                                 sizing.cmfb_switched_side_um, sizing.cmfb_switched_side_um), "case": case}
     context, base = context_of(case, sizing), base_of(case, sizing)
     log = []
     chosen, verified = search(lookup, capacitors, base, corners, targets, context, log)

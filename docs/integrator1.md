@@ -39,7 +39,7 @@ The coefficient row sets the smallest unit, and the loop gain (Sizing history be
 
     sigma^2 = (1 %)^2 * (1/As + 1/Ai) = (1 %)^2 * (1/112 + 1/224)
 
-with the areas in um^2, which gives sigma = 0.116 % and a predicted 3 sigma of 0.35 %. The target is 0.42 %, below the 0.5 % limit, because a standard deviation from 40 samples exceeds the true one about half the time (DR-7). A 3.3 um unit would meet it exactly.
+with the areas in um^2, which gives sigma = 0.116 % and a predicted 3 sigma of 0.35 %. The target is 0.42 %, below the 0.5 % limit, because a standard deviation from 40 samples exceeds the true one about half the time (DR-7). A 3.35 um unit, the least on the 0.05 um grid, meets it (`hodac size`, docs/sizing.md).
 
 Sampling noise with both phases counted is 4kT/(OSR * Cs) differential in band (second review, case 2), 3.0e-9 V^2 or 55 uV rms at 300 K. The full scale is +-0.4 V differential, and a tone at -3 dBFS has 0.04 V^2, so the kT/C limit on SNR is 71.3 dB. The OTA noise takes a few dB of that, so the 60 dB row has room and the 66 dB stretch row has little.
 
@@ -117,15 +117,16 @@ Each cell gives the phase margin, the unity-gain frequency and the gain margin.
 
 Phase 1 is the weak phase. There the feedback factor is about 0.77 against 0.5 in phase 2 and the next-stage load is gone, so the crossover is about twice as high and meets the folding-node pole. The hand sizing reads 40.1 degrees there at tt on the extracted netlist, so the phase-1 row stands in `signoff/pending` until a sizing meets it.
 
-The schematic lacks the wiring that the extraction puts on the outputs (93.8 fF and 103.0 fF) and the summing nodes (53.6 fF and 55.8 fF), and that wiring steadies phase 1. `make netlists` therefore also writes `build/integrator1/integrator1_wired.spice`, the schematic with 98 fF on each output and 55 fF on each summing node (`output_wiring` and `summing_wiring` of `[load]`), for schematic runs of the benches. The stability bench on each netlist, with the sign-off corner's models, temperature and supply:
+The schematic lacks the wiring that the extraction puts on the outputs (93.8 fF and 103.0 fF), the summing nodes (53.6 fF and 55.8 fF) and the folding nodes (52.2 fF and 48.7 fF), and the output wiring steadies phase 1. `make netlists` therefore also writes `build/integrator1/integrator1_wired.spice`, the schematic with 98 fF on each output, 55 fF on each summing node and 50 fF on each folding node (`output_wiring`, `summing_wiring` and `folding_wiring` of `[load]`), for schematic runs of the benches. The stability bench on each netlist, with the sign-off corner's models, temperature and supply:
 
 | netlist | tt, phase 2 | tt, phase 1 | ff, phase 2 | ff, phase 1 |
 | --- | --- | --- | --- | --- |
 | schematic | 73.2 deg, 150 MHz | 17.7 deg, 422 MHz | 64.2 deg, 179 MHz | 11.2 deg, 510 MHz |
-| schematic with the extracted wiring | 75.9 deg, 109 MHz | 42.5 deg, 246 MHz | 69.5 deg, 132 MHz | 37.7 deg, 295 MHz |
+| schematic with the output and summing wiring | 75.9 deg, 109 MHz | 42.5 deg, 246 MHz | 69.5 deg, 132 MHz | 37.7 deg, 295 MHz |
+| schematic with the folding wiring as well | 73.0 deg, 107 MHz | 39.2 deg, 234 MHz | | |
 | extracted (sign-off run) | 75.6 deg, 103 MHz | 40.1 deg, 231 MHz | | |
 
-The schematic runs are `python -m hodac.backend.stability --netlist NETLIST --header HEADER` with the sign-off header of each corner. With the wiring the schematic lies within 2.4 degrees of the extracted block in phase 1, where without it the schematic nearly oscillates.
+The schematic runs are `python -m hodac.backend.stability --netlist NETLIST --header HEADER` with the sign-off header of each corner. With the output and summing wiring the schematic lies within 2.4 degrees of the extracted block in phase 1, where without it the schematic nearly oscillates, and with the folding wiring as well within 2.6 degrees in both phases (`python -m hodac.backend.otabench design/integrator1/params.toml --corner tt`).
 
 The phase-1 figure was compared once with the ringing of the settling bench's own waveform. The sign-off settling deck at ff (1.32 V, -20 C) was run on the extracted netlist with its differential output written out, and `python -m hodac.backend.ringing vod.txt 400.5` fits the ringing from 0.5 ns to 10 ns after the PH1 edge at 400.5 ns as a damped sinusoid (zeta 0.329, 330 MHz, 0.03 mV rms residual on a 24 mV envelope). The two-pole loop with those closed-loop poles has a phase margin of 36.25 degrees, against 35.54 degrees from the stability bench at the same corner and supply, 0.71 degrees apart. At tt the fit gives 42.50 degrees against 40.14 degrees. Other fit windows move the fitted figure by under 0.7 degrees. The crossovers differ more (314 MHz against 275 MHz at ff), because the real loop has more than two poles, while the closed-loop peaks of the bench's own loop and of the fit lie within 2 % (316 MHz and 309 MHz).
 

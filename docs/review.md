@@ -12,8 +12,8 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). `make crossings` runs current and settling at tt with the column common mode 0.1 V either side of nominal (settling 8.04 ns and 9.95 ns against 9.21 ns, `docs/crossings.md`). The loopgain and stability benches hold the OTA inputs at VCMI and do not take the offset yet, and the offset is run at tt only |
 | DR-5 | sndr runs at three corners, budgeted for one | not built yet (sndr bench) |
 | DR-6 | Wideband trnoise triples the sndr time, and trnoise does not repeat | not built yet (sndr bench) |
-| DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | not built yet (`hodac size`) |
-| DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. The input-pair fault and the predicted pair are not built yet (`hodac:fault:input_pair`) |
+| DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | `hodac/backend/coefficient.py` sizes the unit for a predicted 3 sigma of at most 0.42 %, 3.35 um and 0.415 % for the column case, and `tests/test_coefficient.py` holds one grid step less (3.30 um, 0.421 %) to fail. The coefficient bench is not built yet |
+| DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. `hodac size` predicts the settle time with the input pair W halved (`docs/sizing.md`). The input-pair fault is not built yet (`hodac:fault:input_pair`) |
 | DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
 | DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout (settling 15.67 ns on a step 14.3 mV short of 0.3 V, `docs/crossings.md`). The schematic crossing run before layout belongs to the tool's sizing |
 
@@ -29,3 +29,15 @@ These cases were found by reading the plan. Where the part a case concerns is no
 | 4 | The quantiser decision instant is undefined, and a zero-delay XSPICE model hides it | yes | A timing diagram gives the sampling edge of each integrator, the adder and the quantiser, and the time at which D is valid before PH2. The coefficients follow from it, and the XSPICE quantiser and DWA get realistic delays (`integrator1:spec:sndr`, `hodac:cell:sar_quantizer`). |
 
 The thesis keeps only the noise of the sampling operation in equation (10) and assumes the rest is negligible (Section 3.2.1). Case 2 disputes that assumption for the switches of phase 2.
+
+## Third review
+
+The review of the release 0.2 plan (the back end's device tables, sizing, emission, SNDR bench, coefficient and faults). Where the part a case concerns is not built yet, it says so.
+
+| id | finding | shown by |
+| --- | --- | --- |
+| TR-1 | The OTA noise of the SNDR bench was sized from its in-band figure and its static case compared the source with its own figure | not built yet (sndr bench). `hodac size` already predicts the sampled share, the phase-2 thermal noise integrated over the closed-loop bandwidth, folded by 1/OSR and referred by 1/a1^2 (`docs/sizing.md`) |
+| TR-2 | The layout array draws only Ci = 2 Cs while the sizing set Ci from the realised coefficient | `hodac/backend/coefficient.py` rounds a1 down to a ratio the array draws (1/2 or 1/4), re-realises g2 and the feed-forward coefficients and checks the codes and the OL of the scaled loop (`tests/test_coefficient.py`, with a case whose bound of 0.40 rounds to 0.25 and 28 units); `layout_array.tcl` draws k = 2 and 4 columns a side and `tests/test_layout_array.py` builds both and counts the units on Magic's extraction; DRC and LVS of k = 4 were clean in one `signoff run --only drc,lvs` of a temporary configuration (not kept) |
+| TR-3 | The sizing checked settling in phase 2 only, and the hand design rang in phase 1 | the OTA model carries the folding-node pole and the pmos cascode's zero in both phases, and `hodac size` holds the phase-1 margin at 45 deg at every corner; `test_longer_pmos_cascodes_are_refused_for_their_phase_1_margin` refuses the hand design's 1.5 um cascode variant; the settling bench on the tool's schematic at ff shows a quiet hold phase (`docs/sizing.md`) |
+| TR-4 | A 256-point short form of the SNDR bench is not coherent | not built yet (sndr bench) |
+| TR-5 | The three-corner SNDR run cannot end in the session that builds its bench | not built yet (sndr bench) |
