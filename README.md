@@ -21,6 +21,8 @@ The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR 
 
 The block is built from source with `make build`: `make netlists` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml` and netlists the schematics with xschem in batch, and `make layout` runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners. `make crossings` runs the sign-off benches at the four crossings of the supply and temperature ranges and with the column common mode 0.1 V off nominal (`signoff/integrator1-crossings.toml`), outside CI, and writes `docs/crossings.md`; it takes about 30 minutes on 8 cores. `make tables` (part of `make build`) runs `.venv/bin/hodac characterise`, which writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -20 C, 27 C and 85 C to `build/devices/` in 20 to 30 s on 8 cores (`docs/devices.md`). `hodac.backend.devices` looks figures up in them.
 
+`.venv/bin/hodac size cases/column.toml` sizes integrator1's OTA, CMFB and capacitors from the device tables for the case's `[target]`, `[operating]` and `[load]` tables and the rows of `signoff/integrator1.toml`, and writes `params.toml`, `sizing.md` and `sizing.csv` to `build/size/CASE/` (or `--out`) in about a minute. `.venv/bin/hodac predict PARAMS` prints the same model's predictions for any params file. `python -m hodac.backend.otabench PARAMS --corner tt` runs the stability bench and an open-loop noise run on the schematic of a params file (`docs/sizing.md`).
+
 matplotlib draws `power.png`, spicelib reads ngspice's raw files of the device tables and pandas holds the tables. ngspice runs as a subprocess.
 
 ## Sign-off
@@ -57,6 +59,7 @@ Quantities are strings with SI prefixes, for example `"50 fF"` or `"312.5 kHz"`.
 - `docs/power-model.md`: the capacitor bounds of Step 2 and the power model of Step 3, with their derivations.
 - `docs/hinf-study.md`: the study behind the infinity norms in `cases/hrlb.toml` (made by `docs/hinf_study.py`).
 - `docs/crossings.md`: integrator1 at the crossings of the specification ranges (made by `make crossings`).
+- `docs/sizing.md`: the tool's sizing of integrator1, its model and its predictions against the schematic and against the hand sizing's sign-off.
 - `docs/devices.md`: the device tables of sg13_lv_nmos and sg13_lv_pmos, their lookup, plots and checks (plots made by `docs/devices_plots.py`).
 - `docs/integrator1.md`: the first cut of integrator1, its hand sizing and its results.
 - `docs/review.md`: the design-review findings and the test that covers each.

@@ -12,7 +12,7 @@ The gm/ID back end sizes integrator1 from tables of the two 1.2 V core devices o
 | \|VSB\| | 0, 0.2 and 0.4 V |
 | \|VGS\|, \|VDS\| | 0 to 1.2 V in 25 mV |
 
-Each point holds the figures that the PSP 103 model reports at its operating point: ID, gm, gds, gmb, the intrinsic capacitances cgg, cgd, cdg, cdd and css, the gate overlaps cgsol and cgdol, the source and drain junctions cjs and cjd, VTH, VDSAT, the thermal drain-current noise density sid and the flicker density sfl at 1 Hz. PSP gives the pmos figures as magnitudes, so the two devices share one sign convention. Note that PSP's cgg is the intrinsic gate capacitance alone. The overlaps are not in it, and they are most of the gate capacitance of a short device (at L = 0.13 um and VGS = 0.55 V, cgg is 1.69 fF of the 7.85 fF that the AC gate current gives). The lookup adds ID/W, gm/ID, gm/gds, the capacitances of the table below and fT.
+Each point holds the figures that the PSP 103 model reports at its operating point: ID, gm, gds, gmb, the intrinsic capacitances cgg, cgd, cdg, cdd, css and cds (drain charge per source volt, which puts a right-half-plane zero in a cascode, `docs/sizing.md`), the gate overlaps cgsol and cgdol, the source and drain junctions cjs and cjd, VTH, VDSAT, the thermal drain-current noise density sid and the flicker density sfl at 1 Hz. PSP gives the pmos figures as magnitudes, so the two devices share one sign convention. Note that PSP's cgg is the intrinsic gate capacitance alone. The overlaps are not in it, and they are most of the gate capacitance of a short device (at L = 0.13 um and VGS = 0.55 V, cgg is 1.69 fF of the 7.85 fF that the AC gate current gives). The lookup adds ID/W, gm/ID, gm/gds, the capacitances of the table below and fT.
 
 | figure | holds | the sizing takes it for |
 | --- | --- | --- |

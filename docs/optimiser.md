@@ -48,6 +48,10 @@ An `[[ntf]]` row whose overload search finds no OL drops each of its points, and
 
 Step 2 sizes Cs1 for each combination that Step 1 keeps, as the largest of the kT/C bound with both clock phases counted, the DAC-matching bound with first-order DWA, the smallest capacitor and M times the smallest DAC unit. `docs/power-model.md` derives the bounds and gives the figures of both cases. The single-phase figure of the thesis's equation (10) is printed beside the kT/C bound. `hodac optimise CASE --step 2` writes them with the binding bound, Cu, Cs1 and Cs,i to `step2.csv`.
 
+## Tables for the back end
+
+A case may also hold three tables that the optimiser does not read and `hodac size` needs (`docs/sizing.md`): `[target]` names the point to size (topology, order, bits and OSR, which must lie in the sweep; fs is 2 x bandwidth x OSR), `[operating]` the common modes, references and bias current of the block (REFP - REFN must equal the reference and be centred on VCM), and `[load]` the phase-2 load and the wiring of the drawn block. `cases/column.toml` holds those of integrator1.
+
 ## Step 3, power and the choice
 
 Step 3 gives every point of Step 2 a power budget (static OTA power, dynamic power, quantiser and DWA, derived in `docs/power-model.md`) and chooses the least total, overall and for each topology. Of equal totals the first point in sweep order wins, and a sweep with nothing left to choose from is an error. `hodac optimise CASE` (all three steps, the default) writes `step3.csv` (every point), `step3.md` (the breakdown of the choice, the choice of each topology, the comparison with a published point where the case gives one, and the full table) and `power.png` (total power against OSR for each (N, B), one panel per topology). In the plot the colour, dash and marker size give N and the marker gives B, so every (N, B) of a panel is drawn in its own style and coincident lines stay visible, the choice is starred in its panel, and the legend stands beside the panels.
