@@ -79,3 +79,51 @@ def test_design_wiring_is_the_extracted_figure():
 def test_ota_without_a_folding_node_fails():
     with pytest.raises(wiring.WiringError, match="subcircuit ota has no net FP"):
         wiring.wired_text(NETLIST.replace("XM2 FP", "XM2 FQ"), LOAD)
+
+
+# FROM AN EXTRACTION
+EXTRACTED = """* extracted
+Cw0 OUTP__a1 VSS 40e-15
+Cw1 OUTP__a2 IBIAS 20e-15
+Cw2 OUTN__b1 VSS 50e-15
+Cw3 OUTN__b1 OUTP__a2 10e-15
+Cw4 XP VSS 30e-15
+Cw5 XN__c VSS 34e-15
+Cw6 xota_fn__d VSS 20e-15
+Cw7 VSS xota_fp 22e-15
+Cw8 xota_fp__e xota_fn 1e-15
+R1 OUTP__a1 OUTP__a2 10
+"""
+
+
+def test_extracted_wiring_counts_the_coupling_twice():
+    figures = wiring.extracted(EXTRACTED)
+    plus, minus, coupling, load = figures["output_wiring"]
+    assert (round(plus * 1e15, 6), round(minus * 1e15, 6), round(coupling * 1e15, 6)) == (70, 60, 10)
+    assert round(load * 1e15, 6) == 75  # (70 + 60) / 2 + 10
+    assert round(figures["summing_wiring"][3] * 1e15, 6) == 32
+    assert round(figures["folding_wiring"][3] * 1e15, 6) == 23  # (21 + 23) / 2 + 1
+
+
+def test_extracted_wiring_in_either_node_order():
+    swapped = EXTRACTED.replace("Cw3 OUTN__b1 OUTP__a2", "Cw3 OUTP__a2 OUTN__b1")
+    assert wiring.extracted(swapped)["output_wiring"] == wiring.extracted(EXTRACTED)["output_wiring"]
+
+
+@pytest.mark.parametrize("text,message", [
+    (EXTRACTED.replace("Cw4 XP VSS 30e-15", "Cw4 XQ VSS 30e-15"), "no wiring on XP"),
+    (EXTRACTED.replace("50e-15", "fifty"), "line 4: cannot read a capacitor"),
+    ("* empty\nR1 a b 1\n", "holds no capacitor"),
+])
+def test_extraction_without_a_net_or_with_a_garbled_line_fails(text, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.extracted(text)
+
+
+def test_extraction_command_prints_the_load(tmp_path, capsys):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED)
+    assert wiring.main([str(netlist), "--extraction"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0].startswith("output_wiring = 7.5e-14  # OUTP 70.0 fF, OUTN 60.0 fF, 10.00 fF between")
+    assert wiring.main([str(tmp_path / "none.spice"), "--extraction"]) == 2

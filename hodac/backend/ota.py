@@ -127,6 +127,15 @@ class Lookup:
     def __init__(self, tables):
         self.tables = tables
         self.cached = lru_cache(maxsize=None)(self._point)
+        self.switches = {}
+
+    def off(self, kind, condition, length):
+        """Drain capacitance of an off finger with 0.3 V across it."""
+        key = (kind, condition.process, condition.temperature, length)
+        if key not in self.switches:
+            figures = self.tables.lookup(kind, condition.process, condition.temperature, length, 0.3, 0.0, vgs=0.0)
+            self.switches[key] = figures.cdd_total
+        return self.switches[key]
 
     def _point(self, kind, process, temperature, length, vds, vsb, id_w):
         return self.tables.lookup(kind, process, temperature, length, vds, vsb, id_w=id_w)
@@ -248,12 +257,31 @@ def folding_capacitance(point, design):
     return d["in"].cdd_total + d["psrc"].cdd_total + d["pcas"].css_total + design.load.get("folding_wiring", 0.0)
 
 
-def output_capacitance(point, design, phase):
+def switch_capacitance(lookup, design, condition, names):
+    """Drain capacitance of off switches, one of each named device, overlaps and junctions included."""
+    total = 0.0
+    for name in names:
+        device = design.devices[name]
+        kind = "nmos" if name.endswith("_n") else "pmos"
+        total += lookup.off(kind, condition, device["l"]) * device["w"] / WIDTH
+    return total
+
+
+# Switches on each node. Each output carries the gates to the next stage and the
+# adder and the CMFB gate, and in phase 2 the far side of the two load gates and
+# their reset gates. The summing node carries the top-plate gate, and in phase 2
+# the top plates' own node with its other side and the gate to VCMI.
+GATE = ("sw_top_n", "sw_top_p")
+OUTPUT_SWITCHES = {1: GATE * 2 + ("sw_cm_n", "sw_cm_p"), 2: GATE * 4 + ("sw_cm_n", "sw_cm_p")}
+SUMMING_SWITCHES = {1: GATE, 2: GATE * 3}
+
+
+def output_capacitance(point, design, phase, switches=0.0):
     d = point.devices
     own = d["pcas"].cdd_total + d["ncas"].cdd_total + design.load["output_wiring"] + design.load["wiring"]
     cmfb = design.capacitor * (design.sense + (design.switched if phase == 2 else 0.0))
     external = design.load["next_stage"] + design.load["adder"] if phase == 2 else 0.0
-    return own + cmfb + external
+    return own + cmfb + external + switches
 
 
 def switch_resistance(lookup, design, condition, name, node):
@@ -277,7 +305,7 @@ def sampling_path(lookup, design, condition):
     return top + 2 * parallel(to_refn, to_refp) / design.sampling_units
 
 
-def loop(point, design, phase, series=0.0):
+def loop(point, design, phase, series=0.0, lookup=None):
     """Feedback factor, load, crossover and phase margin of the differential loop in a clock phase.
 
     The folding node is a pole at (gm + gmb) / C of the pmos cascode, and the cascode's drain
@@ -287,19 +315,26 @@ def loop(point, design, phase, series=0.0):
     the resistance of its switches, which gives the loop some phase lead.
     """
     d = point.devices
-    fixed = design.load["summing_wiring"] + d["in"].cgg_total
+    output_switches = summing_switches = 0.0
+    if lookup is not None:
+        output_switches = switch_capacitance(lookup, design, point.condition, OUTPUT_SWITCHES[phase])
+        summing_switches = switch_capacitance(lookup, design, point.condition, SUMMING_SWITCHES[phase])
+    fixed = design.load["summing_wiring"] + d["in"].cgg_total + summing_switches
     sampling = design.cs if phase == 2 else 0.0
     beta = design.ci / (design.ci + fixed + sampling)
-    load = output_capacitance(point, design, phase) + design.ci * (1 - beta)
+    load = output_capacitance(point, design, phase, output_switches) + design.ci * (1 - beta)
     cascode = d["pcas"].gm + d["pcas"].gmb
-    folding_pole = cascode / folding_capacitance(point, design)
+    # the pair's current divides between the cascode and the folding node's own conductance
+    shunt = d["psrc"].gds + d["in"].gds
+    split = cascode / (cascode + shunt)
+    folding_pole = (cascode + shunt) / folding_capacitance(point, design)
     cascode_zero = cascode / abs(d["pcas"].cds)
     pair_zero = d["in"].gm / abs(d["in"].cdg_total)
 
     def response(omega):
         s = 1j * omega
         feedback = design.ci / (design.ci + fixed + (sampling / (1 + s * series * sampling) if sampling else 0.0))
-        return (feedback * d["in"].gm * (1 - s / pair_zero) * (1 - s / cascode_zero)
+        return (feedback * split * d["in"].gm * (1 - s / pair_zero) * (1 - s / cascode_zero)
                 / (s * load * (1 + s / folding_pole)))
 
     try:
@@ -308,7 +343,7 @@ def loop(point, design, phase, series=0.0):
         raise ModelError(f"the phase-{phase} loop has no unity crossing between 16 kHz and 160 GHz") from None
     margin = 180 + math.degrees(cmath_phase(response(crossover)))
     return {"beta": beta, "load": load, "crossover": crossover, "margin": margin, "folding_pole": folding_pole,
-            "cascode_zero": cascode_zero, "gbw": d["in"].gm / load}
+            "cascode_zero": cascode_zero, "gbw": split * d["in"].gm / load, "split": split}
 
 
 def cmath_phase(value):
@@ -352,7 +387,7 @@ def predict_at(design, lookup, condition, gain_condition, osr, band_hz, nodes=No
     dc_gain, _, miller = gain(gain_point)
     beta_dc = design.ci / (design.ci + design.cs + design.load["summing_wiring"] + input_capacitance(gain_point, miller))
     series = sampling_path(lookup, design, condition)
-    two, one = loop(point, design, 2, series), loop(point, design, 1)
+    two, one = loop(point, design, 2, series, lookup), loop(point, design, 1, lookup=lookup)
     settle, slew = settle_time(point, design, two)
     thermal, flicker, in_band = noise(point, design, osr, band_hz)
     sampled = thermal * point.devices["in"].gm / (4 * two["beta"] * two["load"]) / osr / design.coefficient ** 2
@@ -361,7 +396,7 @@ def predict_at(design, lookup, condition, gain_condition, osr, band_hz, nodes=No
         half = replace(design, devices={**design.devices, "in": {**design.devices["in"], "w": design.devices["in"]["w"] / 2}})
         held = {"sink": point.nodes["sink"], "source_drop": condition.vdd - point.nodes["folding"]}
         half_point = operating_point(half, lookup, condition, held)
-        half_settle, _ = settle_time(half_point, half, loop(half_point, half, 2, series))
+        half_settle, _ = settle_time(half_point, half, loop(half_point, half, 2, series, lookup))
     headroom = {name: point.vds[name][0] - point.devices[name].vdsat for name in point.vds}
     figures = {
         "a0_db": 20 * math.log10(dc_gain),
