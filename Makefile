@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system kit optimise test tables netlists layout build char signoff crossings clean
+.PHONY: install system kit optimise test tables emit netlists layout build char signoff crossings clean
 
 install: system $(BIN)/hodac
 
@@ -44,13 +44,19 @@ kit:
 $(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/backend/params.py
 	PYTHONPATH=. $(PYTHON) -m hodac.backend.params $< $@
 
+# VIEWS
+# The schematics, symbols and bench decks in design/integrator1 are written from
+# design/integrator1/templates and committed. The netlist never rewrites them, and
+# tests/test_emit.py fails when they differ from a fresh emission.
+emit: install
+	$(BIN)/hodac emit $(DESIGN)/params.toml
+
 # NETLISTS
 netlists: $(BLOCK)/integrator1.spice $(BLOCK)/integrator1_wired.spice
 
-$(BLOCK)/integrator1.spice: $(BLOCK)/params.tcl $(SCHEMATICS) | kit
+$(BLOCK)/integrator1.spice: $(SCHEMATICS) | kit
 	mkdir -p $(HOME)/.xschem $(BLOCK)
-	cd $(DESIGN) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'source $(abspath $(BLOCK)/params.tcl); set top_is_subckt 1' \
+	cd $(DESIGN) && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
 		-o $(abspath $(BLOCK)) -N integrator1.spice integrator1.sch
 	@grep -q '^.subckt integrator1 ' $@ || { echo "netlist has no integrator1 subcircuit"; exit 1; }
 	@! grep -n 'IS MISSING' $@

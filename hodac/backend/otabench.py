@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hodac.backend import wiring
-from hodac.backend.params import ParamsError, load_params, tcl_text
+from hodac.backend import emit, wiring
+from hodac.backend.params import ParamsError, load_params
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "integrator1"
@@ -90,7 +90,7 @@ def netlist(params_path, folder):
     """Netlist the integrator1 schematic at the sizes of a params file, and add its extracted wiring."""
     folder = Path(folder).resolve()
     try:
-        params, devices = load_params(params_path)
+        params, _ = load_params(params_path)
     except ParamsError as error:
         raise BenchError(str(error)) from None
     missing = sorted({key for key in wiring.NETS.values() if key not in params})
@@ -103,15 +103,18 @@ def netlist(params_path, folder):
         raise BenchError(f"{rcfile}: no such file")
 
     folder.mkdir(parents=True, exist_ok=True)
-    tcl = folder / "params.tcl"
-    tcl.write_text(tcl_text(params, devices, params_path))
+    views = folder / "views"
+    try:
+        emit.emit(params_path, views)
+    except emit.EmitError as error:
+        raise BenchError(str(error)) from None
     plain = folder / f"{CELL}.spice"
     plain.unlink(missing_ok=True)
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-               "--tcl", f"source {tcl}; set top_is_subckt 1", "-o", str(folder), "-N", plain.name, f"{CELL}.sch"]
+               "--tcl", "set top_is_subckt 1", "-o", str(folder), "-N", plain.name, f"{CELL}.sch"]
     try:
-        done = subprocess.run(command, cwd=DESIGN, env=environment(folder), stdin=subprocess.DEVNULL,
+        done = subprocess.run(command, cwd=views, env=environment(folder), stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"xschem did not finish in {TIME_LIMIT} s") from None

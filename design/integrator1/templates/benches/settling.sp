@@ -1,0 +1,90 @@
+* integrator1 settling of a 0.3 V differential output step
+
+* OPERATING POINT, LOAD AND DEVICE UNDER TEST
+.include $ROOT/design/integrator1/benches/common.inc
+
+.param tlong=100n                        $ extra length of the last phase 2
+.param tmax=20p
+
+* SEQUENCE
+* Cycle 0 moves the output with seven bits high and 0.1 V in, cycles 1 to 15
+* move it by nothing (four bits high) while the CMFB settles, and cycle 16 steps
+* it by +0.3 V (no bit high) in a phase 2 that is held high. The input of cycle
+* 16 follows from the capacitor ratio, so the step stays 0.3 V when Ci changes.
+.param step=0.3
+.param ncycles=16
+.param vid_pre=0.1
+.param vid_hold={(2*4-p_sampling_units)*(p_refp-p_refn)/p_sampling_units}
+.param vid_step={step*p_integrating_units/p_sampling_units-(p_refp-p_refn)}
+.param tfirst={tper+half/2}              $ code change, inside phase 1 of cycle 1
+.param tlast={ncycles*tper+half/2}       $ code change, inside phase 1 of cycle 16
+.param tin1={half+half/4}                $ input change, inside phase 2 of cycle 0
+.param tin2={(ncycles-1)*tper+half+half/4}
+.param tstep={ncycles*tper+half+tgap/2}  $ PH2 rising edge of the step
+.param tstop={tstep+half+tlong}
+.param tcm={ncycles*tper-tgap/2-tearly}  $ PH2E fall of cycle 15, where the next stage samples
+
+* INPUTS AND CODE
+VINP inp 0 pwl(0 {p_vcm+vid_pre/2} {tin1} {p_vcm+vid_pre/2} {tin1+tedge} {p_vcm+vid_hold/2}
++ {tin2} {p_vcm+vid_hold/2} {tin2+tedge} {p_vcm+vid_step/2})
+VINN inn 0 pwl(0 {p_vcm-vid_pre/2} {tin1} {p_vcm-vid_pre/2} {tin1+tedge} {p_vcm-vid_hold/2}
++ {tin2} {p_vcm-vid_hold/2} {tin2+tedge} {p_vcm-vid_step/2})
+VD0 d0 0 pwl(0 {vdd} {tlast} {vdd} {tlast+tedge} 0)
+VD1 d1 0 pwl(0 {vdd} {tlast} {vdd} {tlast+tedge} 0)
+VD2 d2 0 pwl(0 {vdd} {tlast} {vdd} {tlast+tedge} 0)
+VD3 d3 0 pwl(0 {vdd} {tlast} {vdd} {tlast+tedge} 0)
+VD4 d4 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tedge} 0)
+VD5 d5 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tedge} 0)
+VD6 d6 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+tedge} 0)
+
+* PHASES
+* Each phase is a train of 16 periodic pulses in series with one more pulse:
+* phase 1 of cycle 0, in which the operating point is found, or the long phase 2
+* of the step.
+VPH1 ph1 ph1x pulse(0 {vdd} {tper+tgap/2} {tedge} {tedge} {half-tgap-tedge} {tper} {ncycles})
+VPH1X ph1x 0 pulse({vdd} 0 {half-tgap/2} {tedge} {tedge} 1)
+VPH1E ph1e ph1ex pulse(0 {vdd} {tper+tgap/2} {tedge} {tedge} {half-tgap-tearly-tedge} {tper} {ncycles})
+VPH1EX ph1ex 0 pulse({vdd} 0 {half-tgap/2-tearly} {tedge} {tedge} 1)
+VPH2 ph2 ph2x pulse(0 {vdd} {half+tgap/2} {tedge} {tedge} {half-tgap-tedge} {tper} {ncycles})
+VPH2X ph2x 0 pulse(0 {vdd} {tstep} {tedge} {tedge} 1)
+VPH2E ph2e ph2ex pulse(0 {vdd} {half+tgap/2} {tedge} {tedge} {half-tgap-tearly-tedge} {tper} {ncycles})
+VPH2EX ph2ex 0 pulse(0 {vdd} {tstep} {tedge} {tedge} 1)
+BPH1B ph1b 0 v={vdd}-v(ph1)
+BPH1EB ph1eb 0 v={vdd}-v(ph1e)
+BPH2B ph2b 0 v={vdd}-v(ph2)
+BPH2EB ph2eb 0 v={vdd}-v(ph2e)
+
+* The 0.3 mV band is 1e-3 of the step, so the default reltol is too coarse.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7
+.tran 10p {tstop} 0 {tmax}
+.csparam tstep={tstep} tstop={tstop} tcm={tcm} vcmo_v={p_vcmo} step_target={step}
+
+* FIGURES
+.control
+run
+
+* OUTPUT COMMON MODE UNDER CLOCKING
+let voc = (v(outp) + v(outn)) / 2
+meas tran voc_clocked find voc at=$&tcm
+let ocm_clocked_mv = (voc_clocked - $&vcmo_v) * 1e3
+print ocm_clocked_mv
+
+* SETTLING
+let vod = v(outp) - v(outn)
+meas tran vod_before find vod at=$&tstep
+meas tran vod_final find vod at=$&tstop
+let step_v = vod_final - vod_before
+let error = abs(vod - vod_final)
+let band = 1e-3 * $&step_target
+meas tran tsettled when error=$&band cross=last
+let settle_ns = (tsettled - $&tstep) * 1e9
+print step_v
+* A step that misses 0.3 V by more than 5 % (15 mV) means the precondition failed (a
+* drifting or ringing hold phase), so no figure is printed and the row fails.
+if abs(step_v - $&step_target) <= 0.05 * $&step_target
+  print settle_ns
+else
+  echo "settling: the step is $&step_v V, not $&step_target V, so settle_ns is not given"
+end
+.endc
+.end
