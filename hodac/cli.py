@@ -7,7 +7,7 @@ from pathlib import Path
 try:
     from hodac import case as case_file
     from hodac import capacitors, modulator, optimise, power
-    from hodac.backend import characterise, coefficient, ota, params, size
+    from hodac.backend import characterise, coefficient, emit, ota, params, size
 except KeyboardInterrupt:
     print("hodac: interrupted", file=sys.stderr)
     sys.exit(130)
@@ -85,6 +85,8 @@ def main(argv=None):
     size.add_size_arguments(sizer)
     predictor = commands.add_parser("predict", help="the OTA model's predictions for a params file")
     size.add_predict_arguments(predictor)
+    emitter = commands.add_parser("emit", help="integrator1's schematics, symbols and bench decks from a params file")
+    emit.add_arguments(emitter)
     args = parser.parse_args(argv)
 
     try:
@@ -94,10 +96,13 @@ def main(argv=None):
             return size.run_size(args)
         if args.command == "predict":
             return size.run_predict(args)
+        if args.command == "emit":
+            return emit.run(args)
         return run_optimise(args)
     except (case_file.CaseError, optimise.EmptySolutionSpace, modulator.ModulatorError,
             capacitors.CapacitorError, power.PowerError, optimise.OutputError, size.SizingError,
-            ota.ModelError, params.ParamsError, characterise.DeviceError, coefficient.CoefficientError) as error:
+            ota.ModelError, params.ParamsError, characterise.DeviceError, coefficient.CoefficientError,
+            emit.EmitError) as error:
         print(f"hodac: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:
