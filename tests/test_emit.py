@@ -45,7 +45,8 @@ def occupied(tmp_path):
     """An output folder that already holds older views."""
     out = tmp_path / "out"
     shutil.copytree(DESIGN, out, ignore=shutil.ignore_patterns("templates", "layout*.tcl", "char"))
-    (out / "ota.sch").write_text("older view\n")
+    for view in emit.VIEWS:
+        (out / view).write_text(f"older {view}\n")
     return out
 
 
@@ -53,6 +54,16 @@ def occupied(tmp_path):
 def test_committed_views_match_a_fresh_emission(tmp_path):
     written = emit.emit(PARAMS, tmp_path)
     assert sorted(path.relative_to(tmp_path).as_posix() for path in written) == sorted(emit.VIEWS)
+    assert differing(tmp_path, DESIGN) == []
+
+
+def test_unchanged_views_are_left_alone(tmp_path):
+    emit.emit(PARAMS, tmp_path)
+    os.utime(tmp_path / "ota.sch", (0, 0))
+    (tmp_path / "dac_unit.sch").write_text("older view\n")
+    written = emit.emit(PARAMS, tmp_path)
+    assert written == [tmp_path / "dac_unit.sch"]
+    assert (tmp_path / "ota.sch").stat().st_mtime == 0
     assert differing(tmp_path, DESIGN) == []
 
 

@@ -255,6 +255,9 @@ def write_views(out, texts):
     try:
         for view, text in texts.items():
             target = out / view
+            # an unchanged view keeps its time stamp, so make does not netlist again
+            if target.is_file() and target.read_bytes() == text.encode():
+                continue
             target.parent.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.", suffix=".tmp")
             staged.append((Path(temporary), target))
@@ -283,7 +286,7 @@ def add_arguments(parser):
 
 def run(args):
     written = emit(args.params, args.out)
-    print(f"written: {len(written)} views from {args.params} to {args.out}")
+    print(f"written: {len(written)} of {len(VIEWS)} views from {args.params} to {args.out}, the others unchanged")
     return 0
 
 
