@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system kit optimise test tables emit netlists layout build char signoff crossings clean
+.PHONY: install system kit optimise test tables size emit netlists layout build char signoff crossings clean
 
 install: system $(BIN)/hodac
 
@@ -43,6 +43,13 @@ kit:
 # hodac.backend.params needs only the standard library, so the layout builds without the venv
 $(BLOCK)/params.tcl: $(DESIGN)/params.toml hodac/backend/params.py
 	PYTHONPATH=. $(PYTHON) -m hodac.backend.params $< $@
+
+# SIZING
+# design/integrator1/params.toml, sizing.md and sizing.csv are written by the
+# tool from the column case and committed; tests/test_size_gate.py fails when
+# they differ from a fresh sizing.
+size: install tables
+	$(BIN)/hodac size cases/column.toml --out $(DESIGN)
 
 # VIEWS
 # The schematics, symbols and bench decks in design/integrator1 are written from

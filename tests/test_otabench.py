@@ -14,7 +14,7 @@ from hodac.backend.otabench import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "otabench"
 FIXTURES = ROOT / "tests" / "fixtures" / "otabench"
-PARAMS = ROOT / "design" / "integrator1" / "params.toml"
+PARAMS = ROOT / "design" / "integrator1" / "first_cut.toml"
 
 # docs/integrator1.md, schematic with the extracted wiring at tt, and the tt row of make char
 DOCUMENTED = {"crossover2_hz": 107.5e6, "margin2_deg": 73.0, "crossover1_hz": 234e6, "margin1_deg": 39.2}

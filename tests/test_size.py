@@ -8,7 +8,7 @@ from hodac import cli
 from hodac.backend import ota, params, size
 
 ROOT = Path(__file__).resolve().parents[1]
-HAND = ROOT / "design" / "integrator1" / "params.toml"
+HAND = ROOT / "design" / "integrator1" / "first_cut.toml"
 TABLES = ROOT / "build" / "devices"
 TARGETS = size.Targets(loop_gain_db=46.5, loop_gain_vdd=1.2, settle_ns=17.6, current_ua=340.0, pm2_deg=45.0,
                        pm1_deg=45.0, sndr_db=63.0)
