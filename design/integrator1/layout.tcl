@@ -33,10 +33,66 @@ proc horizontal {layer y x0 x1} {
     paint_rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
+# Each top-plate switch sits over its sampling column, with its TOP node
+# over the strap
+set switch_rows_dict [switch_rows]
+set switch_y [expr {$array_top + 6.0}]
+lassign $switch_columns c0 c1 c2 c3
+set top_local [expr {($c1 + $c2) / 2.0}]
+set sum_local [expr {($c2 + $c3) / 2.0}]
+set vcmi_local [expr {($c0 + $c1) / 2.0}]
+set switch_p_x [expr {[lindex [unit_centre [lsearch $array_columns TP] 0] 0] - $top_local}]
+set switch_n_x [expr {[lindex [unit_centre [lsearch $array_columns TN] 0] 0] - $top_local}]
+set ota_y [expr {$switch_y + [dict get $switch_rows_dict well_top] + 2.5}]
+
+# Metal4 between the array and the OTA, as {net x half_width y0 y1}
+set below_ota {}
+set bar_xs [dict create XP {} XN {} OUTP {} OUTN {}]
+for {set column 1} {$column < [llength $array_columns] - 1} {incr column} {
+    set net [lindex $array_columns $column]
+    if {$net in {XP XN}} {
+        lassign [unit_centre $column 0] x
+        set out [dict get $array_bottom_net $net]
+        set track [integrating_track $column]
+        lappend below_ota [list $net $x 0.2 [expr {[bar_y $net] - 0.2}] [expr {[bar_y $net] + 0.2}]]
+        lappend below_ota [list $out $track 0.15 $array_top [expr {[bar_y $out] + 0.15}]]
+        dict lappend bar_xs $net $x
+        dict lappend bar_xs $out $track
+    }
+}
+foreach {net top switch_x} [list XP TP $switch_p_x XN TN $switch_n_x] {
+    set y [expr {$switch_y + [dict get $switch_rows_dict TOP]}]
+    lappend below_ota [list $top [expr {$switch_x + $top_local}] 0.2 [expr {$y - 0.2}] [expr {$y + 0.2}]]
+    set x [expr {$switch_x + $sum_local}]
+    set y [expr {$switch_y + [dict get $switch_rows_dict SUM]}]
+    lappend below_ota [list $net $x 0.15 [expr {[bar_y $net] - 0.15}] [expr {$y + 0.15}]]
+    dict lappend bar_xs $net $x
+}
+
+# Each port of the OTA drops on metal4 from its bar to the cell, so it
+# keeps 0.21 um from every metal4 wire that its span meets, of its own net
+# too because their vias may share a bar. Columns are given to the OTA in
+# its own coordinates.
+set drops [dict create]
+foreach {net pin} {XP VIP XN VIN OUTP VON OUTN VOP} {
+    set y0 [expr {[bar_y $net] - 0.15 - 0.21}]
+    set blocked {}
+    foreach wire $below_ota {
+        lassign $wire other_net x half w0 w1
+        if {$w0 < $ota_y && $w1 > $y0} {
+            set reach [expr {$half + 0.21 + 0.15}]
+            lappend blocked [list [expr {$x - $reach - $ota_x}] [expr {$x + $reach - $ota_x}]]
+        }
+    }
+    set xs [dict get $bar_xs $net]
+    set preferred [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - $ota_x}]
+    dict set drops $pin [list $preferred $blocked]
+}
+
 # OTA
 units microns
 drc off
-draw_ota
+draw_ota $drops
 units microns
 snap internal
 
@@ -75,21 +131,11 @@ set vss_x [expr {($vss0 + $vss1) / 2.0}]
 via_stack $vss_x [expr {$array_y - 0.75}] 2 5
 
 # TOP PLATE SWITCHES
-# Each side sits over its sampling column, with its TOP node over the strap
-set switch_rows_dict [switch_rows]
-set switch_y [expr {$array_top + 6.0}]
-lassign $switch_columns c0 c1 c2 c3
-set top_local [expr {($c1 + $c2) / 2.0}]
-set sum_local [expr {($c2 + $c3) / 2.0}]
-set vcmi_local [expr {($c0 + $c1) / 2.0}]
-set switch_p_x [expr {[lindex [unit_centre [lsearch $array_columns TP] 0] 0] - $top_local}]
-set switch_n_x [expr {[lindex [unit_centre [lsearch $array_columns TN] 0] 0] - $top_local}]
 place_cell top_switch XSWP $switch_p_x $switch_y
 place_cell top_switch XSWN $switch_n_x $switch_y
 
 # OTA PLACEMENT
 # The cell is moved once more if its origin is not its lower left corner
-set ota_y [expr {$switch_y + [dict get $switch_rows_dict well_top] + 2.5}]
 place_cell ota XOTA $ota_x $ota_y
 select cell XOTA
 lassign [box values] ox0 oy0 ox1 oy1

@@ -297,83 +297,204 @@ proc ota_wire_cap {inst} {
 
 # A stub is a vertical M4 wire from a terminal bar to its channel track or
 # rail. Stubs of one net may share a column, any other pair keeps one M4
-# pitch apart wherever their spans meet.
-proc ota_stub_free {net x ylo yhi} {
-    global ota_stubs ota_keepout
-    foreach area $ota_keepout {
-        lassign $area nets x0 y0 x1 y1
-        if {$net in {VIP VIN} && $net ni $nets && $x > $x0 - 0.5 && $x < $x1 + 0.5 && $ylo < $y1 && $yhi > $y0} {
-            return 0
+# pitch apart wherever their spans meet. The port drops continue below the
+# cell in wider metal4, so drops of two nets keep two pitches apart. Stubs
+# are kept in buckets of one pitch.
+proc ota_bucket {x} {
+    expr {int(floor($x / 0.45))}
+}
+
+proc ota_occupy {net x ylo yhi {kind stub}} {
+    global ota_stubs ota_buckets
+    lappend ota_stubs [list $net $x $ylo $yhi $kind]
+    lappend ota_buckets([ota_bucket $x]) [list $net $x $ylo $yhi $kind]
+}
+
+proc ota_stub_free {net x ylo yhi {kind stub}} {
+    global ota_keepout ota_buckets
+    if {$net in {VIP VIN}} {
+        foreach area $ota_keepout {
+            lassign $area nets x0 y0 x1 y1
+            if {$net ni $nets && $x > $x0 - 0.5 && $x < $x1 + 0.5 && $ylo < $y1 && $yhi > $y0} {
+                return 0
+            }
         }
     }
-    foreach stub $ota_stubs {
-        lassign $stub other sx slo shi
-        if {$other eq $net && abs($x - $sx) < 0.001 && $ylo <= $shi + 0.3 && $slo <= $yhi + 0.3} {
+    set bucket [ota_bucket $x]
+    for {set b [expr {$bucket - 2}]} {$b <= $bucket + 2} {incr b} {
+        if {![info exists ota_buckets($b)]} {
             continue
         }
-        if {abs($x - $sx) < 0.449 && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
-            return 0
+        foreach stub $ota_buckets($b) {
+            lassign $stub other sx slo shi other_kind
+            if {$other eq $net && abs($x - $sx) < 0.001 && $ylo <= $shi + 0.3 && $slo <= $yhi + 0.3} {
+                continue
+            }
+            set pitch [expr {$kind eq "drop" && $other_kind eq "drop" && $other ne $net ? 0.899 : 0.449}]
+            if {abs($x - $sx) < $pitch && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
+                return 0
+            }
         }
     }
     return 1
 }
 
-proc ota_stub {net xa xb y ytarget {ends both}} {
-    global ota_stubs ota_track_span
-    set ylo [expr {min($y, $ytarget)}]
-    set yhi [expr {max($y, $ytarget)}]
+# Columns of the common grid inside a bar, from the left, or its middle
+# when the bar is narrower than one pitch
+proc ota_columns {xa xb} {
+    set columns {}
+    set first [expr {int(ceil(($xa - 0.001) / 0.45))}]
+    set last [expr {int(floor(($xb + 0.001) / 0.45))}]
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend columns [ota_snap [expr {$k * 0.45}]]
+    }
+    if {$xb - $xa < 0.45} {
+        lappend columns [ota_snap [expr {($xa + $xb) / 2.0}]]
+    }
+    return $columns
+}
+
+# A request for one stub from y to target. Columns of the same net that
+# already stand inside the bar are tried first, unless the caller gives
+# the columns.
+proc ota_request {net xa xb y target {ends both} {columns {}} {kind stub}} {
+    global ota_requests
     if {$xb - $xa > 0.3} {
         set xa [expr {$xa + 0.15}]
         set xb [expr {$xb - 0.15}]
     }
-    set candidates {}
-    foreach stub $ota_stubs {
-        lassign $stub other sx
-        if {$other eq $net && $sx >= $xa - 0.001 && $sx <= $xb + 0.001} {
-            lappend candidates $sx
-        }
+    set share [expr {[llength $columns] == 0}]
+    if {$share} {
+        set columns [ota_columns $xa $xb]
     }
-    # Then the free columns of a common grid, from the left
-    set first [expr {int(ceil(($xa - 0.001) / 0.45))}]
-    set last [expr {int(floor(($xb + 0.001) / 0.45))}]
-    for {set k $first} {$k <= $last} {incr k} {
-        lappend candidates [ota_snap [expr {$k * 0.45}]]
+    if {[llength $columns] == 0} {
+        error "ota: no M4 column for $net between $xa and $xb"
     }
-    if {$xb - $xa < 0.45} {
-        lappend candidates [ota_snap [expr {($xa + $xb) / 2.0}]]
+    lappend ota_requests [list $net $xa $xb $y $target $ends $columns $share $kind]
+}
+
+# Requests with the fewest columns go first. Each takes the free column
+# that the requests still waiting want least, and a request that finds no
+# free column starts the next pass at the front.
+proc ota_route {} {
+    global ota_requests ota_stubs ota_buckets
+    set fixed $ota_stubs
+    set count [llength $ota_requests]
+
+    set ranked {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $ota_requests $i] net xa xb y target ends columns
+        set lo($i) [expr {min($y, $target)}]
+        set hi($i) [expr {max($y, $target)}]
+        set sorted [lsort -real $columns]
+        set left($i) [expr {min($xa, [lindex $sorted 0]) - 0.449}]
+        set right($i) [expr {max($xb, [lindex $sorted end]) + 0.449}]
+        set weight($i) [expr {1.0 / [llength $columns]}]
+        lappend ranked [list $i [llength $columns]]
     }
-    set found ""
-    foreach x $candidates {
-        if {[ota_stub_free $net $x $ylo $yhi]} {
-            set found $x
-            break
-        }
-    }
-    if {$found eq ""} {
-        set nearby {}
-        foreach stub $ota_stubs {
-            if {[lindex $stub 1] > $xa - 0.5 && [lindex $stub 1] < $xb + 0.5} {
-                lappend nearby $stub
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $ota_requests $i 0]
+        set rivals($i) {}
+        for {set j 0} {$j < $count} {incr j} {
+            if {[lindex $ota_requests $j 0] ne $net && $lo($j) < $hi($i) + 0.6 && $lo($i) < $hi($j) + 0.6 \
+                    && $left($j) < $right($i) && $left($i) < $right($j)} {
+                lappend rivals($i) $j
             }
         }
-        error "ota: no M4 column for $net between $xa and $xb from $y, near $nearby"
     }
-    set x $found
-    lappend ota_stubs [list $net $x $ylo $yhi]
-    ota_rect metal4 [expr {$x - 0.1}] [expr {$ylo - 0.15}] [expr {$x + 0.1}] [expr {$yhi + 0.15}]
-    if {$ends eq "both" || $ends eq "start"} {
-        ota_via via3 $x $y
+    set order [lmap entry [lsort -integer -index 1 $ranked] {lindex $entry 0}]
+
+    for {set pass 0} {$pass < $count} {incr pass} {
+        set ota_stubs {}
+        array unset ota_buckets
+        foreach stub $fixed {
+            ota_occupy {*}$stub
+        }
+        set waiting [dict create]
+        foreach i $order {
+            dict set waiting $i 1
+        }
+        set failed ""
+        foreach i $order {
+            dict unset waiting $i
+            lassign [lindex $ota_requests $i] net xa xb y target ends columns share kind
+            set options {}
+            if {$share} {
+                foreach stub $ota_stubs {
+                    lassign $stub other x
+                    if {$other eq $net && $x >= $xa - 0.001 && $x <= $xb + 0.001 && $x ni $options} {
+                        lappend options $x
+                    }
+                }
+            }
+            set shared [llength $options]
+            lappend options {*}$columns
+            set best ""
+            set best_cost 1e9
+            set k 0
+            foreach x $options {
+                if {[ota_stub_free $net $x $lo($i) $hi($i) $kind]} {
+                    set cost [expr {$k < $shared ? -1.0 : 0.0}]
+                    foreach j $rivals($i) {
+                        if {$x > $left($j) && $x < $right($j) && [dict exists $waiting $j]} {
+                            set cost [expr {$cost + $weight($j)}]
+                        }
+                    }
+                    if {$cost < $best_cost - 1e-6} {
+                        set best $x
+                        set best_cost $cost
+                    }
+                }
+                incr k
+            }
+            if {$best eq ""} {
+                set failed $i
+                break
+            }
+            ota_occupy $net $best $lo($i) $hi($i) $kind
+            set chosen($i) $best
+        }
+        if {$failed eq ""} {
+            set result {}
+            for {set i 0} {$i < $count} {incr i} {
+                lappend result $chosen($i)
+            }
+            return $result
+        }
+        set order [concat $failed [lsearch -all -inline -not -exact $order $failed]]
     }
-    if {$ends eq "both" || $ends eq "target"} {
-        ota_via via3 $x $ytarget
+
+    lassign [lindex $ota_requests $failed] net xa xb y
+    set nearby {}
+    foreach stub $ota_stubs {
+        if {[lindex $stub 1] > $xa - 0.5 && [lindex $stub 1] < $xb + 0.5} {
+            lappend nearby $stub
+        }
     }
-    if {[dict exists $ota_track_span $net]} {
-        lassign [dict get $ota_track_span $net] left right
-        dict set ota_track_span $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-    } else {
-        dict set ota_track_span $net [list $x $x]
+    error "ota: no M4 column for $net between $xa and $xb from $y, near $nearby"
+}
+
+# Stubs as routed, with their vias and the span of each channel track
+proc ota_draw_stubs {columns} {
+    global ota_requests ota_track_span
+    foreach request $ota_requests x $columns {
+        lassign $request net xa xb y target ends
+        set ylo [expr {min($y, $target)}]
+        set yhi [expr {max($y, $target)}]
+        ota_rect metal4 [expr {$x - 0.1}] [expr {$ylo - 0.15}] [expr {$x + 0.1}] [expr {$yhi + 0.15}]
+        if {$ends eq "both" || $ends eq "start"} {
+            ota_via via3 $x $y
+        }
+        if {$ends eq "both" || $ends eq "target"} {
+            ota_via via3 $x $target
+        }
+        if {[dict exists $ota_track_span $net]} {
+            lassign [dict get $ota_track_span $net] left right
+            dict set ota_track_span $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set ota_track_span $net [list $x $x]
+        }
     }
-    return $x
 }
 
 # SUBSTRATE AND WELL TIES
@@ -395,8 +516,8 @@ proc ota_rail {x0 y0 x1 y1} {
 
 # CELL
 
-proc draw_ota {} {
-    global ota_items ota_terminals ota_stubs ota_track_span ota_keepout
+proc draw_ota {{drops {}}} {
+    global ota_items ota_terminals ota_stubs ota_track_span ota_keepout ota_requests
     set ota_items [dict create]
     set ota_keepout {}
     set ota_terminals {}
@@ -552,31 +673,49 @@ proc draw_ota {} {
         dict set track_y $net [expr {$channel_bottom + ($index + 0.5) * $pitch}]
         incr index
     }
-    # Most constrained terminals first
-    set ranked {}
+    set ota_requests {}
     foreach terminal $ota_terminals {
         lassign $terminal net y xa xb
-        lappend ranked [list [expr {$xb - $xa}] $terminal]
-    }
-    foreach entry [lsort -real -index 0 $ranked] {
-        lassign [lindex $entry 1] net y xa xb
         if {$net eq "VSS"} {
-            ota_stub $net $xa $xb $y $vss_y
+            ota_request $net $xa $xb $y $vss_y
         } elseif {$net eq "VDD"} {
-            ota_stub $net $xa $xb $y $vdd_y
+            ota_request $net $xa $xb $y $vdd_y
         } else {
-            ota_stub $net $xa $xb $y [dict get $track_y $net]
+            ota_request $net $xa $xb $y [dict get $track_y $net]
         }
     }
 
     # Input and output ports drop to the bottom edge, where the capacitor
-    # array connects
+    # array connects. The caller names the columns that its own metal4
+    # takes below the cell, and the column it would like for each port.
     set centre [expr {$inner_left + $core_width / 2.0}]
-    set drop_x [dict create]
     foreach net {VIP VIN VOP VON} {
-        set x [ota_stub $net [expr {$centre - 20.0}] [expr {$centre + 20.0}] \
-            [dict get $track_y $net] 0.15 start]
-        dict set drop_x $net $x
+        set preferred $centre
+        set blocked {}
+        if {[dict exists $drops $net]} {
+            lassign [dict get $drops $net] preferred blocked
+        }
+        set ranked {}
+        foreach x [ota_columns $inner_left [expr {$inner_right - 1.0}]] {
+            set free 1
+            foreach range $blocked {
+                lassign $range x0 x1
+                if {$x > $x0 - 0.1 && $x < $x1 + 0.1} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                lappend ranked [list [expr {abs($x - $preferred)}] $x]
+            }
+        }
+        set columns [lmap entry [lsort -real -index 0 $ranked] {lindex $entry 1}]
+        ota_request $net $inner_left $inner_right [dict get $track_y $net] 0.15 start $columns drop
+    }
+    set columns [ota_route]
+    ota_draw_stubs $columns
+    set drop_x [dict create]
+    foreach request [lrange $ota_requests end-3 end] x [lrange $columns end-3 end] {
+        dict set drop_x [lindex $request 0] $x
     }
 
     # CHANNEL TRACKS
