@@ -45,7 +45,7 @@ set switch_p_x [expr {[lindex [unit_centre [lsearch $array_columns TP] 0] 0] - $
 set switch_n_x [expr {[lindex [unit_centre [lsearch $array_columns TN] 0] 0] - $top_local}]
 set ota_y [expr {$switch_y + [dict get $switch_rows_dict well_top] + 2.5}]
 
-# Metal4 between the array and the OTA, as {net x half_width y0 y1}
+# Metal4 between the array and the OTA, as {x half_width y0 y1}
 set below_ota {}
 set bar_xs [dict create XP {} XN {} OUTP {} OUTN {}]
 for {set column 1} {$column < [llength $array_columns] - 1} {incr column} {
@@ -54,18 +54,18 @@ for {set column 1} {$column < [llength $array_columns] - 1} {incr column} {
         lassign [unit_centre $column 0] x
         set out [dict get $array_bottom_net $net]
         set track [integrating_track $column]
-        lappend below_ota [list $net $x 0.2 [expr {[bar_y $net] - 0.2}] [expr {[bar_y $net] + 0.2}]]
-        lappend below_ota [list $out $track 0.15 $array_top [expr {[bar_y $out] + 0.15}]]
+        lappend below_ota [list $x 0.2 [expr {[bar_y $net] - 0.2}] [expr {[bar_y $net] + 0.2}]]
+        lappend below_ota [list $track 0.15 $array_top [expr {[bar_y $out] + 0.15}]]
         dict lappend bar_xs $net $x
         dict lappend bar_xs $out $track
     }
 }
-foreach {net top switch_x} [list XP TP $switch_p_x XN TN $switch_n_x] {
+foreach {net switch_x} [list XP $switch_p_x XN $switch_n_x] {
     set y [expr {$switch_y + [dict get $switch_rows_dict TOP]}]
-    lappend below_ota [list $top [expr {$switch_x + $top_local}] 0.2 [expr {$y - 0.2}] [expr {$y + 0.2}]]
+    lappend below_ota [list [expr {$switch_x + $top_local}] 0.2 [expr {$y - 0.2}] [expr {$y + 0.2}]]
     set x [expr {$switch_x + $sum_local}]
     set y [expr {$switch_y + [dict get $switch_rows_dict SUM]}]
-    lappend below_ota [list $net $x 0.15 [expr {[bar_y $net] - 0.15}] [expr {$y + 0.15}]]
+    lappend below_ota [list $x 0.15 [expr {[bar_y $net] - 0.15}] [expr {$y + 0.15}]]
     dict lappend bar_xs $net $x
 }
 
@@ -78,21 +78,24 @@ foreach {net pin} {XP VIP XN VIN OUTP VON OUTN VOP} {
     set y0 [expr {[bar_y $net] - 0.15 - 0.21}]
     set blocked {}
     foreach wire $below_ota {
-        lassign $wire other_net x half w0 w1
+        lassign $wire x half w0 w1
         if {$w0 < $ota_y && $w1 > $y0} {
             set reach [expr {$half + 0.21 + 0.15}]
             lappend blocked [list [expr {$x - $reach - $ota_x}] [expr {$x + $reach - $ota_x}]]
         }
     }
     set xs [dict get $bar_xs $net]
-    set preferred [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - $ota_x}]
+    set preferred [dict get [dict create XP 0.0 XN 1000.0 \
+        OUTP [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - $ota_x}] \
+        OUTN [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 - $ota_x}]] $net]
     dict set drops $pin [list $preferred $blocked]
 }
 
-# OTA
+# OTA, as wide as the array right of the slice buses, or wider where its
+# stubs need it
 units microns
 drc off
-draw_ota $drops
+draw_ota [expr {$array_width - $ota_x}] $drops
 units microns
 snap internal
 

@@ -73,11 +73,15 @@ proc ota_make_mos {inst model size nf side nets} {
     select cell $inst
     set bbox [select bbox]
     select clear
-    # Single narrow fingers get side pads for their drain and source
+    # Single narrow fingers get side pads for their drain and source. The
+    # bars of wider devices span the slot, which leaves two columns for
+    # each of the device's nets.
     if {$w < 1.4} {
         set margin 1.5
     } else {
-        set margin 1.0
+        set net_count [llength [lsort -unique $nets]]
+        set slot [expr {2 * 0.45 * $net_count + 1.0}]
+        set margin [expr {max(1.0, ($slot - ([lindex $bbox 2] - [lindex $bbox 0])) / 2.0)}]
     }
     set pad [expr {max(0.19, $strip * $coverage / 100.0) / 2.0 + 0.045}]
     dict set ota_items $inst [dict create kind mos inst $inst side $side \
@@ -125,6 +129,48 @@ proc ota_row_width {row} {
     return $width
 }
 
+# Rows are filled in the order of the groups. A group that fits in a row
+# starts a new one when the last has no room for it, and a wider group is
+# broken into its members.
+proc ota_pack {groups width} {
+    set rows {}
+    set row {}
+    ota_pack_members rows row $groups $width
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ota_pack_members {rows_name row_name groups width} {
+    upvar $rows_name rows $row_name row
+    foreach group $groups {
+        set items [ota_items_of $group]
+        set needed [ota_row_width $items]
+        if {[ota_row_width $row] + $needed <= $width} {
+            lappend row {*}$items
+        } elseif {$needed <= $width || [llength $items] == 1} {
+            if {[llength $row] > 0} {
+                lappend rows $row
+            }
+            set row $items
+        } else {
+            ota_pack_members rows row $group $width
+        }
+    }
+}
+
+proc ota_items_of {group} {
+    if {[llength $group] == 1 && [lindex $group 0] eq $group} {
+        return [list $group]
+    }
+    set items {}
+    foreach member $group {
+        lappend items {*}[ota_items_of $member]
+    }
+    return $items
+}
+
 # PMOS rows leave room below for the gate stubs, which face the channel
 proc ota_place_row {row x y} {
     global ota_items
@@ -140,8 +186,10 @@ proc ota_place_row {row x y} {
         select cell $inst
         box values {*}[select bbox]
         move to [ota_snap $left]um [ota_snap $bottom]um
-        if {[dict get $item kind] eq "mos" && [dict get $item side] eq "p"} {
+        # A placement that is drawn again finds its PMOS turned over already
+        if {[dict get $item kind] eq "mos" && [dict get $item side] eq "p" && ![dict exists $item turned]} {
             upsidedown
+            dict set ota_items $inst turned 1
         }
         select clear
         set dx [expr {$left - [lindex $bbox 0]}]
@@ -298,8 +346,9 @@ proc ota_wire_cap {inst} {
 # A stub is a vertical M4 wire from a terminal bar to its channel track or
 # rail. Stubs of one net may share a column, any other pair keeps one M4
 # pitch apart wherever their spans meet. The port drops continue below the
-# cell in wider metal4, so drops of two nets keep two pitches apart. Stubs
-# are kept in buckets of one pitch.
+# cell in wider metal4, so drops of two nets keep two pitches apart, and
+# the inputs keep two pitches from the clocks to hold their coupling down.
+# Stubs are kept in buckets of one pitch.
 proc ota_bucket {x} {
     expr {int(floor($x / 0.45))}
 }
@@ -308,6 +357,17 @@ proc ota_occupy {net x ylo yhi {kind stub}} {
     global ota_stubs ota_buckets
     lappend ota_stubs [list $net $x $ylo $yhi $kind]
     lappend ota_buckets([ota_bucket $x]) [list $net $x $ylo $yhi $kind]
+}
+
+proc ota_pitch {net kind other other_kind} {
+    if {$kind eq "drop" && $other_kind eq "drop"} {
+        return 0.899
+    }
+    set clocks {PH1 PH2 PH2B}
+    if {($net in {VIP VIN} && $other in $clocks) || ($other in {VIP VIN} && $net in $clocks)} {
+        return 0.899
+    }
+    return 0.449
 }
 
 proc ota_stub_free {net x ylo yhi {kind stub}} {
@@ -330,13 +390,32 @@ proc ota_stub_free {net x ylo yhi {kind stub}} {
             if {$other eq $net && abs($x - $sx) < 0.001 && $ylo <= $shi + 0.3 && $slo <= $yhi + 0.3} {
                 continue
             }
-            set pitch [expr {$kind eq "drop" && $other_kind eq "drop" && $other ne $net ? 0.899 : 0.449}]
-            if {abs($x - $sx) < $pitch && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
+            if {abs($x - $sx) < [ota_pitch $net $kind $other $other_kind] && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
                 return 0
             }
         }
     }
     return 1
+}
+
+# Length over which a stub runs within two pitches of another net's, where
+# one of the two is an input
+proc ota_beside_inputs {net x ylo yhi} {
+    global ota_buckets
+    set length 0.0
+    set bucket [ota_bucket $x]
+    for {set b [expr {$bucket - 2}]} {$b <= $bucket + 2} {incr b} {
+        if {![info exists ota_buckets($b)]} {
+            continue
+        }
+        foreach stub $ota_buckets($b) {
+            lassign $stub other sx slo shi
+            if {$other ne $net && abs($x - $sx) < 0.899 && ($net in {VIP VIN} || $other in {VIP VIN})} {
+                set length [expr {$length + max(0.0, min($yhi, $shi) - max($ylo, $slo))}]
+            }
+        }
+    }
+    return $length
 }
 
 # Columns of the common grid inside a bar, from the left, or its middle
@@ -374,8 +453,9 @@ proc ota_request {net xa xb y target {ends both} {columns {}} {kind stub}} {
 }
 
 # Requests with the fewest columns go first. Each takes the free column
-# that the requests still waiting want least, and a request that finds no
-# free column starts the next pass at the front.
+# that the requests still waiting want least and that runs least beside
+# the inputs, and a request that finds no free column starts the next pass
+# at the front.
 proc ota_route {} {
     global ota_requests ota_stubs ota_buckets
     set fixed $ota_stubs
@@ -434,7 +514,7 @@ proc ota_route {} {
             set k 0
             foreach x $options {
                 if {[ota_stub_free $net $x $lo($i) $hi($i) $kind]} {
-                    set cost [expr {$k < $shared ? -1.0 : 0.0}]
+                    set cost [expr {($k < $shared ? -1.0 : 0.0) + 0.01 * [ota_beside_inputs $net $x $lo($i) $hi($i)]}]
                     foreach j $rivals($i) {
                         if {$x > $left($j) && $x < $right($j) && [dict exists $waiting $j]} {
                             set cost [expr {$cost + $weight($j)}]
@@ -505,6 +585,22 @@ proc ota_tap_strip {diff contact x0 y0 x1 y1} {
     ota_rect $contact [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
 }
 
+# Well tie inside the PMOS rows, brought up to an M3 bar that takes a VDD
+# stub
+proc ota_well_tie {x0 y0 x1 y1} {
+    ota_tap_strip nsd nsc $x0 $y0 $x1 $y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set left [expr {$x0 + 0.1}]
+    set right [expr {$x1 - 0.1}]
+    ota_rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    ota_rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    for {set x [expr {$left + 0.4}]} {$x < $right - 0.3} {set x [expr {$x + 4.0}]} {
+        ota_via via1 $x $y
+        ota_via via2 $x $y
+    }
+    ota_terminal VDD $y $left $right
+}
+
 # Metal stack of a supply rail, from the tap's M1 up to M3
 proc ota_rail {x0 y0 x1 y1} {
     ota_rect metal1 $x0 $y0 $x1 $y1
@@ -516,87 +612,31 @@ proc ota_rail {x0 y0 x1 y1} {
 
 # CELL
 
-proc draw_ota {{drops {}}} {
+# Rows, wiring, stubs, ring and ports of the OTA for one cell width
+proc ota_build {width drops} {
     global ota_items ota_terminals ota_stubs ota_track_span ota_keepout ota_requests
-    set ota_items [dict create]
     set ota_keepout {}
     set ota_terminals {}
     set ota_stubs {}
     set ota_track_span [dict create]
 
-    set saved_snap [snap]
-    snap internal
-    set saved_units [units]
-    units microns
-    cellname create ota
-    load ota
-    drc off
-
-    if {[ota_param in_ng] % 2 != 0} {
-        error "ota: the input pair is interleaved in pairs of fingers, so in_ng must be even"
-    }
-    set unit_fingers [expr {[ota_param in_ng] / 2}]
-
-    # DEVICES (drain gate source)
-    ota_make_mos MB2 sg13_lv_nmos bn [ota_param bn_ng] n {VBP IBIAS VSS}
-    ota_make_mos MB1 sg13_lv_nmos bn [ota_param bn_ng] n {IBIAS IBIAS VSS}
-    ota_make_mos MB7 sg13_lv_nmos bn [ota_param bn_ng] n {VBPC IBIAS VSS}
-    ota_make_mos M9 sg13_lv_nmos nsink [ota_param nsink_ng] n {SN IBIAS VSS}
-    ota_make_mos M10 sg13_lv_nmos nsink [ota_param nsink_ng] n {SP IBIAS VSS}
-
-    ota_make_mos M0 sg13_lv_nmos tail [ota_param tail_ng] n {TAIL IBIAS VSS}
-    ota_make_mos M0C sg13_lv_nmos tailc [ota_param tailc_ng] n {TAIL CMFB VSS}
-    ota_make_mos M7 sg13_lv_nmos ncas [ota_param ncas_ng] n {VON VBNC SN}
-    ota_make_mos M1A sg13_lv_nmos in $unit_fingers n {FN VIP TAIL}
-    ota_make_mos M2A sg13_lv_nmos in $unit_fingers n {FP VIN TAIL}
-    ota_make_mos M2B sg13_lv_nmos in $unit_fingers n {FP VIN TAIL}
-    ota_make_mos M1B sg13_lv_nmos in $unit_fingers n {FN VIP TAIL}
-    ota_make_mos M8 sg13_lv_nmos ncas [ota_param ncas_ng] n {VOP VBNC SP}
-    ota_make_mos MB5 sg13_lv_nmos bnc [ota_param bnc_ng] n {VBNC VBNC BNM}
-    ota_make_mos MB6 sg13_lv_nmos bnc_foot [ota_param bnc_foot_ng] n {BNM VBNC VSS}
-    ota_make_mos MB11 sg13_lv_nmos bcr [ota_param bcr_ng] n {VCR VCR VSS}
-
-    ota_make_mos MS1 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH1 VCMO}
-    ota_make_mos MS2 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH1 VCR}
-    ota_make_mos MS3 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH2 VOP}
-    ota_make_mos MS5 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH2 CMFB}
-    ota_make_cap CS1 cmfb_switched {CMBP CMAP}
-    ota_make_cap CC1 cmfb_sense {CMFB VOP}
-    ota_make_cap CC2 cmfb_sense {CMFB VON}
-    ota_make_cap CS2 cmfb_switched {CMBN CMAN}
-    ota_make_mos MS6 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH1 VCMO}
-    ota_make_mos MS7 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH1 VCR}
-    ota_make_mos MS8 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH2 VON}
-    ota_make_mos MS10 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH2 CMFB}
-
-    ota_make_mos MS4 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH2B VOP}
-    ota_make_mos MS9 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAN PH2B VON}
-    ota_make_mos MB9 sg13_lv_pmos bpc_foot [ota_param bpc_foot_ng] p {BPM VBPC VDD}
-    ota_make_mos MB8 sg13_lv_pmos bpc [ota_param bpc_ng] p {VBPC VBPC BPM}
-    ota_make_mos MB3 sg13_lv_pmos bp [ota_param bp_ng] p {VBP VBP VDD}
-    ota_make_mos MB4 sg13_lv_pmos bp [ota_param bp_ng] p {VBNC VBP VDD}
-    ota_make_mos MB10 sg13_lv_pmos bp [ota_param bp_ng] p {VCR VBP VDD}
-    ota_make_mos M3 sg13_lv_pmos psrc [ota_param psrc_ng] p {FN VBP VDD}
-    ota_make_mos M4 sg13_lv_pmos psrc [ota_param psrc_ng] p {FP VBP VDD}
-    ota_make_mos M5 sg13_lv_pmos pcas [ota_param pcas_ng] p {VON VBPC FN}
-    ota_make_mos M6 sg13_lv_pmos pcas [ota_param pcas_ng] p {VOP VBPC FP}
-
-    # Rows from the bottom edge up to the channel, then from the channel up
-    set rows [list \
-        {MB2 MB1 M0} \
-        {MB7 M9 M10} \
-        {M0C MB11 M7 M1A M2A M2B M1B M8 MB5 MB6} \
-        {CC1 MS1 MS2 MS3 MS5 MS6 MS7 MS8 MS10 CC2}]
-    set prows [list \
-        {M3 M4 M5 M6} \
-        {MS4 MS9 CS1 CS2 MB9 MB8 MB10 MB3 MB4}]
-    set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
-        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
-
     # FLOORPLAN
+    # Groups from the bottom edge up to the channel, then from the channel
+    # up. Members of a group share a row where it fits.
+    set ngroups {
+        M0 {M9 M10} {MB2 MB1 MB7} {M0C MB11 MB5 MB6} {M7 {M1A M2A M2B M1B} M8}
+        {{MS1 MS2 MS3 MS5} {MS6 MS7 MS8 MS10}}
+    }
+    set pgroups {{M3 M4} {M5 M6} {{MS4 MS9} {CS1 CS2}} {CC1 CC2} {MB9 MB8 MB10 MB3 MB4}}
     set ring 1.2                 ;# guard ring side, also the VSS rail
     set gap 1.6                  ;# between rows and tap strips
     set pitch 0.6                ;# channel track pitch
+    set core [expr {$width - 2 * $ring - 4.5}]
+    set rows [ota_pack $ngroups $core]
+    set prows [ota_pack $pgroups $core]
+    set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
+        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
+
     set y [expr {$ring + $gap}]
     set row_y {}
     set index 0
@@ -619,13 +659,22 @@ proc draw_ota {{drops {}}} {
     set y [expr {$channel_top + $gap}]
     set nwell_bottom [expr {$y - 0.2}]
     set prow_y {}
+    set well_ties {}
+    set index 0
     foreach row $prows {
+        if {$index > 0} {
+            # Well tie between PMOS rows, which keeps every p+ diffusion
+            # within the 20 um of rule LU.a
+            lappend well_ties $y
+            set y [expr {$y + 0.6 + $gap}]
+        }
         set height 0
         foreach inst $row {
             set height [expr {max($height, [ota_item_height $inst])}]
         }
         lappend prow_y $y
         set y [expr {$y + $height + $gap}]
+        incr index
     }
     set vdd_bottom [expr {$y}]
     set vdd_top [expr {$y + 1.2}]
@@ -663,6 +712,9 @@ proc draw_ota {{drops {}}} {
             }
         }
     }
+    foreach y $well_ties {
+        ota_well_tie [expr {$inner_left - 0.5}] $y [expr {$inner_right - 1.5}] [expr {$y + 0.6}]
+    }
 
     # STUBS
     set vss_y [expr {$ring / 2.0}]
@@ -696,7 +748,7 @@ proc draw_ota {{drops {}}} {
             lassign [dict get $drops $net] preferred blocked
         }
         set ranked {}
-        foreach x [ota_columns $inner_left [expr {$inner_right - 1.0}]] {
+        foreach x [ota_columns [expr {$ring + 0.3}] [expr {$cell_right - $ring - 0.3}]] {
             set free 1
             foreach range $blocked {
                 lassign $range x0 x1
@@ -763,6 +815,84 @@ proc draw_ota {{drops {}}} {
     foreach net {IBIAS VCMO PH1 PH2 PH2B} {
         set y [dict get $track_y $net]
         ota_port $net metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+}
+
+proc draw_ota {width {drops {}}} {
+    global ota_items
+    set ota_items [dict create]
+
+    set saved_snap [snap]
+    snap internal
+    set saved_units [units]
+    units microns
+    cellname create ota
+    load ota
+    drc off
+
+    if {[ota_param in_ng] % 2 != 0} {
+        error "ota: the input pair is interleaved in pairs of fingers, so in_ng must be even"
+    }
+    set unit_fingers [expr {[ota_param in_ng] / 2}]
+
+    # DEVICES (drain gate source)
+    ota_make_mos MB2 sg13_lv_nmos bn [ota_param bn_ng] n {VBP IBIAS VSS}
+    ota_make_mos MB1 sg13_lv_nmos bn [ota_param bn_ng] n {IBIAS IBIAS VSS}
+    ota_make_mos MB7 sg13_lv_nmos bn [ota_param bn_ng] n {VBPC IBIAS VSS}
+    ota_make_mos M9 sg13_lv_nmos nsink [ota_param nsink_ng] n {SN IBIAS VSS}
+    ota_make_mos M10 sg13_lv_nmos nsink [ota_param nsink_ng] n {SP IBIAS VSS}
+
+    ota_make_mos M0 sg13_lv_nmos tail [ota_param tail_ng] n {TAIL IBIAS VSS}
+    ota_make_mos M0C sg13_lv_nmos tailc [ota_param tailc_ng] n {TAIL CMFB VSS}
+    ota_make_mos M7 sg13_lv_nmos ncas [ota_param ncas_ng] n {VON VBNC SN}
+    ota_make_mos M1A sg13_lv_nmos in $unit_fingers n {FN VIP TAIL}
+    ota_make_mos M2A sg13_lv_nmos in $unit_fingers n {FP VIN TAIL}
+    ota_make_mos M2B sg13_lv_nmos in $unit_fingers n {FP VIN TAIL}
+    ota_make_mos M1B sg13_lv_nmos in $unit_fingers n {FN VIP TAIL}
+    ota_make_mos M8 sg13_lv_nmos ncas [ota_param ncas_ng] n {VOP VBNC SP}
+    ota_make_mos MB5 sg13_lv_nmos bnc [ota_param bnc_ng] n {VBNC VBNC BNM}
+    ota_make_mos MB6 sg13_lv_nmos bnc_foot [ota_param bnc_foot_ng] n {BNM VBNC VSS}
+    ota_make_mos MB11 sg13_lv_nmos bcr [ota_param bcr_ng] n {VCR VCR VSS}
+
+    ota_make_mos MS1 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH1 VCMO}
+    ota_make_mos MS2 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH1 VCR}
+    ota_make_mos MS3 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH2 VOP}
+    ota_make_mos MS5 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH2 CMFB}
+    ota_make_cap CS1 cmfb_switched {CMBP CMAP}
+    ota_make_cap CC1 cmfb_sense {CMFB VOP}
+    ota_make_cap CC2 cmfb_sense {CMFB VON}
+    ota_make_cap CS2 cmfb_switched {CMBN CMAN}
+    ota_make_mos MS6 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH1 VCMO}
+    ota_make_mos MS7 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH1 VCR}
+    ota_make_mos MS8 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH2 VON}
+    ota_make_mos MS10 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH2 CMFB}
+
+    ota_make_mos MS4 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH2B VOP}
+    ota_make_mos MS9 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAN PH2B VON}
+    ota_make_mos MB9 sg13_lv_pmos bpc_foot [ota_param bpc_foot_ng] p {BPM VBPC VDD}
+    ota_make_mos MB8 sg13_lv_pmos bpc [ota_param bpc_ng] p {VBPC VBPC BPM}
+    ota_make_mos MB3 sg13_lv_pmos bp [ota_param bp_ng] p {VBP VBP VDD}
+    ota_make_mos MB4 sg13_lv_pmos bp [ota_param bp_ng] p {VBNC VBP VDD}
+    ota_make_mos MB10 sg13_lv_pmos bp [ota_param bp_ng] p {VCR VBP VDD}
+    ota_make_mos M3 sg13_lv_pmos psrc [ota_param psrc_ng] p {FN VBP VDD}
+    ota_make_mos M4 sg13_lv_pmos psrc [ota_param psrc_ng] p {FP VBP VDD}
+    ota_make_mos M5 sg13_lv_pmos pcas [ota_param pcas_ng] p {VON VBPC FN}
+    ota_make_mos M6 sg13_lv_pmos pcas [ota_param pcas_ng] p {VOP VBPC FP}
+
+    # A placement whose stubs find no column is drawn again with rows 2 um
+    # wider, up to ten times
+    set attempt 0
+    while {[catch {ota_build $width $drops} message options]} {
+        if {![string match "ota: no M4 column*" $message] || [incr attempt] > 10} {
+            return -options $options $message
+        }
+        select top cell
+        box values {*}[select bbox]
+        erase *
+        erase labels
+        select clear
+        set width [expr {$width + 2.0}]
+        puts "$message; the OTA is drawn again [ota_snap $width] um wide"
     }
 
     # Generated devices take the cell's prefix and lose their terminal

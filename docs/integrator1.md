@@ -70,7 +70,7 @@ The first sizing ran the OTA at 60 uA with 3.5 um unit capacitors and a CMFB sha
 - We raised every OTA current by 1.5 times at the same current densities, and lengthened the pmos cascodes to 1.5 um. The variants were compared with `signoff sim` of the settling and loopgain benches at ss on schematic netlists of each (not kept). On the schematic at ss the 1.5 times current alone took the settle time from 15.6 ns to 12.0 ns and cost 0.7 dB of loop gain, through the larger Miller capacitance of the wider input pair. The longer cascodes took it further to 9.0 ns and gave back 1.1 dB. A 2 um nmos cascode instead gave 0.7 dB but cost 1.3 ns, and a 0.7 um input pair cost both. Larger unit capacitors (4.5 um) gave 1 dB of loop gain but cost 3 ns of settling.
 - The 1.5 um cascodes lowered the folding-node pole, and the loop rang in phase 1, when the OTA holds its output with only Ci in the feedback and the next stage disconnected, so its feedback factor is higher and its load lighter than in phase 2. On the schematic the ringing left the output 0.17 V off at the start of the step at tt and 0.11 V off at ff, which the settling bench did not notice because it only printed the step it reached. The bench now gives no settle time when the step misses 0.3 V by more than 15 mV. Back at 1 um the hold phase is quiet at every corner, 1.2 um still rang at ff, and the loop gain that 1.5 um had bought came back from 4 um unit capacitors (0.6 dB on the schematic at ss, for 1.4 ns of settling).
 
-The 1.5 times sizing needed the OTA script to route other sizes than the first one. Its router now brings every capacitor plate to a metal3 bar, and it was checked clean at the first sizing, the 1.5 times sizing and the latter with smaller CMFB capacitors, and the sign-off run checks the final one. A 2 um nmos cascode of 48 um does not route yet (DRC and LVS fail).
+The 1.5 times sizing needed the OTA script to route other sizes than the first one. Its router now brings every capacitor plate to a metal3 bar, and it was checked clean at the first sizing, the 1.5 times sizing and the latter with smaller CMFB capacitors, and the sign-off run checks the final one. A 2 um nmos cascode of 48 um did not route then. It routes clean since the OTA's rows are packed from the device sizes (Layout).
 
 ### Gain
 
@@ -183,7 +183,7 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 
 ## Layout
 
-`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 81.27 um wide and 207.28 um tall, which misses the 40 um stretch row by a factor of two, because the OTA alone is 75.1 um wide. From the bottom up it holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (43.7 um x 56.0 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (75.2 um x 85.0 um).
+`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 44.35 um wide and 289.17 um tall. The capacitor array sets the width, and the 40 um stretch row is missed by 4.35 um. From the bottom up the block holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (43.7 um x 56.0 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (37.9 um x 166.9 um).
 
 | script | draws |
 | --- | --- |
@@ -196,9 +196,9 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 
 The capacitor array has 8 columns of 9 units, `VSS XP TP XP | XN TN XN VSS` from left to right. On each side Cs and Ci share a centroid, and the N half mirrors the P half. The outer columns and the bottom row are dummies with both plates on VSS. Each unit of the top row has both plates on its column's net and carries the column's top plate down to metal5, so it is a shorted dummy that adds its plate parasitic to that node. LVS drops every shorted dummy. Each sampling unit's bottom plate runs on its own metal4 track to its slice. The two sides meet in one place only, which holds the XP-XN coupling to 5.1 fF.
 
-The array script draws Ci = k Cs for any even k, with k integrating columns a side split evenly around the sampling column. At k = 4 the columns are `VSS XP XP TP XP XP | XN XN TN XN XN VSS` and the array is 65.7 um wide, so the block keeps its 81.27 um width, which the OTA sets. Any other ratio stops the layout with an error that names it.
+The array script draws Ci = k Cs for any even k, with k integrating columns a side split evenly around the sampling column. At k = 4 the columns are `VSS XP XP TP XP XP | XN XN TN XN XN VSS` and the array is 65.7 um wide, and the OTA widens with it, so the block is 66.35 um wide. Any other ratio stops the layout with an error that names it.
 
-The OTA's input pair is interdigitated (A B B A, three fingers a unit), and the matched pairs and mirrors sit side by side. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows, and the top-plate switches have their own ring. The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses. The extracted netlist of the sign-off run gives 54 fF on XP and 56 fF on XN, 18 fF on each top-plate node, and under 0.5 fF from every clock line to a summing node but one: PH1 couples 3.15 fF to XP and nothing to XN, where a PH1 stub runs beside the VIP drop inside the OTA. In phase 1 XP is held by Ci alone, so the charge that the rising PH1 puts on it is taken back by the falling edge, and the output returns to its value by the end of the phase. It is still an asymmetry that the next layout should remove.
+The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses.
 
 The generators needed some care:
 
@@ -206,8 +206,44 @@ The generators needed some care:
 - At full coverage the source and drain via strips end 0.15 um from the gate contact's metal2 (rule M2.b), so the OTA script shortens them, and the 0.5 um switches get their own pads.
 - With several fingers and separate gates, the gate pads of neighbouring fingers stand 0.08 um apart (metal1 needs 0.18 um), so the slices and top-plate switches use one-finger devices.
 - Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement.
+- `upsidedown` turns a cell over from where it stands, so a placement that is drawn again keeps a note of the pmos devices it has turned.
 - Magic's own rules keep via4 0.81 um from a MIM (its MIM.i), which the kit's KLayout deck does not check. The array keeps it, at 3.6 um of height.
 - In batch mode (`-dnull`) `magic::gencell` needs a box to be set first, and `port NAME make` hung at full load, so the scripts make ports with `select area label` and `port make`.
+
+### OTA
+
+The OTA is drawn as wide as the array right of the slice buses (38.2 um), and its rows are packed from the sizes of the generated devices. The groups below are taken in order, the nmos side from the bottom edge up to the channel and the pmos side from the channel up. A group joins the row before it where that row has room, starts a row where it fits one, and is broken into its members where it does not.
+
+| side | groups, in order |
+| --- | --- |
+| nmos | M0; M9 M10; MB2 MB1 MB7; M0C MB11 MB5 MB6; M7, the input pair, M8; MS1 MS2 MS3 MS5 and MS6 MS7 MS8 MS10 |
+| pmos | M3 M4; M5 M6; MS4 MS9 and CS1 CS2; CC1 CC2; MB9 MB8 MB10 MB3 MB4 |
+
+At the hand sizing this gives eight nmos rows and five pmos rows, so pairs that do not fit side by side (M9 and M10, M3 and M4) sit in neighbouring rows. The input pair is interdigitated (A B B A, with half of in_ng fingers a unit). The CMFB sense capacitors sit on the pmos side, because the input nets may not pass under a capacitor of another net, and above the input pair they closed every column. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows and n+ well ties between its pmos rows. The well ties keep every p+ diffusion within the 20 um of rule LU.a, and each has its own VDD stub. The top-plate switches have their own ring.
+
+Every device terminal is a metal3 bar, and a vertical metal4 stub on a 0.45 um grid joins it to its net's track in the channel or to a supply rail. The router plans every stub before it draws one:
+
+- Stubs with the fewest columns go first. Each takes the free column that the stubs still waiting want least, and a stub that finds none starts the next pass at the front.
+- A device's slot is widened until its bars hold two columns for each of its nets.
+- VIP and VIN keep two pitches from the clock stubs, and among free columns the router takes the one that runs least beside an input.
+- When no pass routes, the OTA is placed again with rows 2 um wider, up to ten times, and the Magic log names each stub that failed.
+
+The four signal ports drop on metal4 from the channel to the bottom edge, where the bars above the array meet them. `layout.tcl` hands the OTA the columns that its own metal4 below the cell takes (the integrating tracks, the strap vias and the switches' summing and top-plate stacks), and the drops keep clear of them. Drops of two nets keep two pitches apart, since they are 0.3 um wide below the cell. VIP takes the OTA's left margin and VIN its right, beside their array columns and away from the stubs.
+
+The hand sizing, the tool's sizing of `cases/column.toml` and the hand sizing with a 48 um / 2 um nmos cascode route at the first width, and so do the first two at k = 4. DRC and LVS pass on all five (`signoff run --only drc,lvs` on a copy of the configuration for each). The tool's sizing gives a block of 44.35 um x 293.48 um and the 2 um cascode 44.35 um x 306.52 um.
+
+The wiring capacitance of each net, summed over the extracted netlist of the hand sizing (`signoff run signoff/integrator1.toml --only pex`), against that of the 81.27 um layout:
+
+| net | 44.35 um block | 81.27 um block |
+| --- | --- | --- |
+| XP, XN | 51.9 fF, 54.4 fF | 53.6 fF, 55.8 fF |
+| OUTP, OUTN | 119.6 fF, 110.1 fF | 93.8 fF, 103.0 fF |
+| FN, FP | 55.8 fF, 43.6 fF | 52.2 fF, 48.7 fF |
+| TP, TN | 18.0 fF, 17.8 fF | 17.9 fF, 17.9 fF |
+| XP to XN | 5.4 fF | 5.1 fF |
+| PH1 to XP, XN | 0.18 fF, 0.27 fF | 3.15 fF, 0.01 fF |
+
+The PH1 stub that ran beside the VIP drop is gone, and no clock line couples more than 0.6 fF to a summing node. The outputs carry more wiring, because their drops now pass eight nmos rows. The wiring loads in `design/integrator1/params.toml` and the Results below are those of the 81.27 um layout.
 
 ## Results
 
@@ -240,4 +276,4 @@ The settling bench's first operating point falls back to ngspice's transient ope
 
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there the phase-1 margin misses at three of the four crossings, as at tt and ff. The width stretch row is missed, and a narrower block needs the OTA folded into two columns. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there the phase-1 margin misses at three of the four crossings, as at tt and ff. The width stretch row is missed by 4.35 um, which the capacitor array (43.7 um) sets. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
