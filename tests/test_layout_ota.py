@@ -98,14 +98,14 @@ def draw_narrow(build, width):
 
 
 def test_ota_widens_until_stubs_route(tmp_path):
-    log = draw_narrow(tmp_path, 20.0)
+    log = draw_narrow(tmp_path, 30.0)
 
     assert SCRIPT_ERROR not in log, log
     assert "ota: no M4 column for " in log
     assert "the OTA is drawn again" in log
     assert (tmp_path / "ota.gds").stat().st_size > 0, log
     width = float(re.search(r"^ota: ([\d.]+) um wide$", log, re.MULTILINE).group(1))
-    assert width > 20.0
+    assert width > 30.0
 
 
 # Ten widenings of 2 um from nothing stay under the widest device
