@@ -73,11 +73,15 @@ proc ota_make_mos {inst model size nf side nets} {
     select cell $inst
     set bbox [select bbox]
     select clear
-    # Single narrow fingers get side pads for their drain and source
+    # Single narrow fingers get side pads for their drain and source. The
+    # bars of wider devices span the slot, which leaves two columns for
+    # each of the device's nets.
     if {$w < 1.4} {
         set margin 1.5
     } else {
-        set margin 1.0
+        set net_count [llength [lsort -unique $nets]]
+        set slot [expr {2 * 0.45 * $net_count + 1.0}]
+        set margin [expr {max(1.0, ($slot - ([lindex $bbox 2] - [lindex $bbox 0])) / 2.0)}]
     }
     set pad [expr {max(0.19, $strip * $coverage / 100.0) / 2.0 + 0.045}]
     dict set ota_items $inst [dict create kind mos inst $inst side $side \
@@ -125,6 +129,48 @@ proc ota_row_width {row} {
     return $width
 }
 
+# Rows are filled in the order of the groups. A group that fits in a row
+# starts a new one when the last has no room for it, and a wider group is
+# broken into its members.
+proc ota_pack {groups width} {
+    set rows {}
+    set row {}
+    ota_pack_members rows row $groups $width
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ota_pack_members {rows_name row_name groups width} {
+    upvar $rows_name rows $row_name row
+    foreach group $groups {
+        set items [ota_items_of $group]
+        set needed [ota_row_width $items]
+        if {[ota_row_width $row] + $needed <= $width} {
+            lappend row {*}$items
+        } elseif {$needed <= $width || [llength $items] == 1} {
+            if {[llength $row] > 0} {
+                lappend rows $row
+            }
+            set row $items
+        } else {
+            ota_pack_members rows row $group $width
+        }
+    }
+}
+
+proc ota_items_of {group} {
+    if {[llength $group] == 1 && [lindex $group 0] eq $group} {
+        return [list $group]
+    }
+    set items {}
+    foreach member $group {
+        lappend items {*}[ota_items_of $member]
+    }
+    return $items
+}
+
 # PMOS rows leave room below for the gate stubs, which face the channel
 proc ota_place_row {row x y} {
     global ota_items
@@ -140,8 +186,10 @@ proc ota_place_row {row x y} {
         select cell $inst
         box values {*}[select bbox]
         move to [ota_snap $left]um [ota_snap $bottom]um
-        if {[dict get $item kind] eq "mos" && [dict get $item side] eq "p"} {
+        # A placement that is drawn again finds its PMOS turned over already
+        if {[dict get $item kind] eq "mos" && [dict get $item side] eq "p" && ![dict exists $item turned]} {
             upsidedown
+            dict set ota_items $inst turned 1
         }
         select clear
         set dx [expr {$left - [lindex $bbox 0]}]
@@ -297,83 +345,236 @@ proc ota_wire_cap {inst} {
 
 # A stub is a vertical M4 wire from a terminal bar to its channel track or
 # rail. Stubs of one net may share a column, any other pair keeps one M4
-# pitch apart wherever their spans meet.
-proc ota_stub_free {net x ylo yhi} {
-    global ota_stubs ota_keepout
-    foreach area $ota_keepout {
-        lassign $area nets x0 y0 x1 y1
-        if {$net in {VIP VIN} && $net ni $nets && $x > $x0 - 0.5 && $x < $x1 + 0.5 && $ylo < $y1 && $yhi > $y0} {
-            return 0
+# pitch apart wherever their spans meet. The port drops continue below the
+# cell in wider metal4, so drops of two nets keep two pitches apart, and
+# the inputs keep two pitches from the clocks to hold their coupling down.
+# Stubs are kept in buckets of one pitch.
+proc ota_bucket {x} {
+    expr {int(floor($x / 0.45))}
+}
+
+proc ota_occupy {net x ylo yhi {kind stub}} {
+    global ota_stubs ota_buckets
+    lappend ota_stubs [list $net $x $ylo $yhi $kind]
+    lappend ota_buckets([ota_bucket $x]) [list $net $x $ylo $yhi $kind]
+}
+
+proc ota_pitch {net kind other other_kind} {
+    if {$kind eq "drop" && $other_kind eq "drop"} {
+        return 0.899
+    }
+    set clocks {PH1 PH2 PH2B}
+    if {($net in {VIP VIN} && $other in $clocks) || ($other in {VIP VIN} && $net in $clocks)} {
+        return 0.899
+    }
+    return 0.449
+}
+
+proc ota_stub_free {net x ylo yhi {kind stub}} {
+    global ota_keepout ota_buckets
+    if {$net in {VIP VIN}} {
+        foreach area $ota_keepout {
+            lassign $area nets x0 y0 x1 y1
+            if {$net ni $nets && $x > $x0 - 0.5 && $x < $x1 + 0.5 && $ylo < $y1 && $yhi > $y0} {
+                return 0
+            }
         }
     }
-    foreach stub $ota_stubs {
-        lassign $stub other sx slo shi
-        if {$other eq $net && abs($x - $sx) < 0.001 && $ylo <= $shi + 0.3 && $slo <= $yhi + 0.3} {
+    set bucket [ota_bucket $x]
+    for {set b [expr {$bucket - 2}]} {$b <= $bucket + 2} {incr b} {
+        if {![info exists ota_buckets($b)]} {
             continue
         }
-        if {abs($x - $sx) < 0.449 && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
-            return 0
+        foreach stub $ota_buckets($b) {
+            lassign $stub other sx slo shi other_kind
+            if {$other eq $net && abs($x - $sx) < 0.001 && $ylo <= $shi + 0.3 && $slo <= $yhi + 0.3} {
+                continue
+            }
+            if {abs($x - $sx) < [ota_pitch $net $kind $other $other_kind] && $ylo < $shi + 0.6 && $slo < $yhi + 0.6} {
+                return 0
+            }
         }
     }
     return 1
 }
 
-proc ota_stub {net xa xb y ytarget {ends both}} {
-    global ota_stubs ota_track_span
-    set ylo [expr {min($y, $ytarget)}]
-    set yhi [expr {max($y, $ytarget)}]
+# Length over which a stub runs within two pitches of another net's, where
+# one of the two is an input
+proc ota_beside_inputs {net x ylo yhi} {
+    global ota_buckets
+    set length 0.0
+    set bucket [ota_bucket $x]
+    for {set b [expr {$bucket - 2}]} {$b <= $bucket + 2} {incr b} {
+        if {![info exists ota_buckets($b)]} {
+            continue
+        }
+        foreach stub $ota_buckets($b) {
+            lassign $stub other sx slo shi
+            if {$other ne $net && abs($x - $sx) < 0.899 && ($net in {VIP VIN} || $other in {VIP VIN})} {
+                set length [expr {$length + max(0.0, min($yhi, $shi) - max($ylo, $slo))}]
+            }
+        }
+    }
+    return $length
+}
+
+# Columns of the common grid inside a bar, from the left, or its middle
+# when the bar is narrower than one pitch
+proc ota_columns {xa xb} {
+    set columns {}
+    set first [expr {int(ceil(($xa - 0.001) / 0.45))}]
+    set last [expr {int(floor(($xb + 0.001) / 0.45))}]
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend columns [ota_snap [expr {$k * 0.45}]]
+    }
+    if {$xb - $xa < 0.45} {
+        lappend columns [ota_snap [expr {($xa + $xb) / 2.0}]]
+    }
+    return $columns
+}
+
+# A request for one stub from y to target. Columns of the same net that
+# already stand inside the bar are tried first, unless the caller gives
+# the columns.
+proc ota_request {net xa xb y target {ends both} {columns {}} {kind stub}} {
+    global ota_requests
     if {$xb - $xa > 0.3} {
         set xa [expr {$xa + 0.15}]
         set xb [expr {$xb - 0.15}]
     }
-    set candidates {}
-    foreach stub $ota_stubs {
-        lassign $stub other sx
-        if {$other eq $net && $sx >= $xa - 0.001 && $sx <= $xb + 0.001} {
-            lappend candidates $sx
-        }
+    set share [expr {[llength $columns] == 0}]
+    if {$share} {
+        set columns [ota_columns $xa $xb]
     }
-    # Then the free columns of a common grid, from the left
-    set first [expr {int(ceil(($xa - 0.001) / 0.45))}]
-    set last [expr {int(floor(($xb + 0.001) / 0.45))}]
-    for {set k $first} {$k <= $last} {incr k} {
-        lappend candidates [ota_snap [expr {$k * 0.45}]]
+    if {[llength $columns] == 0} {
+        error "ota: no M4 column for $net between $xa and $xb"
     }
-    if {$xb - $xa < 0.45} {
-        lappend candidates [ota_snap [expr {($xa + $xb) / 2.0}]]
+    lappend ota_requests [list $net $xa $xb $y $target $ends $columns $share $kind]
+}
+
+# Requests with the fewest columns go first. Each takes the free column
+# that the requests still waiting want least and that runs least beside
+# the inputs, and a request that finds no free column starts the next pass
+# at the front.
+proc ota_route {} {
+    global ota_requests ota_stubs ota_buckets
+    set fixed $ota_stubs
+    set count [llength $ota_requests]
+
+    set ranked {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $ota_requests $i] net xa xb y target ends columns
+        set lo($i) [expr {min($y, $target)}]
+        set hi($i) [expr {max($y, $target)}]
+        set sorted [lsort -real $columns]
+        set left($i) [expr {min($xa, [lindex $sorted 0]) - 0.449}]
+        set right($i) [expr {max($xb, [lindex $sorted end]) + 0.449}]
+        set weight($i) [expr {1.0 / [llength $columns]}]
+        lappend ranked [list $i [llength $columns]]
     }
-    set found ""
-    foreach x $candidates {
-        if {[ota_stub_free $net $x $ylo $yhi]} {
-            set found $x
-            break
-        }
-    }
-    if {$found eq ""} {
-        set nearby {}
-        foreach stub $ota_stubs {
-            if {[lindex $stub 1] > $xa - 0.5 && [lindex $stub 1] < $xb + 0.5} {
-                lappend nearby $stub
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $ota_requests $i 0]
+        set rivals($i) {}
+        for {set j 0} {$j < $count} {incr j} {
+            if {[lindex $ota_requests $j 0] ne $net && $lo($j) < $hi($i) + 0.6 && $lo($i) < $hi($j) + 0.6 \
+                    && $left($j) < $right($i) && $left($i) < $right($j)} {
+                lappend rivals($i) $j
             }
         }
-        error "ota: no M4 column for $net between $xa and $xb from $y, near $nearby"
     }
-    set x $found
-    lappend ota_stubs [list $net $x $ylo $yhi]
-    ota_rect metal4 [expr {$x - 0.1}] [expr {$ylo - 0.15}] [expr {$x + 0.1}] [expr {$yhi + 0.15}]
-    if {$ends eq "both" || $ends eq "start"} {
-        ota_via via3 $x $y
+    set order [lmap entry [lsort -integer -index 1 $ranked] {lindex $entry 0}]
+
+    for {set pass 0} {$pass < $count} {incr pass} {
+        set ota_stubs {}
+        array unset ota_buckets
+        foreach stub $fixed {
+            ota_occupy {*}$stub
+        }
+        set waiting [dict create]
+        foreach i $order {
+            dict set waiting $i 1
+        }
+        set failed ""
+        foreach i $order {
+            dict unset waiting $i
+            lassign [lindex $ota_requests $i] net xa xb y target ends columns share kind
+            set options {}
+            if {$share} {
+                foreach stub $ota_stubs {
+                    lassign $stub other x
+                    if {$other eq $net && $x >= $xa - 0.001 && $x <= $xb + 0.001 && $x ni $options} {
+                        lappend options $x
+                    }
+                }
+            }
+            set shared [llength $options]
+            lappend options {*}$columns
+            set best ""
+            set best_cost 1e9
+            set k 0
+            foreach x $options {
+                if {[ota_stub_free $net $x $lo($i) $hi($i) $kind]} {
+                    set cost [expr {($k < $shared ? -1.0 : 0.0) + 0.01 * [ota_beside_inputs $net $x $lo($i) $hi($i)]}]
+                    foreach j $rivals($i) {
+                        if {$x > $left($j) && $x < $right($j) && [dict exists $waiting $j]} {
+                            set cost [expr {$cost + $weight($j)}]
+                        }
+                    }
+                    if {$cost < $best_cost - 1e-6} {
+                        set best $x
+                        set best_cost $cost
+                    }
+                }
+                incr k
+            }
+            if {$best eq ""} {
+                set failed $i
+                break
+            }
+            ota_occupy $net $best $lo($i) $hi($i) $kind
+            set chosen($i) $best
+        }
+        if {$failed eq ""} {
+            set result {}
+            for {set i 0} {$i < $count} {incr i} {
+                lappend result $chosen($i)
+            }
+            return $result
+        }
+        set order [concat $failed [lsearch -all -inline -not -exact $order $failed]]
     }
-    if {$ends eq "both" || $ends eq "target"} {
-        ota_via via3 $x $ytarget
+
+    lassign [lindex $ota_requests $failed] net xa xb y
+    set nearby {}
+    foreach stub $ota_stubs {
+        if {[lindex $stub 1] > $xa - 0.5 && [lindex $stub 1] < $xb + 0.5} {
+            lappend nearby $stub
+        }
     }
-    if {[dict exists $ota_track_span $net]} {
-        lassign [dict get $ota_track_span $net] left right
-        dict set ota_track_span $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-    } else {
-        dict set ota_track_span $net [list $x $x]
+    error "ota: no M4 column for $net between $xa and $xb from $y, near $nearby"
+}
+
+# Stubs as routed, with their vias and the span of each channel track
+proc ota_draw_stubs {columns} {
+    global ota_requests ota_track_span
+    foreach request $ota_requests x $columns {
+        lassign $request net xa xb y target ends
+        set ylo [expr {min($y, $target)}]
+        set yhi [expr {max($y, $target)}]
+        ota_rect metal4 [expr {$x - 0.1}] [expr {$ylo - 0.15}] [expr {$x + 0.1}] [expr {$yhi + 0.15}]
+        if {$ends eq "both" || $ends eq "start"} {
+            ota_via via3 $x $y
+        }
+        if {$ends eq "both" || $ends eq "target"} {
+            ota_via via3 $x $target
+        }
+        if {[dict exists $ota_track_span $net]} {
+            lassign [dict get $ota_track_span $net] left right
+            dict set ota_track_span $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set ota_track_span $net [list $x $x]
+        }
     }
-    return $x
 }
 
 # SUBSTRATE AND WELL TIES
@@ -382,6 +583,22 @@ proc ota_tap_strip {diff contact x0 y0 x1 y1} {
     ota_rect $diff $x0 $y0 $x1 $y1
     ota_rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
     ota_rect $contact [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+}
+
+# Well tie inside the PMOS rows, brought up to an M3 bar that takes a VDD
+# stub
+proc ota_well_tie {x0 y0 x1 y1} {
+    ota_tap_strip nsd nsc $x0 $y0 $x1 $y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set left [expr {$x0 + 0.1}]
+    set right [expr {$x1 - 0.1}]
+    ota_rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    ota_rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    for {set x [expr {$left + 0.4}]} {$x < $right - 0.3} {set x [expr {$x + 4.0}]} {
+        ota_via via1 $x $y
+        ota_via via2 $x $y
+    }
+    ota_terminal VDD $y $left $right
 }
 
 # Metal stack of a supply rail, from the tap's M1 up to M3
@@ -395,13 +612,215 @@ proc ota_rail {x0 y0 x1 y1} {
 
 # CELL
 
-proc draw_ota {} {
-    global ota_items ota_terminals ota_stubs ota_track_span ota_keepout
-    set ota_items [dict create]
+# Rows, wiring, stubs, ring and ports of the OTA for one cell width
+proc ota_build {width drops} {
+    global ota_items ota_terminals ota_stubs ota_track_span ota_keepout ota_requests
     set ota_keepout {}
     set ota_terminals {}
     set ota_stubs {}
     set ota_track_span [dict create]
+
+    # FLOORPLAN
+    # Groups from the bottom edge up to the channel, then from the channel
+    # up. Members of a group share a row where it fits.
+    set ngroups {
+        M0 {M9 M10} {MB2 MB1 MB7} {M0C MB11 MB5 MB6} {M7 {M1A M2A M2B M1B} M8}
+        {{MS1 MS2 MS3 MS5} {MS6 MS7 MS8 MS10}}
+    }
+    set pgroups {{M3 M4} {M5 M6} {{MS4 MS9} {CS1 CS2}} {CC1 CC2} {MB9 MB8 MB10 MB3 MB4}}
+    set ring 1.2                 ;# guard ring side, also the VSS rail
+    set gap 1.6                  ;# between rows and tap strips
+    set pitch 0.6                ;# channel track pitch
+    set core [expr {$width - 2 * $ring - 4.5}]
+    set rows [ota_pack $ngroups $core]
+    set prows [ota_pack $pgroups $core]
+    set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
+        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
+
+    set y [expr {$ring + $gap}]
+    set row_y {}
+    set index 0
+    foreach row $rows {
+        if {$index > 0} {
+            # Substrate tie between NMOS rows
+            lappend row_y [list tap $y]
+            set y [expr {$y + 0.6 + $gap}]
+        }
+        set height 0
+        foreach inst $row {
+            set height [expr {max($height, [ota_item_height $inst])}]
+        }
+        lappend row_y [list $row $y]
+        set y [expr {$y + $height + $gap}]
+        incr index
+    }
+    set channel_bottom $y
+    set channel_top [expr {$y + [llength $tracks] * $pitch}]
+    set y [expr {$channel_top + $gap}]
+    set nwell_bottom [expr {$y - 0.2}]
+    set prow_y {}
+    set well_ties {}
+    set index 0
+    foreach row $prows {
+        if {$index > 0} {
+            # Well tie between PMOS rows, which keeps every p+ diffusion
+            # within the 20 um of rule LU.a
+            lappend well_ties $y
+            set y [expr {$y + 0.6 + $gap}]
+        }
+        set height 0
+        foreach inst $row {
+            set height [expr {max($height, [ota_item_height $inst])}]
+        }
+        lappend prow_y $y
+        set y [expr {$y + $height + $gap}]
+        incr index
+    }
+    set vdd_bottom [expr {$y}]
+    set vdd_top [expr {$y + 1.2}]
+    set nwell_top [expr {$vdd_top + 0.6}]
+    set ring_top [expr {$nwell_top + 0.8}]
+    set cell_top [expr {$ring_top + $ring}]
+
+    # Place every row centred on the widest
+    set all_rows [concat [lsearch -all -inline -not -exact [lmap entry $row_y {lindex $entry 0}] tap] $prows]
+    set all_y [concat [lmap entry $row_y {if {[lindex $entry 0] eq "tap"} continue; lindex $entry 1}] $prow_y]
+    set core_width 0
+    foreach row $all_rows {
+        set core_width [expr {max($core_width, [ota_row_width $row])}]
+    }
+    set inner_left [expr {$ring + 2.0}]
+    foreach row $all_rows y $all_y {
+        set x [ota_snap [expr {$inner_left + ($core_width - [ota_row_width $row]) / 2.0}]]
+        ota_place_row $row $x $y
+    }
+    foreach inst [dict keys $ota_items] {
+        if {[instance list exists $inst] eq ""} {
+            error "ota: instance $inst was lost in placement"
+        }
+    }
+    set inner_right [expr {$inner_left + $core_width + 2.5}]
+    set cell_right [expr {$inner_right + $ring}]
+
+    # LOCAL WIRING
+    foreach row $all_rows {
+        foreach inst $row {
+            if {[dict get $ota_items $inst kind] eq "mos"} {
+                ota_wire_mos $inst
+            } else {
+                ota_wire_cap $inst
+            }
+        }
+    }
+    foreach y $well_ties {
+        ota_well_tie [expr {$inner_left - 0.5}] $y [expr {$inner_right - 1.5}] [expr {$y + 0.6}]
+    }
+
+    # STUBS
+    set vss_y [expr {$ring / 2.0}]
+    set vdd_y [expr {($vdd_bottom + $vdd_top) / 2.0}]
+    set track_y [dict create]
+    set index 0
+    foreach net $tracks {
+        dict set track_y $net [expr {$channel_bottom + ($index + 0.5) * $pitch}]
+        incr index
+    }
+    set ota_requests {}
+    foreach terminal $ota_terminals {
+        lassign $terminal net y xa xb
+        if {$net eq "VSS"} {
+            ota_request $net $xa $xb $y $vss_y
+        } elseif {$net eq "VDD"} {
+            ota_request $net $xa $xb $y $vdd_y
+        } else {
+            ota_request $net $xa $xb $y [dict get $track_y $net]
+        }
+    }
+
+    # Input and output ports drop to the bottom edge, where the capacitor
+    # array connects. The caller names the columns that its own metal4
+    # takes below the cell, and the column it would like for each port.
+    set centre [expr {$inner_left + $core_width / 2.0}]
+    foreach net {VIP VIN VOP VON} {
+        set preferred $centre
+        set blocked {}
+        if {[dict exists $drops $net]} {
+            lassign [dict get $drops $net] preferred blocked
+        }
+        set ranked {}
+        foreach x [ota_columns [expr {$ring + 0.3}] [expr {$cell_right - $ring - 0.3}]] {
+            set free 1
+            foreach range $blocked {
+                lassign $range x0 x1
+                if {$x > $x0 - 0.1 && $x < $x1 + 0.1} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                lappend ranked [list [expr {abs($x - $preferred)}] $x]
+            }
+        }
+        set columns [lmap entry [lsort -real -index 0 $ranked] {lindex $entry 1}]
+        ota_request $net $inner_left $inner_right [dict get $track_y $net] 0.15 start $columns drop
+    }
+    set columns [ota_route]
+    ota_draw_stubs $columns
+    set drop_x [dict create]
+    foreach request [lrange $ota_requests end-3 end] x [lrange $columns end-3 end] {
+        dict set drop_x [lindex $request 0] $x
+    }
+
+    # CHANNEL TRACKS
+    foreach net $tracks {
+        set y [dict get $track_y $net]
+        if {![dict exists $ota_track_span $net]} {
+            error "ota: channel track $net reaches no device"
+        }
+        lassign [dict get $ota_track_span $net] left right
+        if {$right - $left < 1.0} {
+            set right [expr {$left + 1.0}]
+        }
+        if {$net in {IBIAS VCMO PH1 PH2 PH2B}} {
+            set left 0.15
+        }
+        ota_rect metal3 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # GUARD RING AND TIES
+    ota_tap_strip psd psc 0 0 $cell_right $ring
+    ota_tap_strip psd psc 0 $ring_top $cell_right $cell_top
+    ota_tap_strip psd psc 0 0 $ring $cell_top
+    ota_tap_strip psd psc [expr {$cell_right - $ring}] 0 $cell_right $cell_top
+    foreach entry $row_y {
+        lassign $entry row y
+        if {$row eq "tap"} {
+            ota_tap_strip psd psc 0 $y $cell_right [expr {$y + 0.6}]
+        }
+    }
+    ota_rect nwell [expr {$inner_left - 1.0}] $nwell_bottom [expr {$inner_right - 1.0}] $nwell_top
+    ota_tap_strip nsd nsc [expr {$inner_left - 0.5}] $vdd_bottom [expr {$inner_right - 1.5}] $vdd_top
+
+    # RAILS
+    ota_rail 0 0 $cell_right $ring
+    ota_rail [expr {$inner_left - 0.5}] $vdd_bottom [expr {$inner_right - 1.5}] $vdd_top
+    ota_rect metal3 0 $vdd_bottom $cell_right $cell_top
+
+    # PORTS, in the order of the subcircuit
+    ota_port VDD metal3 0 [expr {$cell_top - 0.6}] 1.0 $cell_top
+    ota_port VSS metal3 0 0 1.0 0.6
+    foreach net {VIP VIN VOP VON} {
+        set x [dict get $drop_x $net]
+        ota_port $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.5
+    }
+    foreach net {IBIAS VCMO PH1 PH2 PH2B} {
+        set y [dict get $track_y $net]
+        ota_port $net metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+}
+
+proc draw_ota {width {drops {}}} {
+    global ota_items
+    set ota_items [dict create]
 
     set saved_snap [snap]
     snap internal
@@ -460,170 +879,20 @@ proc draw_ota {} {
     ota_make_mos M5 sg13_lv_pmos pcas [ota_param pcas_ng] p {VON VBPC FN}
     ota_make_mos M6 sg13_lv_pmos pcas [ota_param pcas_ng] p {VOP VBPC FP}
 
-    # Rows from the bottom edge up to the channel, then from the channel up
-    set rows [list \
-        {MB2 MB1 M0} \
-        {MB7 M9 M10} \
-        {M0C MB11 M7 M1A M2A M2B M1B M8 MB5 MB6} \
-        {CC1 MS1 MS2 MS3 MS5 MS6 MS7 MS8 MS10 CC2}]
-    set prows [list \
-        {M3 M4 M5 M6} \
-        {MS4 MS9 CS1 CS2 MB9 MB8 MB10 MB3 MB4}]
-    set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
-        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
-
-    # FLOORPLAN
-    set ring 1.2                 ;# guard ring side, also the VSS rail
-    set gap 1.6                  ;# between rows and tap strips
-    set pitch 0.6                ;# channel track pitch
-    set y [expr {$ring + $gap}]
-    set row_y {}
-    set index 0
-    foreach row $rows {
-        if {$index > 0} {
-            # Substrate tie between NMOS rows
-            lappend row_y [list tap $y]
-            set y [expr {$y + 0.6 + $gap}]
+    # A placement whose stubs find no column is drawn again with rows 2 um
+    # wider, up to ten times
+    set attempt 0
+    while {[catch {ota_build $width $drops} message options]} {
+        if {![string match "ota: no M4 column*" $message] || [incr attempt] > 10} {
+            return -options $options $message
         }
-        set height 0
-        foreach inst $row {
-            set height [expr {max($height, [ota_item_height $inst])}]
-        }
-        lappend row_y [list $row $y]
-        set y [expr {$y + $height + $gap}]
-        incr index
-    }
-    set channel_bottom $y
-    set channel_top [expr {$y + [llength $tracks] * $pitch}]
-    set y [expr {$channel_top + $gap}]
-    set nwell_bottom [expr {$y - 0.2}]
-    set prow_y {}
-    foreach row $prows {
-        set height 0
-        foreach inst $row {
-            set height [expr {max($height, [ota_item_height $inst])}]
-        }
-        lappend prow_y $y
-        set y [expr {$y + $height + $gap}]
-    }
-    set vdd_bottom [expr {$y}]
-    set vdd_top [expr {$y + 1.2}]
-    set nwell_top [expr {$vdd_top + 0.6}]
-    set ring_top [expr {$nwell_top + 0.8}]
-    set cell_top [expr {$ring_top + $ring}]
-
-    # Place every row centred on the widest
-    set all_rows [concat [lsearch -all -inline -not -exact [lmap entry $row_y {lindex $entry 0}] tap] $prows]
-    set all_y [concat [lmap entry $row_y {if {[lindex $entry 0] eq "tap"} continue; lindex $entry 1}] $prow_y]
-    set core_width 0
-    foreach row $all_rows {
-        set core_width [expr {max($core_width, [ota_row_width $row])}]
-    }
-    set inner_left [expr {$ring + 2.0}]
-    foreach row $all_rows y $all_y {
-        set x [ota_snap [expr {$inner_left + ($core_width - [ota_row_width $row]) / 2.0}]]
-        ota_place_row $row $x $y
-    }
-    foreach inst [dict keys $ota_items] {
-        if {[instance list exists $inst] eq ""} {
-            error "ota: instance $inst was lost in placement"
-        }
-    }
-    set inner_right [expr {$inner_left + $core_width + 2.5}]
-    set cell_right [expr {$inner_right + $ring}]
-
-    # LOCAL WIRING
-    foreach row $all_rows {
-        foreach inst $row {
-            if {[dict get $ota_items $inst kind] eq "mos"} {
-                ota_wire_mos $inst
-            } else {
-                ota_wire_cap $inst
-            }
-        }
-    }
-
-    # STUBS
-    set vss_y [expr {$ring / 2.0}]
-    set vdd_y [expr {($vdd_bottom + $vdd_top) / 2.0}]
-    set track_y [dict create]
-    set index 0
-    foreach net $tracks {
-        dict set track_y $net [expr {$channel_bottom + ($index + 0.5) * $pitch}]
-        incr index
-    }
-    # Most constrained terminals first
-    set ranked {}
-    foreach terminal $ota_terminals {
-        lassign $terminal net y xa xb
-        lappend ranked [list [expr {$xb - $xa}] $terminal]
-    }
-    foreach entry [lsort -real -index 0 $ranked] {
-        lassign [lindex $entry 1] net y xa xb
-        if {$net eq "VSS"} {
-            ota_stub $net $xa $xb $y $vss_y
-        } elseif {$net eq "VDD"} {
-            ota_stub $net $xa $xb $y $vdd_y
-        } else {
-            ota_stub $net $xa $xb $y [dict get $track_y $net]
-        }
-    }
-
-    # Input and output ports drop to the bottom edge, where the capacitor
-    # array connects
-    set centre [expr {$inner_left + $core_width / 2.0}]
-    set drop_x [dict create]
-    foreach net {VIP VIN VOP VON} {
-        set x [ota_stub $net [expr {$centre - 20.0}] [expr {$centre + 20.0}] \
-            [dict get $track_y $net] 0.15 start]
-        dict set drop_x $net $x
-    }
-
-    # CHANNEL TRACKS
-    foreach net $tracks {
-        set y [dict get $track_y $net]
-        if {![dict exists $ota_track_span $net]} {
-            error "ota: channel track $net reaches no device"
-        }
-        lassign [dict get $ota_track_span $net] left right
-        if {$right - $left < 1.0} {
-            set right [expr {$left + 1.0}]
-        }
-        if {$net in {IBIAS VCMO PH1 PH2 PH2B}} {
-            set left 0.15
-        }
-        ota_rect metal3 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
-    }
-
-    # GUARD RING AND TIES
-    ota_tap_strip psd psc 0 0 $cell_right $ring
-    ota_tap_strip psd psc 0 $ring_top $cell_right $cell_top
-    ota_tap_strip psd psc 0 0 $ring $cell_top
-    ota_tap_strip psd psc [expr {$cell_right - $ring}] 0 $cell_right $cell_top
-    foreach entry $row_y {
-        lassign $entry row y
-        if {$row eq "tap"} {
-            ota_tap_strip psd psc 0 $y $cell_right [expr {$y + 0.6}]
-        }
-    }
-    ota_rect nwell [expr {$inner_left - 1.0}] $nwell_bottom [expr {$inner_right - 1.0}] $nwell_top
-    ota_tap_strip nsd nsc [expr {$inner_left - 0.5}] $vdd_bottom [expr {$inner_right - 1.5}] $vdd_top
-
-    # RAILS
-    ota_rail 0 0 $cell_right $ring
-    ota_rail [expr {$inner_left - 0.5}] $vdd_bottom [expr {$inner_right - 1.5}] $vdd_top
-    ota_rect metal3 0 $vdd_bottom $cell_right $cell_top
-
-    # PORTS, in the order of the subcircuit
-    ota_port VDD metal3 0 [expr {$cell_top - 0.6}] 1.0 $cell_top
-    ota_port VSS metal3 0 0 1.0 0.6
-    foreach net {VIP VIN VOP VON} {
-        set x [dict get $drop_x $net]
-        ota_port $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.5
-    }
-    foreach net {IBIAS VCMO PH1 PH2 PH2B} {
-        set y [dict get $track_y $net]
-        ota_port $net metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+        select top cell
+        box values {*}[select bbox]
+        erase *
+        erase labels
+        select clear
+        set width [expr {$width + 2.0}]
+        puts "$message; the OTA is drawn again [ota_snap $width] um wide"
     }
 
     # Generated devices take the cell's prefix and lose their terminal
