@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import tomllib
 import subprocess
 from pathlib import Path
 
@@ -248,11 +249,11 @@ def test_table_against_a_direct_operating_point(tables, device, corner):
 # INPUT PAIR OF INTEGRATOR1
 # The OTA's open-loop deck of make char at two of its points; the pair's gm is
 # looked up at its own drain current, VDS and VSB and scaled from one 5 um
-# finger to the pair's 24 um.
+# finger to the pair's width in design/integrator1/params.toml.
 CHAR_DECK = ROOT / "design" / "integrator1" / "char" / "ota_openloop.sp"
 NETLIST = ROOT / "build" / "integrator1" / "integrator1.spice"
-PAIR_WIDTH = 24.0
-PAIR_LENGTH = 0.5
+PAIR = tomllib.loads((ROOT / "design" / "integrator1" / "params.toml").read_text())["device"]["in"]
+PAIR_WIDTH, PAIR_LENGTH = float(PAIR["w"]), float(PAIR["l"])
 
 
 def char_run(corner, temperature, supply):

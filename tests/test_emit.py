@@ -14,6 +14,7 @@ from hodac.backend.params import ParamsError, tcl_text, load_params
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "integrator1"
 PARAMS = DESIGN / "params.toml"
+FIRST_CUT = DESIGN / "first_cut.toml"  # the hand sizing, whose values the edits below name
 TEMPLATES = DESIGN / "templates"
 
 
@@ -33,7 +34,7 @@ def folder_state(folder):
 
 
 def edited_params(tmp_path, old, new):
-    text = PARAMS.read_text()
+    text = FIRST_CUT.read_text()
     assert old in text, old
     path = tmp_path / "params.toml"
     path.write_text(text.replace(old, new))
@@ -73,8 +74,9 @@ def test_hand_edit_of_a_view_is_caught(tmp_path):
     shutil.copytree(DESIGN, copy, ignore=shutil.ignore_patterns("templates"))
     view = copy / "ota.sch"
     text = view.read_text()
-    assert "{name=M1 l=0.5u w=24u ng=6 " in text
-    view.write_text(text.replace("{name=M1 l=0.5u w=24u ng=6 ", "{name=M1 l=0.5u w=25u ng=6 "))
+    edited, count = re.subn(r"(\{name=M1 l=\S+ w=)(\S+?)u", r"\g<1>99u", text)
+    assert count == 1 and edited != text
+    view.write_text(edited)
     assert differing(tmp_path / "fresh", copy) == ["ota.sch"]
 
 
@@ -103,9 +105,12 @@ def test_symbol_note_is_hidden_on_instances():
 
 
 def test_sizes_are_plain_values():
+    values, devices = load_params(PARAMS)
     text = (DESIGN / "integrator1.sch").read_text()
-    assert "{name=CIP model=cap_cmim w=4u l=4u m=14 spiceprefix=X}" in text
-    assert "{name=MT2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}" in text
+    assert (f"{{name=CIP model=cap_cmim w={values['unit_w']:g}u l={values['unit_l']:g}u "
+            f"m={values['integrating_units']:g} spiceprefix=X}}") in text
+    top = devices["sw_top_p"]
+    assert f"{{name=MT2 l={top['l']:g}u w={top['w']:g}u ng={top['ng']} m=1 model=sg13_lv_pmos spiceprefix=X}}" in text
 
 
 # BAD PARAMS FILES

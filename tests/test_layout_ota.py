@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "integrator1"
-HAND = DESIGN / "params.toml"
+HAND = DESIGN / "first_cut.toml"
 TOOL = Path(__file__).parent / "cases" / "layout" / "column_sized.toml"
 SIZE = re.compile(r"^integrator1: ([\d.]+) x ([\d.]+) um$", re.MULTILINE)
 

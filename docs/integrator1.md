@@ -1,6 +1,6 @@
 # integrator1, first cut
 
-integrator1 is the first integrator of the column modulator: second order, feed-forward (CIFF), a 3-bit quantiser with 7 DAC unit elements, fs = 20 MHz and OSR = 32, so the band is 312.5 kHz. It is fully differential with bottom-plate sampling, and the DAC is merged into the sampling capacitor. The OTA is a folded cascode with an nmos input pair and a switched-capacitor CMFB. This note gives the hand sizing of the first cut, which `hodac size` will replace. Every value lives in `design/integrator1/params.toml`. `hodac emit` writes it into the schematics and the bench decks, and the layout script reads it through `build/integrator1/params.tcl`.
+integrator1 is the first integrator of the column modulator: second order, feed-forward (CIFF), a 3-bit quantiser with 7 DAC unit elements, fs = 20 MHz and OSR = 32, so the band is 312.5 kHz. It is fully differential with bottom-plate sampling, and the DAC is merged into the sampling capacitor. The OTA is a folded cascode with an nmos input pair and a switched-capacitor CMFB. This note gives the hand sizing of the first cut and its sign-off figures. `hodac size cases/column.toml` has since replaced it in `design/integrator1/params.toml`, which `hodac emit` writes into the schematics and the bench decks and the layout script reads through `build/integrator1/params.tcl` (`docs/sizing.md`). The hand sizing is kept in `design/integrator1/first_cut.toml`, and the figures below are of it unless a section says otherwise.
 
 ## Operation
 
