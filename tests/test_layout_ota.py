@@ -7,10 +7,16 @@ from pathlib import Path
 
 import pytest
 
+from hodac.backend.netmatch import compare_cells
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "integrator1"
 HAND = DESIGN / "first_cut.toml"
-TOOL = Path(__file__).parent / "cases" / "layout" / "column_sized.toml"
+CASES = Path(__file__).parent / "cases" / "layout"
+TOOL = CASES / "column_sized.toml"
+# The tool's sizing whose tailc drain lost its via2 cuts in the GDS (issue 17)
+RESIZED = CASES / "column_resized.toml"
+SCHEMATIC = ROOT / "build" / "integrator1" / "integrator1.spice"
 SIZE = re.compile(r"^integrator1: ([\d.]+) x ([\d.]+) um$", re.MULTILINE)
 
 # Magic prints this and exits 0 when a script stops
@@ -50,10 +56,7 @@ def write_params(build, text):
                     str(build / "params.tcl")], cwd=ROOT, check=True)
 
 
-# Magic runs in BUILD/layout, as in the Makefile's layout rule
-def run_magic(build, script):
-    folder = build / "layout"
-    folder.mkdir()
+def run_magic(folder, script):
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
         cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
@@ -62,8 +65,35 @@ def run_magic(build, script):
     return log
 
 
-def draw(build):
-    return run_magic(build, DESIGN / "layout.tcl")
+# Magic runs in BUILD/layout, as in the Makefile's layout rule
+def draw(build, script=DESIGN / "layout.tcl"):
+    folder = build / "layout"
+    folder.mkdir()
+    return run_magic(folder, script)
+
+
+# The OTA cell as the GDS holds it, since Magic's own database can join
+# layers through a via that the GDS lacks
+EXTRACT = """\
+gds read ../integrator1.gds
+load ota
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o ota.spice
+quit -noprompt
+"""
+
+
+def extract_ota(build):
+    folder = build / "extract"
+    folder.mkdir()
+    (folder / "extract.tcl").write_text(EXTRACT)
+    log = run_magic(folder, folder / "extract.tcl")
+    netlist = folder / "ota.spice"
+    assert netlist.is_file(), log
+    return netlist.read_text()
 
 
 def with_ncas(text, width, length):
@@ -73,9 +103,13 @@ def with_ncas(text, width, length):
     return text
 
 
-@pytest.mark.parametrize("sizing", ["hand", "tool", "ncas_48_2"])
+# Only the nets are compared, so the schematic of any sizing serves
+@pytest.mark.parametrize("sizing", ["hand", "tool", "tool_resized", "design", "ncas_48_2"])
 def test_ota_layout_draws(tmp_path, sizing):
-    text = {"hand": HAND, "tool": TOOL, "ncas_48_2": HAND}[sizing].read_text()
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: make netlists builds it"
+    source = {"hand": HAND, "tool": TOOL, "tool_resized": RESIZED, "design": DESIGN / "params.toml",
+              "ncas_48_2": HAND}[sizing]
+    text = source.read_text()
     if sizing == "ncas_48_2":
         text = with_ncas(text, 48.0, 2.0)
     write_params(tmp_path, text)
@@ -89,12 +123,15 @@ def test_ota_layout_draws(tmp_path, sizing):
     width, height = map(float, size.groups())
     assert width > 0 and height > 0
 
+    result = compare_cells(SCHEMATIC.read_text(), extract_ota(tmp_path), "ota")
+    assert result.differences == []
+
 
 def draw_narrow(build, width):
     write_params(build, HAND.read_text())
     script = build / "narrow.tcl"
     script.write_text(NARROW.format(design=DESIGN, width=width))
-    return run_magic(build, script)
+    return draw(build, script)
 
 
 def test_ota_widens_until_stubs_route(tmp_path):

@@ -12,7 +12,10 @@ proc paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre is snapped first, so that a via keeps its full size
 proc paint_centered {layer x y width height} {
+    set x [grid_snap $x]
+    set y [grid_snap $y]
     set hw [expr {$width / 2.0}]
     set hh [expr {$height / 2.0}]
     paint_rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]

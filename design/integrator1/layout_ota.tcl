@@ -9,7 +9,12 @@ proc ota_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre is snapped first. Edges snapped one by one leave a via
+# 0.195 um wide about a centre off the 5 nm grid, and Magic writes no cut
+# to GDS for it, although its own extraction still joins the layers.
 proc ota_via {layer x y} {
+    set x [ota_snap $x]
+    set y [ota_snap $y]
     ota_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -226,7 +231,7 @@ proc ota_wire_mos {inst} {
     }
     set pitch [expr {$x1 - $x0}]
     set xlast [expr {$x0 + $nf * $pitch}]
-    set xfirst_gate [expr {$x0 + $pitch / 2.0}]
+    set xfirst_gate [ota_snap [expr {$x0 + $pitch / 2.0}]]
 
     # Gate stub away from the diffusion
     if {$side eq "n"} {
@@ -257,8 +262,8 @@ proc ota_wire_mos {inst} {
 
     if {$w >= 1.4} {
         # Drain and source straps across every finger
-        set ydrain [expr {$yc + $w / 4.0}]
-        set ysource [expr {$yc - $w / 4.0}]
+        set ydrain [ota_snap [expr {$yc + $w / 4.0}]]
+        set ysource [ota_snap [expr {$yc - $w / 4.0}]]
         set xa $bar_left
         set xb $bar_right
         ota_rect metal3 $xa [expr {$ydrain - 0.15}] $xb [expr {$ydrain + 0.15}]
@@ -309,9 +314,11 @@ proc ota_wire_cap {inst} {
     set l [dict get $item l]
     set hx [expr {$w / 2.0 + 0.6}]
     set hy [expr {$l / 2.0 + 0.6}]
-    set top [expr {$cy + $hy}]
-    set left [expr {$cx - $hx}]
-    set right [expr {$cx + $hx}]
+    # A plate side that is not a multiple of 10 nm puts these edges between
+    # grid points, so they are snapped before the 0.2 um tabs are drawn
+    set top [ota_snap [expr {$cy + $hy}]]
+    set left [ota_snap [expr {$cx - $hx}]]
+    set right [ota_snap [expr {$cx + $hx}]]
     set ybar [expr {$top + 0.4}]
     set split [expr {min($cx, $right - 1.9)}]
 

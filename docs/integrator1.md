@@ -183,7 +183,7 @@ All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alo
 
 ## Layout
 
-`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. The block is 44.35 um wide and 289.17 um tall. The capacitor array sets the width, and the 40 um stretch row is missed by 4.35 um. From the bottom up the block holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (43.7 um x 56.0 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (37.9 um x 166.9 um).
+`make layout` runs `design/integrator1/layout.tcl` in Magic, which sources the parameter file and the scripts beside it and writes `build/integrator1/integrator1.gds`. Every device comes from Magic's sg13g2 generators, and no kit cell is used. At the hand sizing (`first_cut.toml`) the block is 44.35 um wide and 289.14 um tall. The capacitor array sets the width, and the 40 um stretch row is missed by 4.35 um. From the bottom up the block holds the supply rails, the 7 DAC slices (each 30.3 um x 6.42 um on a 7.0 um pitch), the capacitor array (43.7 um x 56.0 um), the metal3 bars that join the summing nodes and the outputs, the two top-plate switch cells and the OTA (37.9 um x 166.9 um).
 
 | script | draws |
 | --- | --- |
@@ -208,6 +208,7 @@ The generators needed some care:
 - Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement.
 - `upsidedown` turns a cell over from where it stands, so a placement that is drawn again keeps a note of the pmos devices it has turned.
 - Magic's own rules keep via4 0.81 um from a MIM (its MIM.i), which the kit's KLayout deck does not check. The array keeps it, at 3.6 um of height.
+- A 0.2 um via whose centre falls between two points of the 5 nm grid loses 5 nm when its edges are snapped one by one. Magic writes no cut to GDS for a via that small, but its own database still holds the via, so only an extraction of the GDS shows the open. The helpers snap a via's centre before they draw it, and the OTA script snaps its strap rows, gate stubs and capacitor tabs. At the tool's sizing of `cases/column.toml` (tailc 8.1 um in two fingers, so the drain strap stood 1.0125 um above the channel) this had left both drains of M0C off TAIL.
 - In batch mode (`-dnull`) `magic::gencell` needs a box to be set first, and `port NAME make` hung at full load, so the scripts make ports with `select area label` and `port make`.
 
 ### OTA
@@ -230,7 +231,16 @@ Every device terminal is a metal3 bar, and a vertical metal4 stub on a 0.45 um g
 
 The four signal ports drop on metal4 from the channel to the bottom edge, where the bars above the array meet them. `layout.tcl` hands the OTA the columns that its own metal4 below the cell takes (the integrating tracks, the strap vias and the switches' summing and top-plate stacks), and the drops keep clear of them. Drops of two nets keep two pitches apart, since they are 0.3 um wide below the cell. VIP takes the OTA's left margin and VIN its right, beside their array columns and away from the stubs.
 
-The hand sizing, the tool's sizing of `cases/column.toml` and the hand sizing with a 48 um / 2 um nmos cascode route at the first width, and so do the first two at k = 4. DRC and LVS pass on all five (`signoff run --only drc,lvs` on a copy of the configuration for each). The tool's sizing gives a block of 44.35 um x 293.48 um and the 2 um cascode 44.35 um x 306.52 um.
+We drew four sizings: the hand sizing (`first_cut.toml`), an earlier tool sizing (`tests/cases/layout/column_sized.toml`), the hand sizing with a 48 um / 2 um nmos cascode, and the current tool sizing in `params.toml` (also kept as `tests/cases/layout/column_resized.toml`). All but the current one route at the first width. The current one routes on the fourth placement, with rows 6 um wider, and sets the block's width, and at k = 4 it routes at the first width. DRC and LVS pass on all of them, and on the hand, the earlier and the current tool sizing at k = 4 (`signoff run --only drc,lvs` on a copy of the project for each, with its views emitted from its params file).
+
+| sizing | block |
+| --- | --- |
+| hand | 44.35 um x 289.14 um |
+| earlier tool sizing | 44.35 um x 293.45 um |
+| 48 um / 2 um cascode | 44.35 um x 306.49 um |
+| current tool sizing | 46.01 um x 289.29 um |
+
+`tests/test_layout_ota.py` draws each of these sizings at k = 2, extracts the OTA cell from the GDS with Magic and compares its nets with the OTA of the schematic netlist (`hodac.backend.netmatch`). Devices in parallel count as one, and the inner nets must map one to one, with the ports fixed by name.
 
 The wiring capacitance of each net, summed over the extracted netlist of the hand sizing (`signoff run signoff/integrator1.toml --only pex`), against that of the 81.27 um layout:
 
