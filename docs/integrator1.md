@@ -240,7 +240,7 @@ We drew four sizings: the hand sizing (`first_cut.toml`), an earlier tool sizing
 | 48 um / 2 um cascode | 44.35 um x 306.49 um |
 | current tool sizing | 46.01 um x 289.29 um |
 
-`tests/test_layout_ota.py` draws each of these sizings at k = 2, extracts the OTA cell from the GDS with Magic and compares its nets with the OTA of the schematic netlist (`hodac.backend.netmatch`). Devices in parallel count as one, and the inner nets must map one to one, with the ports fixed by name.
+`tests/test_layout_ota.py` draws each of these sizings at k = 2 and fails when the generator stops or writes no GDS. Whether the drawn block matches its schematic is left to the sign-off's LVS, which caught the missing via2 of the tailc drain.
 
 The wiring capacitance of each net, summed over the extracted netlist of the hand sizing (`signoff run signoff/integrator1.toml --only pex`), against that of the 81.27 um layout:
 
