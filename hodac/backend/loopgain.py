@@ -239,11 +239,13 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
     vcr = find_net(devices, VCR_NET, "VCR")
     if cmfb and not vcr:
         raise LoopGainError(f"the CMFB net {cmfb} was found, but no VCR net to model its charge balance")
-    if cmfb_probe:
-        # The common-mode loop is broken at the gates on the CMFB net, with a voltage
-        # and a current injection as at the input pair.
-        if not cmfb:
-            raise LoopGainError("the cell has no CMFB net, so its common-mode loop cannot be probed")
+    if cmfb_probe and not cmfb:
+        raise LoopGainError("the cell has no CMFB net, so its common-mode loop cannot be probed")
+    split = bool(cmfb)
+    if split:
+        # The gates on the CMFB net hang on it through a 0 V source, which the common-mode
+        # probe drives. Without the probe the deck keeps the source: the same circuit, and
+        # ngspice found the tool's sizing's operating point only with the net split so.
         devices = [Device(device.name, list(device.nodes), device.rest) for device in devices]
         # the extraction splits the net into pieces joined by resistors, and every piece's gates are moved
         piece = re.compile(rf"(?i){re.escape(cmfb)}(__\w+)?")
@@ -316,13 +318,10 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         "cm_v": ("1", "1", "0", "0"), "cm_i": ("0", "0", "1", "1"),
     }
     vectors = f"v({drive['P']}) v({drive['N']}) v(lg_gp) v(lg_gn) i(v_lg_p) i(v_lg_n)"
+    if split:
+        lines += ["", "* COMMON-MODE PROBE", f"V_LG_C LG_GCM {cmfb} DC 0 AC 0"]
     if cmfb_probe:
-        lines += [
-            "",
-            "* COMMON-MODE PROBE",
-            f"V_LG_C LG_GCM {cmfb} DC 0 AC 0",
-            f"I_LG_C 0 {cmfb} DC 0 AC 0",
-        ]
+        lines += [f"I_LG_C 0 {cmfb} DC 0 AC 0"]
         excitations |= {"cmfb_v": ("0", "0", "0", "0", "1", "0"), "cmfb_i": ("0", "0", "0", "0", "0", "1")}
         vectors += f" v({cmfb}) v(lg_gcm) i(v_lg_c)"
         runs = (*runs, "cmfb_v", "cmfb_i")
