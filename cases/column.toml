@@ -42,15 +42,16 @@ vcmi = "0.7 V"              # OTA input common mode, on the top plates in phase 
 vcmo = "0.55 V"             # between the nmos and pmos stacks of the folded cascode
 ibias = "15 uA"             # from the column bias line
 
-# Phase-2 load of integrator1, as in design/integrator1/params.toml. The three
-# wiring terms inside the block come from the sign-off extraction.
+# Phase-2 load of integrator1. The three wiring terms inside the block come from
+# the sign-off extraction of the tool's first drawn sizing (python -m
+# hodac.backend.wiring NETLIST --extraction, docs/sizing.md).
 [load]
 next_stage = "100 fF"       # sampling capacitor of the second integrator
 adder = "50 fF"
 wiring = "10 fF"            # between the block and the next stage
-output_wiring = "98 fF"     # on OUTP and OUTN
-summing_wiring = "55 fF"    # on XP and XN
-folding_wiring = "50 fF"    # on FN and FP inside the OTA
+output_wiring = "128 fF"    # on OUTP and OUTN, their coupling counted twice
+summing_wiring = "54.5 fF"  # on XP and XN
+folding_wiring = "48 fF"    # on FN and FP inside the OTA
 
 # NTF INFINITY NORMS
 # Single-bit loops use 1.5 (Lee's criterion, thesis Section 3.2.2). The

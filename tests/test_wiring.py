@@ -71,9 +71,9 @@ def test_params_file_without_the_wiring_fails(tmp_path, capsys):
 
 def test_design_wiring_is_the_extracted_figure():
     params, _ = load_params(PARAMS)
-    assert round(params["output_wiring"] * 1e15, 1) == 98.0
-    assert round(params["summing_wiring"] * 1e15, 1) == 55.0
-    assert round(params["folding_wiring"] * 1e15, 1) == 50.0
+    assert round(params["output_wiring"] * 1e15, 1) == 128.0
+    assert round(params["summing_wiring"] * 1e15, 1) == 54.5
+    assert round(params["folding_wiring"] * 1e15, 1) == 48.0
 
 
 def test_ota_without_a_folding_node_fails():

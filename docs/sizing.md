@@ -2,7 +2,7 @@
 
 `hodac size cases/column.toml` sizes the first integrator of the column modulator from the device tables (`docs/devices.md`) and writes `build/size/column/params.toml` in the format of `design/integrator1/params.toml`, with a report (`sizing.md`) and the predictions per corner (`sizing.csv`). It reads the corners and the row limits from `signoff/integrator1.toml` and the files it includes, so the sizing and the sign-off read the same numbers. `hodac predict PARAMS` runs the same model on any params file. The topology is the hand design's (`docs/integrator1.md`): a folded cascode with an nmos input pair, the CMFB on half of the tail, and cascode bias stacks of a diode on a foot.
 
-The figures below are from the run of `hodac size cases/column.toml` at commit 7c5580d (74 s on one core) and the schematic runs named with them. Attempts records how the model got there.
+`design/integrator1/params.toml`, `sizing.md` and `sizing.csv` are that output (`make size`, 48 s on one core), committed as generated, and `tests/test_size_gate.py` fails when a fresh sizing differs from them. The figures below are from that run and the runs named with them. Attempts records how the model got there.
 
 ## Capacitors
 
@@ -50,24 +50,24 @@ The choice: the input pair at 30 uA a side, L = 0.35 um, gm/ID 20 at tt, pmos ca
 | figure | tt (1.2 V, 27 C) | ss (1.08 V, 85 C) | ff (1.32 V, -20 C) | ss, -20 C, 1.08 V |
 | --- | --- | --- | --- | --- |
 | supply current (uA) | 180.3 | 180.3 | 180.3 | 180.3 |
-| loop gain at 1.2 V (dB) | 49.99 | 49.19 | 50.46 | 51.07 |
+| loop gain at 1.2 V (dB) | 49.99 | 49.20 | 50.47 | 51.08 |
 | DC gain A0 at 1.2 V (dB) | 56.94 | 55.75 | 57.90 | 57.88 |
 | gm1 (mS) | 0.603 | 0.515 | 0.699 | 0.687 |
-| GBW with the phase-2 load (MHz) | 165 | 134 | 201 | 181 |
-| phase-2 crossover (MHz), margin (deg) | 83, 77.5 | 69, 79.1 | 98, 75.9 | 94, 78.9 |
-| phase-1 crossover (MHz), margin (deg) | 193, 58.6 | 163, 60.1 | 224, 57.2 | 216, 57.5 |
-| slew rate (V/us) | 113 | 109 | 118 | 109 |
-| settle time (ns) | 13.31 | 15.87 | 11.39 | 11.94 |
-| settle time, input pair W halved (ns) | 15.47 | 18.37 | 13.27 | 13.95 |
+| GBW with the phase-2 load (MHz) | 157 | 127 | 190 | 172 |
+| phase-2 crossover (MHz), margin (deg) | 79, 78.2 | 66, 79.8 | 93, 76.7 | 89, 79.6 |
+| phase-1 crossover (MHz), margin (deg) | 178, 61.1 | 151, 62.4 | 206, 59.8 | 200, 59.9 |
+| slew rate (V/us) | 107 | 103 | 111 | 103 |
+| settle time (ns) | 14.02 | 16.69 | 12.02 | 12.56 |
+| settle time, input pair W halved (ns) | 16.30 | 19.33 | 14.01 | 14.69 |
 | input-referred noise in band (uV rms) | 18.0 | 21.7 | 15.1 | 16.8 |
-| sampled OTA noise at the modulator input (V^2) | 1.10e-8 | 1.27e-8 | 9.67e-9 | 8.61e-9 |
-| SNDR at -3 dBFS (dB) | 63.8 | 63.4 | 64.1 | 64.4 |
+| sampled OTA noise at the modulator input (V^2) | 1.04e-8 | 1.20e-8 | 9.12e-9 | 8.16e-9 |
+| SNDR at -3 dBFS (dB) | 63.9 | 63.5 | 64.3 | 64.6 |
 
 The settle time with the input pair W halved stays under 22 ns at every corner, so the model predicts that the planted input-pair fault does not fail settling on this sizing (design review DR-8).
 
 ## Against the schematic
 
-`tests/test_size_gate.py` runs `hodac size` and then `hodac.backend.otabench` on the sized schematic with the extracted wiring at tt: the stability bench for the crossovers and an open-loop `.noise` run for the noise in band. Each must lie within 25 % of the prediction. The same bench was run at ss and ff (`python -m hodac.backend.otabench build/size/column/params.toml --corner CORNER`):
+`tests/test_size_gate.py` runs `hodac size` and then `hodac.backend.otabench` on the sized schematic with the extracted wiring at tt: the stability bench for the crossovers and an open-loop `.noise` run for the noise in band. Each must lie within 25 % of the prediction. The same bench was run at ss and ff (`python -m hodac.backend.otabench PARAMS --corner CORNER`). These runs, and the settling runs below, were made in attempt 2, with the wiring of the hand layout in `[load]` (98, 55 and 50 fF); the predictions beside them are of that run:
 
 | figure | tt, predicted | tt, schematic | ss, predicted | ss, schematic | ff, predicted | ff, schematic |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -93,7 +93,43 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 ## Attempts
 
 1. The first model had neither the current division at the folding node nor the switches' drain capacitance. It chose a pair of 25 uA at gm/ID 17 (160.3 uA in all, 4 um unit) and predicted 14.70, 17.34 and 12.62 ns. The schematic settled in 16.80, 23.43 and 12.40 ns, missing the row at ss, and its stability bench read crossovers 8 to 13 % under the model at every corner. An AC run of the phase-2 loop at ss (the stability deck with the output voltages written out) gave a feedback factor of 0.593 against 0.588 and an output capacitance, at the simulated gm1 of 0.376 mS, of 612 fF against 534 fF. A pmos source current of 1.25 times the pair's, tried so that a fully steered pair leaves the cascode conducting, gave the same 23.4 ns, so slew recovery was not the cause. The missing part is that about 9 % of the pair's current stays in the folding node (gds of the pmos source and of the short pair against gm + gmb of the cascode), and 4 % is the off switches on the outputs.
-2. With both terms the model chose the sizing above, and the schematic meets the settling row at every corner (table above).
+2. With both terms the model chose the sizing above (30 uA, gm/ID 20, 3.35 um unit), and the schematic meets the settling row at every corner (table above). The layout generator drew it, and the sign-off run at 9862834 met every built row (below). Its settle time at ss was 25.4 % over the prediction of 15.87 ns, and the extraction (`python -m hodac.backend.wiring NETLIST --extraction`) gave 128 fF on each output (98.3 fF and 118.5 fF, with 19.8 fF between them, counted twice), 54.5 fF on each summing node and 48 fF on each folding node, against the 98, 55 and 50 fF of the hand layout in `[load]`.
+3. With the extracted wiring in the case's `[load]` the sizing chose the same devices and capacitors, so the drawn block and its sign-off figures stand, and the predictions moved to the table below, all within 25 %.
+
+## Sign-off of the tool's sizing
+
+`make build` and `signoff run signoff/integrator1.toml` at 9862834 (the devices and capacitors of the current `params.toml`; only the wiring terms of `[load]` have changed since): DRC, LVS and extraction pass, the three planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
+
+| row | corner | predicted | measured | error |
+| --- | --- | --- | --- | --- |
+| loop_gain | tt | 49.99 | 49.89 | +0.2 % |
+| loop_gain | ss | 49.2 | 48.83 | +0.8 % |
+| loop_gain | ff | 50.47 | 50.55 | -0.2 % |
+| settling | tt | 14.02 | 14.37 | -2.4 % |
+| settling | ss | 16.69 | 21.28 | -21.6 % |
+| settling | ff | 12.02 | 10.67 | +12.6 % |
+| ota_current | tt | 180.3 | 190.9 | -5.5 % |
+| ota_current | ss | 180.3 | 182.8 | -1.4 % |
+| ota_current | ff | 180.3 | 200.6 | -10.1 % |
+| phase_margin_2 | tt | 78.2 | 86.3 | -9.4 % |
+| phase_margin_2 | ss | 79.8 | 92.7 | -13.9 % |
+| phase_margin_2 | ff | 76.7 | 81.8 | -6.2 % |
+| phase_margin_1 | tt | 61.1 | 63.2 | -3.4 % |
+| phase_margin_1 | ss | 62.4 | 66.0 | -5.5 % |
+| phase_margin_1 | ff | 59.8 | 60.6 | -1.3 % |
+
+The rows the model does not predict read: common-mode phase margins 88.8 to 93.0 deg, input common mode 0 mV (by construction of the loopgain bench), output common mode -0.37, -7.69 and +4.51 mV held and +4.49, -1.16 and +13.41 mV clocked, and a block 46.01 um wide (13312 um^2), against 81.27 um for the hand sizing's first layout. The settle time at ss is the closest row, 21.28 ns against 22 ns, and the model is 22 % short there, so the next sizing should hold more settling margin at ss than the 0.8 share it has.
+
+The loopgain bench needed one change for this sizing: ngspice found no operating point by gmin or source stepping at tt (it fell back to a transient operating point, which the bench refuses), until the CMFB gates were hung on their net through the 0 V source that the stability bench's common-mode probe uses. The circuit is the same, and the tt loop gain then read 49.89 dB against 49.99 dB predicted.
+
+| stage | time on this machine |
+| --- | --- |
+| `make size` | 48 s to 74 s |
+| `make emit` | under 1 s |
+| `make layout` (Magic) | about 2 s |
+| `signoff run`, spec | 388 s |
+| `signoff run`, faults | 143 s |
+| `signoff run`, whole | about 9.5 min |
 
 ## The hand sizing through the model
 
@@ -137,7 +173,7 @@ The unit is 3.35 um against 4 um, and the CMFB capacitors are 6.35 um and 4.5 um
 
 ## Limits
 
-- The settle time is a single-pole estimate after the slew. It reads 7 % to 27 % away from the schematic on the tool's sizing and 19 % to 22 % on the extracted hand sizing.
+- The settle time is a single-pole estimate after the slew. On the extracted tool sizing it reads 2 % to 22 % away, short at ss, and 19 % to 22 % on the extracted hand sizing.
 - The phase margins are 2 to 16 deg pessimistic, so the sizing buys more phase-1 margin than it needs.
 - The bias network is solved with the main branches at their mirror currents. The CMFB's share of the tail is what the mirrors leave, and at ff the schematic's pair carries 14 % more gm than the model gives.
-- The wiring terms (`output_wiring`, `summing_wiring`, `folding_wiring`) come from the extraction of the hand layout. `python -m hodac.backend.wiring NETLIST --extraction` reads them from an extracted netlist, counting a capacitor between the two nets of a pair twice. The hand layout's extraction gives 116 fF, 60 fF and 53 fF against the 98, 55 and 50 fF in `[load]`, because the outputs couple 17.5 fF to each other.
+- The wiring terms (`output_wiring`, `summing_wiring`, `folding_wiring`) come from the extraction of the tool's drawn sizing. `python -m hodac.backend.wiring NETLIST --extraction` reads them from an extracted netlist, counting a capacitor between the two nets of a pair twice. A sizing that changes the layout much should be extracted and fed back again.
