@@ -81,13 +81,13 @@ def test_column_feed_forward_coefficients(sized):
     c1, c2 = sized.coefficients
     a1, g2 = sized.gains
     assert a1 == 0.5
-    assert g2 == pytest.approx(sized.swing / (a1 * sized.unscaled_peaks[1]), rel=1e-12)
-    assert sized.feed_forward == pytest.approx((c1 / a1, c2 / (a1 * g2)), rel=1e-12)
+    assert g2 == pytest.approx(sized.swing / (a1 * sized.unscaled_peaks[1]), rel=1e-12, abs=0)
+    assert sized.feed_forward == pytest.approx((c1 / a1, c2 / (a1 * g2)), rel=1e-12, abs=0)
 
 
 def test_column_state_peaks(sized):
-    assert sized.state_peaks[0] == pytest.approx(sized.a1 * sized.unscaled_peaks[0], rel=1e-9)
-    assert sized.state_peaks[1] == pytest.approx(sized.swing, rel=1e-9)
+    assert sized.state_peaks[0] == pytest.approx(sized.a1 * sized.unscaled_peaks[0], rel=1e-9, abs=0)
+    assert sized.state_peaks[1] == pytest.approx(sized.swing, rel=1e-9, abs=0)
     assert max(sized.state_peaks) <= sized.swing * (1 + 1e-9)
 
 
@@ -114,8 +114,8 @@ def test_unit_gains_are_the_plain_loop():
 
 def test_realise_scales_every_later_state_to_the_swing():
     gains, feed_forward = coefficient.realise((2.0, 1.0, 0.5), (0.3, 0.5, 0.25), 0.25, 0.6)
-    assert gains == pytest.approx((0.25, 1.2 / 0.25, 2.4 / 1.2), rel=1e-12)
-    assert feed_forward == pytest.approx((2.0 / 0.25, 1.0 / 1.2, 0.5 / 2.4), rel=1e-12)
+    assert gains == pytest.approx((0.25, 1.2 / 0.25, 2.4 / 1.2), rel=1e-12, abs=0)
+    assert feed_forward == pytest.approx((2.0 / 0.25, 1.0 / 1.2, 0.5 / 2.4), rel=1e-12, abs=0)
 
 
 def test_codes_that_differ_fail(column, monkeypatch):
@@ -192,7 +192,7 @@ def test_bound_of_04_rounds_to_a_quarter(tmp_path):
     assert sized.a1 == 0.25
     assert sized.integrating_units == 28
     assert sized.unit_side_um == 3.05
-    assert sized.state_peaks[1] == pytest.approx(0.206, rel=1e-9)
+    assert sized.state_peaks[1] == pytest.approx(0.206, rel=1e-9, abs=0)
     assert abs(20 * math.log10(sized.scaled_overload / sized.overload)) <= coefficient.OVERLOAD_RESOLUTION_DB
 
 
@@ -241,7 +241,7 @@ def test_unit_minimum_binds(tmp_path):
 def test_step2_cs1_binds(tmp_path):
     case = edited(tmp_path, ('min_capacitor = "2.15 fF"', 'min_capacitor = "300 fF"'))
     sized = coefficient.size_capacitors(case)
-    assert sized.cs1_f == pytest.approx(300e-15, rel=1e-12)
+    assert sized.cs1_f == pytest.approx(300e-15, rel=1e-12, abs=0)
     assert sized.unit_binding == "Step 2 Cs1"
     assert sized.sampling_f >= sized.cs1_f > 7 * coefficient.cmim_capacitance(sized.unit_side_um - 0.05, DENSITY)
 
