@@ -213,6 +213,14 @@ dict for {net xs} $bar_ends {
     horizontal metal3 [bar_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
 }
 
+# The XN bar is the top one, so the switch controls above it would couple
+# to XN alone. A VSS line on metal3 between them takes that coupling.
+set shield_y [expr {([bar_y XN] + $switch_y) / 2.0}]
+set shield_x [expr {$switch_p_x + 0.3}]
+horizontal metal3 $shield_y [expr {$shield_x - 0.2}] [expr {$block_width - 0.3}]
+paint_rect metal3 [expr {$shield_x - 0.2}] $shield_y [expr {$shield_x + 0.2}] [expr {$switch_y + 0.45}]
+via_stack $shield_x [expr {$switch_y + 0.25}] 1 3
+
 # SUPPLIES
 lassign $dac_vdd_strap vdd0 vdd1
 set vdd_x [expr {($vdd0 + $vdd1) / 2.0}]

@@ -21,13 +21,11 @@ class WiringError(ValueError):
     pass
 
 
-def extracted(text):
-    """Wiring capacitance of each pair's nets in an extracted netlist, as a differential load per side.
+def capacitors(text):
+    """Each capacitor of an extracted netlist as the nets of its two nodes and its value.
 
-    A capacitor between the two nets of a pair carries twice its charge when they move apart,
-    so it counts once more than in the net's own total."""
-    totals = {name: [0.0, 0.0, 0.0] for name in PAIRS}
-    found = 0
+    The extraction names the pieces of a net NET__something."""
+    found = []
     for number, line in enumerate(text.splitlines(), start=1):
         if not line[:1] in "Cc":
             continue
@@ -36,16 +34,25 @@ def extracted(text):
             value = float(fields[3])
         except (IndexError, ValueError):
             raise WiringError(f"line {number}: cannot read a capacitor from {line.strip()!r}") from None
-        nets = [re.sub(r"__.*", "", node).lower() for node in fields[1:3]]
-        found += 1
+        found.append(([re.sub(r"__.*", "", node).lower() for node in fields[1:3]], value))
+    if not found:
+        raise WiringError("the netlist holds no capacitor")
+    return found
+
+
+def extracted(text):
+    """Wiring capacitance of each pair's nets in an extracted netlist, as a differential load per side.
+
+    A capacitor between the two nets of a pair carries twice its charge when they move apart,
+    so it counts once more than in the net's own total."""
+    totals = {name: [0.0, 0.0, 0.0] for name in PAIRS}
+    for nets, value in capacitors(text):
         for name, (plus, minus) in PAIRS.items():
             plus, minus = plus.lower(), minus.lower()
             totals[name][0] += value * nets.count(plus)
             totals[name][1] += value * nets.count(minus)
             if sorted(nets) == sorted([plus, minus]):
                 totals[name][2] += value
-    if not found:
-        raise WiringError("the netlist holds no capacitor")
     missing = [PAIRS[name][0] for name, (plus, minus, _) in totals.items() if plus == 0 or minus == 0]
     if missing:
         raise WiringError(f"the netlist has no wiring on {missing[0]} or its partner")

@@ -23,6 +23,7 @@
 .param tstep={ncycles*tper+half+tgap/2}  $ PH2 rising edge of the step
 .param tstop={tstep+half+tlong}
 .param tcm={ncycles*tper-tgap/2-tearly}  $ PH2E fall of cycle 15, where the next stage samples
+.param ticm={ncycles*tper+tgap/2+tedge+2n} $ 2 ns into phase 1 of cycle 16
 
 * INPUTS AND CODE
 VINP inp 0 pwl(0 {p_vcm+vid_pre/2} {tin1} {p_vcm+vid_pre/2} {tin1+tedge} {p_vcm+vid_hold/2}
@@ -55,9 +56,12 @@ BPH2B ph2b 0 v={vdd}-v(ph2)
 BPH2EB ph2eb 0 v={vdd}-v(ph2e)
 
 * The 0.3 mV band is 1e-3 of the step, so the default reltol is too coarse.
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* At reltol 1e-5 Newton needs up to about 1600 iterations for the operating
+* point of the RC-extracted block, so itl1 is raised from 100. With too few,
+* ngspice falls back to its transient operating point, which drops the .ic.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=5000
 .tran 10p {tstop} 0 {tmax}
-.csparam tstep={tstep} tstop={tstop} tcm={tcm} vcmo_v={p_vcmo} step_target={step}
+.csparam tstep={tstep} tstop={tstop} tcm={tcm} ticm={ticm} vcmi_v={p_vcmi} vcmo_v={p_vcmo} step_target={step}
 
 * FIGURES
 .control
@@ -68,6 +72,17 @@ let voc = (v(outp) + v(outn)) / 2
 meas tran voc_clocked find voc at=$&tcm
 let ocm_clocked_mv = (voc_clocked - $&vcmo_v) * 1e3
 print ocm_clocked_mv
+
+* OTA INPUT COMMON MODE UNDER CLOCKING
+* Charge balance on Cs puts it at VCMI plus the reference centre minus the
+* input common mode, away from VCMI by whatever those two differ.
+let vic = (v(xdut.xp) + v(xdut.xn)) / 2
+meas tran vic_ph2 find vic at=$&tcm
+meas tran vic_ph1 find vic at=$&ticm
+let icm_ph2_mv = (vic_ph2 - $&vcmi_v) * 1e3
+let icm_ph1_mv = (vic_ph1 - $&vcmi_v) * 1e3
+print icm_ph2_mv
+print icm_ph1_mv
 
 * SETTLING
 let vod = v(outp) - v(outn)

@@ -200,6 +200,24 @@ The array script draws Ci = k Cs for any even k, with k integrating columns a si
 
 The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS line between them and the input and reference buses.
 
+The top-plate switch controls (PH1E, PH2E, PH1EB, PH2EB) and VCMI run on metal3 from the P-side switch to the right edge, 1.9 um above the XN bar, which is the top one of the four. Without a shield PH2E coupled 0.69 fF to XN and 0.09 fF to XP, and its rising edge added about 2.6 mV to the differential step that the settling bench reads (0.2998 V against 0.2972 V at tt). A VSS line on metal3 now runs between the bars and the switch controls, tied to the switches' VSS rail at its left end. It adds 1.3 fF to XN. The extracted coupling of each clock line to XP and XN, from the RC extraction of the sign-off run (`python -m hodac.backend.coupling NETLIST`, which is also the `coupling` bench of the row `clock_coupling`):
+
+| clock | 81.27 um block (68bb42d) | tool sizing, no shield (2e39896) | with the shield |
+| --- | --- | --- | --- |
+| PH1 | 3.146, 0.014 fF | 0.101, 0.094 fF | 0.101, 0.094 fF |
+| PH1B | 0, 0 | 0, 0 | 0, 0 |
+| PH1E | 0.088, 0.093 fF | 0.052, 0.092 fF | 0.052, 0.092 fF |
+| PH1EB | 0.074, 0.067 fF | 0.034, 0.065 fF | 0.034, 0.065 fF |
+| PH2 | 0.073, 0.034 fF | 0.088, 0.130 fF | 0.088, 0.130 fF |
+| PH2B | 0.002, 0 fF | 0.003, 0 fF | 0.003, 0 fF |
+| PH2E | 0.128, 0.497 fF | 0.086, 0.686 fF | 0.082, 0.133 fF |
+| PH2EB | 0.119, 0.110 fF | 0.073, 0.107 fF | 0.073, 0.107 fF |
+| largest difference | 3.132 fF (PH1) | 0.600 fF (PH2E) | 0.051 fF (PH2E) |
+
+The first column comes from `signoff run --only pex` on a checkout of 68bb42d, the second from `signoff sim ... settling --corner tt` at 2e39896 and the third from `signoff run` on this layout. The row holds the largest difference to 0.5 fF, and the planted fault `clock_shield` (the shield left out) must fail it. One reading was checked by a second computation, a sum of the PH2E to XN capacitors of the extracted netlist with awk (4 x 0.1714 fF = 0.686 fF), and `tests/test_coupling.py` compares the script with the charge that ngspice moves through a held XN when PH2E steps by 1 V.
+
+Two asymmetries larger than the clock couplings remain in the extraction of the tool's sizing. OUTN couples 16.5 fF to XN and OUTP 8.4 fF to XP, so the two halves of Ci differ by about 3 %, and OUTN couples 9.2 fF to the CMFB net against 1.9 fF from OUTP, so the common-mode sense leans towards OUTN. Neither is fixed in this layout.
+
 The generators needed some care:
 
 - The width of `magic::gencell` is per finger.
@@ -253,7 +271,7 @@ The wiring capacitance of each net, summed over the extracted netlist of the han
 | XP to XN | 5.4 fF | 5.1 fF |
 | PH1 to XP, XN | 0.18 fF, 0.27 fF | 3.15 fF, 0.01 fF |
 
-The PH1 stub that ran beside the VIP drop is gone, and no clock line couples more than 0.6 fF to a summing node. The outputs carry more wiring, because their drops now pass eight nmos rows. The wiring loads in `design/integrator1/params.toml` and the Results below are those of the 81.27 um layout.
+The PH1 stub that ran beside the VIP drop is gone. The couplings of every clock line at the tool's sizing are in the table of the Layout section above. The outputs carry more wiring, because their drops now pass eight nmos rows. The wiring loads in `design/integrator1/params.toml` and the Results below are those of the 81.27 um layout.
 
 ## Results
 
@@ -274,7 +292,27 @@ DRC, LVS (159 devices, 26 ports) and extraction pass, and both planted faults ar
 
 The loopgain bench's figure was checked once against a second simulation: on the schematic of the first sizing at tt, an open-loop ac run of the OTA at the same operating point gave A0 = 54.96 dB, and with the DC feedback factor 0.497 (Miller capacitance included) A0 * beta is 48.88 dB, equal to the probe's reading. `tests/test_loopgain.py` holds the script to 20 log(A0 beta) within 0.5 dB on an ideal network at two gains. With the network's output pole moved from near 240 kHz to near 40 kHz the reading at 3 kHz stays within 0.1 dB (`test_pole_near_40_khz_is_read_at_3_khz`), and with the pole near 12 kHz, where the gain falls 1.8 dB from 3 kHz to 9.49 kHz, the read-out is rejected as off the plateau (`test_gain_falling_off_the_plateau_is_rejected`). The current was checked against the bias currents (240 uA from the mirror ratios against 246.7 uA) and the settle time against the closed-loop time constant (Settling above).
 
-The input common mode reads 0 by construction, because the loopgain bench holds the OTA inputs at VCMI through its DC paths. The output common mode is the real check of the CMFB and its replica. The loopgain bench needs the supply of the row (1.2 V) for the loop gain and the corner's own supply for the common-mode rows, so it runs twice at ss and ff.
+In this run the input_cm row read the loopgain bench, which holds the OTA inputs at VCMI through its DC paths, so it read 0 by construction. It now reads the settling bench (Common mode under clocking, below). The output common mode is the check of the CMFB and its replica. The loopgain bench needs the supply of the row (1.2 V) for the loop gain and the corner's own supply for the common-mode rows, so it runs twice at ss and ff.
+
+### Common mode under clocking
+
+The settling bench reads the OTA input common mode on the extracted netlist at the PH2E fall of cycle 15 (row `input_cm`) and 2 ns into the phase 1 that follows (row `input_cm_ph1`), each against VCMI. Charge balance on the sampling capacitors sets it. In phase 1 Cs holds VCMI - VCM and its top-plate wiring Ctop holds VCMI, and in phase 2 both join the summing node with the bottom plates at the reference centre, so in steady state
+
+    V(X, cm) = VCMI + a ((REFP + REFN)/2 - VCM),   a = Cs / (Cs + Ctop)
+
+With Cs about 117 fF and Ctop 18 fF (the extracted TP wiring), a = 0.87. At the nominal operating point the reference centre equals VCM, and what remains is the clock feedthrough and the charge injection of the switches.
+
+`signoff run signoff/integrator1.toml` on this layout (tool's sizing, RC extraction):
+
+| corner | input_cm (PH2E fall) | input_cm_ph1 (2 ns into phase 1) | step before the settle time |
+| --- | --- | --- | --- |
+| tt | +0.35 mV | +8.66 mV | 0.2972 V from -0.1418 V |
+| ss | +0.01 mV | +6.94 mV | 0.2968 V from -0.1415 V |
+| ff | +0.65 mV | +11.94 mV | 0.2969 V from -0.1404 V |
+
+Early in phase 1 the summing nodes still carry the kick of the PH1 edges and the CMFB switching, and they return by the end of phase 2.
+
+Two runs of a temporary configuration at tt (`signoff sim ... settling`, not kept) show that the row can fail. With REFP and REFN both 50 mV higher it read +42.8 mV at the PH2E fall and +48.7 mV in phase 1 (the formula gives +43.3 mV), and with the column common mode at 0.7 V it read -84.5 mV and -71.6 mV (formula -86.6 mV). The second case is the crossing of DR-4, where the pair must work with its input common mode 87 mV off VCMI, so the crossings configuration carries no input_cm row.
 
 ### Simulation
 
@@ -282,7 +320,9 @@ The extracted netlist has about 2,000 resistors and 3,900 capacitors, and ngspic
 
 The extraction ties some pieces of VSS, VDD and a few other nets through resistors of up to 5e14 ohm. In the loopgain bench ngspice then sometimes warns of a singular matrix at some such piece and solves the operating point by gmin stepping, and which piece it names changes between two extractions of the same layout. The loopgain script reports the warning and does not fail on it, because the point it reaches must still pass the script's own checks (every node within the supplies, the DC paths carrying no current, the differential output near zero and a flat loop gain around the read-out). It fails when source stepping fails too, which a node on capacitors alone causes (`tests/test_loopgain.py`).
 
-The settling bench's first operating point falls back to ngspice's transient operating point after gmin and source stepping fail, which signoff notes. The cause is not found: a 1e15 ohm shunt on every node left it as it was. The figure is read 16 cycles later, after the integrator and the CMFB have settled from whatever point the run started at.
+The settling bench's first operating point used to fall back to ngspice's transient operating point after gmin and source stepping failed. The cause is the Newton iteration limit. At the bench's reltol of 1e-5 the operating point of the RC-extracted block needs 1584 iterations at tt, about 110 at ss and 180 at ff (counted with `rusage` on the bench's deck with `itl1` raised), against ngspice's default of 100. With reltol at 1e-4 it needs 75, the schematic 36 and the extraction with its resistors merged 34, so the resistor network and the tight tolerance together are what slow it. The transient fallback drops the `.ic`, so the summing nodes started 88 mV under VCMI and came back over several cycles. The deck now sets `itl1=5000`, the operating point converges with every `.ic` met (the summing nodes at VCMI, the output at zero), and at tt the settle time moved from 14.370 ns to 14.371 ns and the clocked output common mode from 4.46 mV to 4.52 mV.
+
+The step's precondition reaches -0.141 V at tt instead of the intended -0.15 V. It is the extracted coupling capacitors, not a floating node or an `.ic` that misses a net's pieces. Three-cycle runs of the same deck from the converged operating point gave, after the first transfer, -0.1496 V on the schematic, -0.1457 V on the extraction, -0.1511 V on the extraction without its coupling capacitors and -0.1440 V on the extraction with its resistors merged. The coupling of the outputs to the summing nodes (8.4 fF and 16.5 fF) adds to Ci, and the extraction then drifts by about 1.5 mV, 0.7 mV and less in the hold cycles that follow, against 0.12 mV a cycle on the schematic. The step itself reads 0.2972 V at tt, inside its 15 mV guard, and the settle time is measured from wherever the step starts.
 
 ## What is not in the first cut
 

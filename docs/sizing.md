@@ -118,7 +118,9 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 | phase_margin_1 | ss | 62.4 | 66.0 | -5.5 % |
 | phase_margin_1 | ff | 59.8 | 60.6 | -1.3 % |
 
-The rows the model does not predict read: common-mode phase margins 88.8 to 93.0 deg, input common mode 0 mV (by construction of the loopgain bench), output common mode -0.37, -7.69 and +4.51 mV held and +4.49, -1.16 and +13.41 mV clocked, and a block 46.01 um wide (13312 um^2), against 81.27 um for the hand sizing's first layout. The settle time at ss is the closest row, 21.28 ns against 22 ns, and the model is 22 % short there, so the next sizing should hold more settling margin at ss than the 0.8 share it has.
+The rows the model does not predict read: common-mode phase margins 88.8 to 93.0 deg, input common mode 0 mV (by construction of the loopgain bench, which that row then read), output common mode -0.37, -7.69 and +4.51 mV held and +4.49, -1.16 and +13.41 mV clocked, and a block 46.01 um wide (13312 um^2), against 81.27 um for the hand sizing's first layout. The settle time at ss is the closest row, 21.28 ns against 22 ns, and the model is 22 % short there, so the next sizing should hold more settling margin at ss than the 0.8 share it has.
+
+After that run the layout gained a VSS shield between the XN bar and the switch controls (docs/integrator1.md, Layout), which took the PH2E coupling to XN from 0.69 fF to 0.13 fF, and the input common mode rows moved to the settling bench. `signoff run` on that layout read loop gain 49.87, 48.82 and 50.54 dB, settle times 14.36, 21.30 and 10.64 ns, currents 190.9, 182.8 and 200.6 uA, the input common mode +0.35, +0.01 and +0.65 mV at the PH2E fall and +8.66, +6.94 and +11.94 mV in phase 1, and the clocked output common mode +4.35, -0.86 and +13.09 mV (tt, ss, ff). The phase margins did not change.
 
 The loopgain bench needed one change for this sizing: ngspice found no operating point by gmin or source stepping at tt (it fell back to a transient operating point, which the bench refuses), until the CMFB gates were hung on their net through the 0 V source that the stability bench's common-mode probe uses. The circuit is the same, and the tt loop gain then read 49.89 dB against 49.99 dB predicted.
 
