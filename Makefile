@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS := $(wildcard $(DESIGN)/layout*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: install system kit optimise test tables size emit netlists layout build char signoff crossings clean
+.PHONY: install system kit optimise test test-sndr tables size emit netlists layout build char signoff signoff-long crossings clean
 
 install: system $(BIN)/hodac
 
@@ -34,7 +34,11 @@ optimise: install
 	$(BIN)/hodac optimise $(CASE)
 
 test: install tables netlists
-	$(BIN)/python -m pytest -rxX
+	$(BIN)/python -m pytest -rxX -m "not sndr"
+
+# The short form of the sndr bench on the schematic, about 20 minutes on one core
+test-sndr: install netlists
+	$(BIN)/python -m pytest -rxX -m sndr
 
 kit:
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
@@ -98,6 +102,10 @@ build: netlists layout tables
 signoff: build
 	signoff run signoff/integrator1.toml
 	$(BIN)/python -m hodac.backend.stretch signoff/integrator1.toml
+
+# The CI configuration with the 4096-point sndr bench, hours per corner
+signoff-long: build
+	signoff run signoff/integrator1-long.toml
 
 # CROSSINGS
 # A row that misses outside signoff/pending stops the run; the misses on the list

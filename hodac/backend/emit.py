@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "integrator1"
 TEMPLATES = DESIGN / "templates"
 SCHEMATICS = ("ota.sym", "ota.sch", "dac_unit.sym", "dac_unit.sch", "dac_slice.sym", "dac_slice.sch", "integrator1.sch")
-DECKS = ("benches/common.inc", "benches/current.sp", "benches/settling.sp")
+DECKS = ("benches/common.inc", "benches/current.sp", "benches/settling.sp", "benches/sndr.sp")
 VIEWS = SCHEMATICS + DECKS
-VALUE_SECTIONS = ("operating", "capacitors", "load")
+VALUE_SECTIONS = ("operating", "capacitors", "load", "loop")
 WHOLE_ATTRIBUTES = ("ng", "m")
 
 # The slices are drawn one by one, so the count in the drawing must match the params file
@@ -96,7 +96,7 @@ def read_values(params_path):
     data = tomllib.loads(Path(params_path).read_text())
     by_label = {}
     for section in VALUE_SECTIONS:
-        for key in data[section]:
+        for key in data.get(section, {}):
             by_label[f"{section}.{key}"] = Value(params[key], f"{section}.{key}")
     for name, device in devices.items():
         for key in DEVICE_KEYS:
@@ -196,7 +196,7 @@ def deck_value(label, by_label, where, params_name):
     section, *_, key = label.split(".")
     if section == "device":
         return whole(value.number, label) if key == "ng" else plain(value.number, label) + "u"
-    if section == "capacitors" and key.endswith("_units"):
+    if (section == "capacitors" and key.endswith("_units")) or (section == "loop" and key in ("levels", "osr")):
         return whole(value.number, label)
     return spice_value(value.number, label)
 

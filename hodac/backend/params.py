@@ -5,6 +5,8 @@ import tomllib
 from pathlib import Path
 
 SECTIONS = ("operating", "capacitors", "load", "device")
+# the realised loop around integrator1, which only the sndr bench reads
+OPTIONAL_SECTIONS = ("loop",)
 DEVICE_KEYS = ("w", "l", "ng")
 MINIMUM_LENGTH = 0.13
 MINIMUM_FINGER = 0.15
@@ -52,7 +54,7 @@ def load_params(path):
         raise ParamsError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise ParamsError(f"{path}: not valid TOML: {error}") from None
-    unknown = sorted(set(data) - set(SECTIONS))
+    unknown = sorted(set(data) - set(SECTIONS) - set(OPTIONAL_SECTIONS))
     if unknown:
         raise ParamsError(f"{path}: {unknown[0]}: unknown section")
     params = {}
@@ -61,8 +63,10 @@ def load_params(path):
             raise ParamsError(f"{path}: {section}: missing section")
         if not data[section]:
             raise ParamsError(f"{path}: {section}: empty section")
-    for section in ("operating", "capacitors", "load"):
-        for key, value in data[section].items():
+    for section in ("operating", "capacitors", "load", *OPTIONAL_SECTIONS):
+        for key, value in data.get(section, {}).items():
+            if key in params:
+                raise ParamsError(f"{path}: {section}.{key}: the key is already in another section")
             params[key] = _number(value, f"{path}: {section}.{key}")
     devices = {name: _device(name, table, path) for name, table in data["device"].items()}
     return params, devices
