@@ -23,8 +23,16 @@ pytestmark = pytest.mark.sndr
 
 
 def short_configuration(path):
-    path.write_text(f"""include = ["signoff/integrator1-long.toml"]
+    # The deck of the long configuration, whose post step holds harmonics up to
+    # the seventh in band, which a 16-bin band cannot do, so up to the fifth here.
+    path.write_text(f"""include = ["signoff/integrator1.toml"]
 name = "integrator1-short"
+
+[[bench]]
+name = "sndr"
+deck = "design/integrator1/benches/sndr.sp"
+post = ".venv/bin/python -m hodac.backend.sndrpost --osr {OSR} --harmonics 5"
+minutes = 60
 
 [[corner]]
 name = "tt_short"
@@ -58,8 +66,9 @@ def scaled_loop(inputs, loop):
     return codes
 
 
-def post_sndr(folder):
-    run = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "hodac.backend.sndrpost", "--osr", str(OSR)],
+def post_sndr(folder, *options):
+    run = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "hodac.backend.sndrpost", "--osr", str(OSR),
+                          *options],
                          cwd=ROOT, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
@@ -94,6 +103,6 @@ def test_short_form_against_the_loop_equations(tmp_path):
     times = (np.arange(count) * period)
     (ideal / "codes.txt").write_text("".join(f"{t:.9e} {c:.1f}\n" for t, c in zip(times, codes)))
     (ideal / "run.log").write_text(f"record_samples = {SAMPLES}\ntone_bin = {BIN}\nwarmup_periods = {WARMUP}\n")
-    ideal_db = post_sndr(ideal)
+    ideal_db = post_sndr(ideal, "--harmonics", "5")
 
     assert abs(bench_db - ideal_db) <= TOLERANCE_DB, f"bench {bench_db:.2f} dB, loop equations {ideal_db:.2f} dB"

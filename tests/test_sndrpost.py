@@ -44,7 +44,7 @@ def write_run(folder, codes, log=None, fs=FS):
     times = (WARMUP + 0.25 + np.arange(len(codes))) / fs
     (folder / "codes.txt").write_text("".join(f" {t:.8e}  {code:.8e} \n" for t, code in zip(times, codes)))
     if log is None:
-        log = [f"record_samples = {len(codes):e}", f"tone_bin = {TONE_BIN:e}"]
+        log = [f"record_samples = {len(codes):e}", f"tone_bin = {TONE_BIN:e}", "warmup_periods = 0"]
     (folder / "run.log").write_text("Circuit: sndr bench\n" + "\n".join(log) + "\n")
     return folder
 
@@ -72,7 +72,7 @@ def figures(text):
     (9, None),
 ])
 def test_bin_rule(tmp_path, monkeypatch, capsys, clean, tone_bin, message):
-    folder = write_run(tmp_path, clean, [f"record_samples = {SAMPLES:e}", f"tone_bin = {tone_bin:e}"])
+    folder = write_run(tmp_path, clean, [f"record_samples = {SAMPLES:e}", f"tone_bin = {tone_bin:e}", "warmup_periods = 0"])
     status, found, err = post(folder, monkeypatch, capsys)
     if message is None:
         assert status == 0 and err == ""
@@ -110,20 +110,23 @@ def rewrite(name, text):
 BAD = {
     "no_codes": (lambda folder: (folder / "codes.txt").unlink(), "codes.txt: file not found"),
     "no_log": (lambda folder: (folder / "run.log").unlink(), "run.log: file not found"),
-    "short": (drop_last, "4095 codes, but run.log gives record_samples = 4096"),
-    "long": (append(f" {4352.25 / FS:.8e}  1.0"), "4097 codes, but run.log gives record_samples = 4096"),
+    "short": (drop_last, "4095 codes, but run.log gives warmup_periods = 0 and record_samples = 4096"),
+    "long": (append(f" {4352.25 / FS:.8e}  1.0"), "4097 codes, but run.log gives warmup_periods = 0 and record_samples = 4096"),
     "garbled": (garble(" 1.28e-05  x3"), "codes.txt:100: expected two numbers (time, code), got '1.28e-05  x3'"),
     "one_column": (garble(" 1.28e-05"), "codes.txt:100: expected two numbers"),
     "code_0": (garble(f" {355.25 / FS:.8e}  0.0"), "code 0.0 at sample 99 is not a level of the 3-bit quantiser"),
     "code_9": (garble(f" {355.25 / FS:.8e}  9.0"), "code 9.0 at sample 99 is not a level"),
     "code_off_level": (garble(f" {355.25 / FS:.8e}  5.000002"), "code 5.000002 at sample 99 is not a level"),
-    "no_tone_bin": (rewrite("run.log", "record_samples = 4.096000e+03\n"), "no line 'tone_bin = N'"),
-    "no_record_samples": (rewrite("run.log", "tone_bin = 9\n"), "no line 'record_samples = N'"),
-    "two_lengths": (rewrite("run.log", "record_samples = 4.096000e+03\ntone_bin = 9\nrecord_samples = 4000\n"),
+    "no_tone_bin": (rewrite("run.log", "record_samples = 4.096000e+03\nwarmup_periods = 0\n"), "no line 'tone_bin = N'"),
+    "no_record_samples": (rewrite("run.log", "tone_bin = 9\nwarmup_periods = 0\n"), "no line 'record_samples = N'"),
+    "two_lengths": (rewrite("run.log", "record_samples = 4.096000e+03\ntone_bin = 9\nrecord_samples = 4000\nwarmup_periods = 0\n"),
                     "run.log:3: record_samples = 4000, but an earlier line gives 4096"),
-    "fractional_bin": (rewrite("run.log", "record_samples = 4096\ntone_bin = 9.500000e+00\n"),
-                       "tone_bin = 9.500000e+00 is not a positive whole number"),
-    "garbled_setting": (rewrite("run.log", "record_samples = 4096\ntone_bin = nine\n"),
+    "fractional_bin": (rewrite("run.log", "record_samples = 4096\ntone_bin = 9.500000e+00\nwarmup_periods = 0\n"),
+                       "tone_bin = 9.500000e+00 is not a whole number of at least 1"),
+    "no_warmup": (rewrite("run.log", "record_samples = 4096\ntone_bin = 9\n"), "no line 'warmup_periods = N'"),
+    "warmup_not_in_codes": (rewrite("run.log", "record_samples = 4096\ntone_bin = 9\nwarmup_periods = 1\n"),
+                            "4096 codes, but run.log gives warmup_periods = 1 and record_samples = 4096"),
+    "garbled_setting": (rewrite("run.log", "record_samples = 4096\ntone_bin = nine\nwarmup_periods = 0\n"),
                         "run.log:2: tone_bin is not a number: 'nine'"),
 }
 
@@ -155,7 +158,8 @@ def test_repeated_setting_and_level_tolerance(tmp_path, monkeypatch, capsys, cle
     # The post step's own tone_bin line lands in run.log after the deck's.
     codes = clean.copy()
     codes[99] += 5e-7
-    log = [f"record_samples = {SAMPLES:e}", f"tone_bin = {TONE_BIN:e}", "sndr_db = 79.1641", f"tone_bin = {TONE_BIN}"]
+    log = [f"record_samples = {SAMPLES:e}", f"tone_bin = {TONE_BIN:e}", "warmup_periods = 0", "sndr_db = 79.1641",
+           f"tone_bin = {TONE_BIN}"]
     status, found, err = post(write_run(tmp_path, codes, log), monkeypatch, capsys)
     assert status == 0 and err == ""
     assert found["tone_bin"] == TONE_BIN
@@ -206,7 +210,8 @@ def test_loop_sndr_matches_gate_deck(command_figures, gate_deck):
 def test_reads_the_gate_deck_codes(gate_deck, monkeypatch, capsys):
     # The gate record is 16384 codes with the tone in bin 85, so only harmonics up to the third fall in band.
     point, folder, result = gate_deck
-    (folder / "run.log").write_text(f"record_samples = {point.samples:e}\ntone_bin = {point.tone_bin:e}\n")
+    (folder / "run.log").write_text(f"record_samples = {point.samples:e}\ntone_bin = {point.tone_bin:e}\n"
+                                    "warmup_periods = 0\n")
     status, found, err = post(folder, monkeypatch, capsys, "--fs", str(1 / behavioural.PERIOD), "--harmonics", "3")
     assert status == 0, err
     assert found["sndr_db"] == pytest.approx(result.sndr_db, abs=1e-4)
@@ -227,3 +232,16 @@ def test_second_tone_reads_lower(tmp_path, monkeypatch, capsys, clean):
     assert status == 0, err
     assert double["sndr_db"] < 60 < single["sndr_db"]
     assert double["sndr_db"] < single["sndr_db"] - 20
+
+
+def test_warmup_codes_are_dropped(tmp_path, monkeypatch, capsys, clean):
+    # 128 codes of another tone ahead of the record must not reach the spectrum
+    warmup = np.full(128, 7.0)
+    whole = np.concatenate([warmup, clean])
+    folder = write_run(tmp_path, whole, [f"record_samples = {SAMPLES:e}", f"tone_bin = {TONE_BIN:e}",
+                                         "warmup_periods = 1.280000e+02"])
+    status, found, err = post(folder, monkeypatch, capsys)
+    assert status == 0, err
+    reference = write_run(tmp_path / "reference", clean)
+    status, expected, err = post(reference, monkeypatch, capsys)
+    assert found["sndr_db"] == expected["sndr_db"]

@@ -13,7 +13,8 @@ BITS = 3
 LEVEL_TOLERANCE = 1e-6
 STEP_TOLERANCE = 1e-3  # share of a clock period
 WINDOW = "hann"  # as the behavioural SQNR gate
-SETTINGS = ("record_samples", "tone_bin")
+SETTINGS = ("record_samples", "tone_bin", "warmup_periods")
+LEAST = {"record_samples": 1, "tone_bin": 1, "warmup_periods": 0}
 SETTING_LINE = re.compile(r"^\s*(" + "|".join(SETTINGS) + r")\s*=\s*(.*?)\s*$")
 
 
@@ -40,8 +41,8 @@ def read_settings(path):
             value = float(field)
         except ValueError:
             raise PostError(f"{path}:{number}: {name} is not a number: '{field}'") from None
-        if not math.isfinite(value) or value < 1 or abs(value - round(value)) > 1e-9 * value:
-            raise PostError(f"{path}:{number}: {name} = {field} is not a positive whole number")
+        if not math.isfinite(value) or value < LEAST[name] or abs(value - round(value)) > 1e-9 * abs(value):
+            raise PostError(f"{path}:{number}: {name} = {field} is not a whole number of at least {LEAST[name]}")
         value = round(value)
         if name in settings and settings[name] != value:
             raise PostError(f"{path}:{number}: {name} = {value}, but an earlier line gives {settings[name]}")
@@ -112,9 +113,11 @@ def measure(folder, osr, fs, harmonics):
     folder = Path(folder)
     settings = read_settings(folder / "run.log")
     codes = read_codes(folder / "codes.txt", fs)
-    samples, tone_bin = settings["record_samples"], settings["tone_bin"]
-    if codes.size != samples:
-        raise PostError(f"{folder / 'codes.txt'}: {codes.size} codes, but run.log gives record_samples = {samples}")
+    samples, tone_bin, warmup = settings["record_samples"], settings["tone_bin"], settings["warmup_periods"]
+    if codes.size != warmup + samples:
+        raise PostError(f"{folder / 'codes.txt'}: {codes.size} codes, but run.log gives warmup_periods = {warmup} "
+                        f"and record_samples = {samples}")
+    codes = codes[warmup:]
     try:
         check_bin(tone_bin, samples, osr, harmonics)
     except PostError as error:

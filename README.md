@@ -17,7 +17,7 @@ make test
 
 `make install` installs Debian's libopenblas-dev (pydsm builds a C extension against cblas) and creates `.venv` with Python 3.11 and the package. Another case runs with `make optimise CASE=path/to/case.toml` or `.venv/bin/hodac optimise CASE`, which runs all three steps (`--step 1` or `--step 2` stops earlier). Everything goes to `build/optimise/CASE/`, or to the folder given by `--out`: the kept combinations to `step1.csv`, every combination with the reason it was dropped to `step1_sweep.csv`, the capacitor bounds, the binding one, Cs1 and Cs,i to `step2.csv`, the power terms of every point to `step3.csv`, the breakdown of the choice and the full table to `step3.md`, total power against OSR to `power.png`, and the path and SHA-256 of the case file to `case.txt`. A run replaces the optimiser's outputs in its folder as a whole and leaves other files alone. It stops before computing when the folder can't be written, or when the folder holds the outputs of another case file (one of the same name in another folder, say) unless `--force` is given. The image-sensor column is `cases/column.toml`. A bad case file is rejected with the offending key and nothing is written, and an interrupted run (Ctrl-C, exit 130) leaves either the old outputs or the new ones whole.
 
-The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice. `make test` builds the device tables and the netlists first, so it also needs xschem and the IHP SG13G2 kit under `PDK_ROOT`.
+The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice. `make test` builds the device tables and the netlists first, so it also needs xschem and the IHP SG13G2 kit under `PDK_ROOT`. `make test-sndr` runs the short form of the sndr bench (integrator1's schematic in the closed loop at tt, 1152 periods, `docs/sndr.md`) through `signoff sim`, so it needs `signoff` too; `.ci/run` runs it beside `make test`.
 
 The block is built from source with `make build`: `make netlists` netlists the schematics in `design/integrator1/` with xschem in batch, and `make layout` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml`, runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners. `make crossings` runs the sign-off benches at the four crossings of the supply and temperature ranges and with the column common mode 0.1 V off nominal (`signoff/integrator1-crossings.toml`), outside CI, and writes `docs/crossings.md`; it takes about 30 minutes on 8 cores. `make tables` (part of `make build`) runs `.venv/bin/hodac characterise`, which writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -20 C, 27 C and 85 C to `build/devices/` in 20 to 30 s on 8 cores (`docs/devices.md`). `hodac.backend.devices` looks figures up in them.
 
@@ -27,7 +27,7 @@ matplotlib draws `power.png`, spicelib reads ngspice's raw files of the device t
 
 ## Sign-off
 
-The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.backend.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists, the layout and the device tables, runs the tests, the whole sign-off and the stretch check, and prints that list.
+The project is signed off with `signoff`, a tool that must be on PATH (`make signoff` builds the block and runs `signoff run signoff/integrator1.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every item not met and every part of the plan not built yet. signoff prints the stretch rows of the specification (block width, SNDR of 66 dB) as notes and fails no check on them, so each one missed is listed as a `hodac:stretch:` row, and `python -m hodac.backend.stretch signoff/integrator1.toml` fails when a missed stretch row has no such row or a met one still has it. It reads signoff's `report.json` and runs after it. `.ci/run` installs, builds the netlists, the layout and the device tables, runs the tests, the whole sign-off and the stretch check, and prints that list. The 4096-point sndr row takes hours a corner, so it runs in a second configuration, `make signoff-long` (`signoff/integrator1-long.toml`: every bench and fault of the CI configuration and the sndr bench), outside CI.
 
 ## Case files
 
