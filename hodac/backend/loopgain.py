@@ -224,8 +224,11 @@ RUNS = ("dm_v", "dm_i", "cm_v", "cm_i")
 
 
 def bench_text(ports, devices, carried, drive, params, switches, header, read_hz, port_drive=PORT_DRIVE,
-               sweep=None, cmfb_probe=False, runs=RUNS):
-    """The probe deck; sweep is (start, stop, points a decade), by default around read_hz."""
+               sweep=None, cmfb_probe=False, runs=RUNS, inductance=INDUCTANCE, analyses=None):
+    """The probe deck; sweep is (start, stop, points a decade), by default around read_hz.
+
+    analyses, a list of control lines, replaces the operating point and the probe runs.
+    """
     start, stop, points = sweep or (read_hz * 1e-3, read_hz * 1e6, POINTS_A_DECADE)
     missing = [port for port in ports if port.upper() not in port_drive and port.upper() not in (*OUTPUTS, BIAS_PORT)]
     if missing:
@@ -264,7 +267,7 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         "",
         "* OPERATING POINT",
         *(f".param {key}={params[key]:g}" for key in ("vcm", "refp", "refn", "vcmi", "vcmo", "ibias")),
-        f".param lg_inductance={INDUCTANCE:g}",
+        f".param lg_inductance={inductance:g}",
         "",
         "* CELL, FLATTENED, GATES ON XP AND XN MOVED",
         *(device.text() for device in devices),
@@ -325,17 +328,18 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         excitations |= {"cmfb_v": ("0", "0", "0", "0", "1", "0"), "cmfb_i": ("0", "0", "0", "0", "0", "1")}
         vectors += f" v({cmfb}) v(lg_gcm) i(v_lg_c)"
         runs = (*runs, "cmfb_v", "cmfb_i")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "op", "print all > op.txt"]
-    for run in runs:
-        vp, vn, ip, in_, vc, ic = (*excitations[run], "0", "0")[:6]
-        lines += [
-            f"alter @v_lg_p[acmag] = {vp}", f"alter @v_lg_n[acmag] = {vn}",
-            f"alter @i_lg_p[acmag] = {ip}", f"alter @i_lg_n[acmag] = {in_}",
-            *((f"alter @v_lg_c[acmag] = {vc}", f"alter @i_lg_c[acmag] = {ic}") if cmfb_probe else ()),
-            f"ac dec {points} {start:g} {stop:g}",
-            f"wrdata ac_{run}.txt {vectors}",
-        ]
-    lines += [".endc", ".end", ""]
+    if analyses is None:
+        analyses = ["op", "print all > op.txt"]
+        for run in runs:
+            vp, vn, ip, in_, vc, ic = (*excitations[run], "0", "0")[:6]
+            analyses += [
+                f"alter @v_lg_p[acmag] = {vp}", f"alter @v_lg_n[acmag] = {vn}",
+                f"alter @i_lg_p[acmag] = {ip}", f"alter @i_lg_n[acmag] = {in_}",
+                *((f"alter @v_lg_c[acmag] = {vc}", f"alter @i_lg_c[acmag] = {ic}") if cmfb_probe else ()),
+                f"ac dec {points} {start:g} {stop:g}",
+                f"wrdata ac_{run}.txt {vectors}",
+            ]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *analyses, ".endc", ".end", ""]
     return "\n".join(lines), {"cmfb": cmfb, "vcr": vcr, "outp": outp, "outn": outn}
 
 
