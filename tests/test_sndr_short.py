@@ -18,20 +18,22 @@ OSR = 32
 # A band of 16 bins holds about 12 noise bins beside the tone, so two records of
 # the same noise agree to about 1 dB, not better.
 TOLERANCE_DB = 1.0
+BOLTZMANN = 1.380649e-23
 
 pytestmark = pytest.mark.sndr
 
 
 def short_configuration(path):
     # The deck of the long configuration, whose post step holds harmonics up to
-    # the seventh in band, which a 16-bin band cannot do, so up to the fifth here.
+    # the seventh in band. A 16-bin band holds the third, and with the harmonics up
+    # to the fifth taken out no noise bin is left.
     path.write_text(f"""include = ["signoff/integrator1.toml"]
 name = "integrator1-short"
 
 [[bench]]
 name = "sndr"
 deck = "design/integrator1/benches/sndr.sp"
-post = ".venv/bin/python -m hodac.backend.sndrpost --osr {OSR} --harmonics 5"
+post = ".venv/bin/python -m hodac.backend.sndrpost --osr {OSR} --harmonics 3"
 minutes = 60
 
 [[corner]]
@@ -95,7 +97,9 @@ def test_short_form_against_the_loop_equations(tmp_path):
     decide = np.arange(count) * period + period / 2 - 1.5e-9
     amplitude = 7 * 10 ** (-3 / 20)
     inputs = amplitude * np.sin(2 * math.pi * BIN / (SAMPLES * period) * decide)
-    held = np.concatenate([[0.0], noise[:count - 1, 0] - noise[:count - 1, 1]])
+    # The deck scales its unit Gaussian sources by the sampled noise of one side
+    sigma = math.sqrt(BOLTZMANN * (27 + 273.15) * (4 / loop["sampling_f"] + 1 / loop["ota_noise_f"]) / 2)
+    held = np.concatenate([[0.0], noise[:count - 1, 0] - noise[:count - 1, 1]]) * sigma
     inputs = inputs + 7 * held / vref
     ideal = tmp_path / "ideal"
     ideal.mkdir()
@@ -103,6 +107,6 @@ def test_short_form_against_the_loop_equations(tmp_path):
     times = (np.arange(count) * period)
     (ideal / "codes.txt").write_text("".join(f"{t:.9e} {c:.1f}\n" for t, c in zip(times, codes)))
     (ideal / "run.log").write_text(f"record_samples = {SAMPLES}\ntone_bin = {BIN}\nwarmup_periods = {WARMUP}\n")
-    ideal_db = post_sndr(ideal, "--harmonics", "5")
+    ideal_db = post_sndr(ideal, "--harmonics", "3")
 
     assert abs(bench_db - ideal_db) <= TOLERANCE_DB, f"bench {bench_db:.2f} dB, loop equations {ideal_db:.2f} dB"

@@ -59,9 +59,6 @@ BINN inn 0 v=v(sign)+v(noisen)*sndr_noise*sqrt(boltzmann*(temper+273.15)*(4/p_sa
 XLOOP outp outn inp inn ph1e ph2e phd d0 d1 d2 d3 d4 d5 d6 code sndr_loop
 + params: g2={p_g2} c1={p_c1} c2={p_c2} vref={vref} vhigh={vdd}
 
-* INITIAL STATE
-.ic v(xdut.xp)={p_vcmi} v(xdut.xn)={p_vcmi} v(outp)={p_vcmo} v(outn)={p_vcmo} v(xdut.xota.cmfb)=0.4
-
 * RUN
 * Only the outputs, the code and the noise are kept, and the largest step is
 * 2 ns. Every period from the first is written out, the warm-up included, with
