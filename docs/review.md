@@ -40,4 +40,4 @@ The review of the release 0.2 plan (the back end's device tables, sizing, emissi
 | TR-2 | The layout array draws only Ci = 2 Cs while the sizing set Ci from the realised coefficient | `hodac/backend/coefficient.py` rounds a1 down to a ratio the array draws (1/2 or 1/4), re-realises g2 and the feed-forward coefficients and checks the codes and the OL of the scaled loop (`tests/test_coefficient.py`, with a case whose bound of 0.40 rounds to 0.25 and 28 units); `layout_array.tcl` draws k = 2 and 4 columns a side and `tests/test_layout_array.py` builds both and counts the units on Magic's extraction; DRC and LVS of k = 4 were clean in one `signoff run --only drc,lvs` of a temporary configuration (not kept) |
 | TR-3 | The sizing checked settling in phase 2 only, and the hand design rang in phase 1 | the OTA model carries the folding-node pole and the pmos cascode's zero in both phases, and `hodac size` holds the phase-1 margin at 45 deg at every corner; `test_longer_pmos_cascodes_are_refused_for_their_phase_1_margin` refuses the hand design's 1.5 um cascode variant; the settling bench on the tool's schematic at ff shows a quiet hold phase (`docs/sizing.md`) |
 | TR-4 | A 256-point short form of the SNDR bench is not coherent | the short form is 1024 points with the tone in odd bin 3, coherent with the record; the post step refuses an even bin and one whose harmonics fall out of band (`tests/test_sndrpost.py`: bins 8 and 11 fail at 4096, 9 passes) |
-| TR-5 | The three-corner SNDR run cannot end in the session that builds its bench | the bench is built and `make signoff-long` runs it, but no extracted run has started to converge (`docs/sndr.md`), so the three-corner run is not started |
+| TR-5 | The three-corner SNDR run cannot end in the session that builds its bench | the bench is built and `make signoff-long` runs it, but the deck's operating point on the extracted netlist does not converge with KLU (`docs/sndr.md`), so the three-corner run has not been started |
