@@ -51,4 +51,4 @@ In CI the same deck runs on integrator1's schematic at tt with a 1024-point reco
 
 The noise sets the figure. From the injected variances the in-band noise at the input is 4.26e-9 V^2 of kT/C and 1.04e-8 V^2 of OTA, against 4.0e-2 V^2 of signal, which is 64.4 dB, and 64.0 dB with the quantisation noise. With the OTA's extracted `.noise` figure in place of the sizing's it would be about 62.8 dB.
 
-No run of the deck on the RC-extracted netlist has finished. Its operating point does not converge with KLU, which the sign-off configuration sets: Newton fails within 30,000 iterations (with the loop, or with the D bits held by sources), and gmin stepping, source stepping and ngspice's transient operating point fail after it. With the Sparse solver the same deck converges by Newton alone, but KLU runs the transient about five times faster. With KLU the settling deck converges on one extraction of the same layout (1584 iterations) and needs dynamic gmin stepping on another, whose pieces Magic numbered differently. A run started with `uic` in place of the operating point had not reached 32 periods after 10 minutes. So the 4096-point row and the proof run wait on that, and `integrator1:spec:sndr` stays pending.
+No run of the deck on the RC-extracted netlist has finished. Its operating point does not converge with KLU, which the sign-off configuration sets: Newton fails within 30,000 iterations (with the loop, or with the D bits held by sources), and gmin stepping, source stepping and ngspice's transient operating point fail after it. With the Sparse solver the same deck converges by Newton alone, but KLU runs the transient about five times faster. With KLU the settling deck converges on one extraction of the same layout (1584 iterations) and needs dynamic gmin stepping on another, whose pieces Magic numbered differently. A run started with `uic` in place of the operating point took 16.7 min for its first 25 ns (2386 time points) and stopped at the first PH2 edge on a time step too small at IBIAS. So the 4096-point row and the proof run wait on that, and `integrator1:spec:sndr` stays pending.
