@@ -275,7 +275,7 @@ set bus_top [dict create]
 dict for {net x} $dac_bus_x {
     dict set bus_top $net [expr {$top_slice_y + [dict get $slice_rows $net] + 0.25}]
 }
-foreach net {PH1 PH2 PH2B} {
+foreach net {PH1 PH1B PH2 PH2B} {
     lassign [ota_pin $net] px y x0 y0 x1 y1
     set x [dict get $dac_bus_x $net]
     dict set bus_top $net [expr {$y + 0.25}]

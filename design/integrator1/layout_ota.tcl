@@ -370,7 +370,7 @@ proc ota_pitch {net kind other other_kind} {
     if {$kind eq "drop" && $other_kind eq "drop"} {
         return 0.899
     }
-    set clocks {PH1 PH2 PH2B}
+    set clocks {PH1 PH1B PH2 PH2B}
     if {($net in {VIP VIN} && $other in $clocks) || ($other in {VIP VIN} && $net in $clocks)} {
         return 0.899
     }
@@ -634,7 +634,10 @@ proc ota_build {width drops} {
         M0 {M9 M10} {MB2 MB1 MB7} {M0C MB11 MB5 MB6} {M7 {M1A M2A M2B M1B} M8}
         {{MS1 MS2 MS3 MS5} {MS6 MS7 MS8 MS10}}
     }
-    set pgroups {{M3 M4} {M5 M6} {{MS4 MS9} {CS1 CS2}} {CC1 CC2} {MB9 MB8 MB10 MB3 MB4}}
+    set pgroups {
+        {{MS4 MS11 MS12 MS13} {MS9 MS14 MS15 MS16}} {M3 M4} {M5 M6} {CS1 CS2} {CC1 CC2}
+        {MB9 MB8 MB10 MB3 MB4}
+    }
     set ring 1.2                 ;# guard ring side, also the VSS rail
     set gap 1.6                  ;# between rows and tap strips
     set pitch 0.6                ;# channel track pitch
@@ -642,7 +645,7 @@ proc ota_build {width drops} {
     set rows [ota_pack $ngroups $core]
     set prows [ota_pack $pgroups $core]
     set tracks {VIP VIN TAIL SN SP BNM CMFB CMBP CMBN IBIAS VCMO PH1 PH2 \
-        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B}
+        VCR VBNC FN FP VON VOP CMAP CMAN VBPC VBP BPM PH2B PH1B}
 
     set y [expr {$ring + $gap}]
     set row_y {}
@@ -787,7 +790,7 @@ proc ota_build {width drops} {
         if {$right - $left < 1.0} {
             set right [expr {$left + 1.0}]
         }
-        if {$net in {IBIAS VCMO PH1 PH2 PH2B}} {
+        if {$net in {IBIAS VCMO PH1 PH1B PH2 PH2B}} {
             set left 0.15
         }
         ota_rect metal3 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
@@ -819,7 +822,7 @@ proc ota_build {width drops} {
         set x [dict get $drop_x $net]
         ota_port $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.5
     }
-    foreach net {IBIAS VCMO PH1 PH2 PH2B} {
+    foreach net {IBIAS VCMO PH1 PH1B PH2 PH2B} {
         set y [dict get $track_y $net]
         ota_port $net metal3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
     }
@@ -876,6 +879,12 @@ proc draw_ota {width {drops {}}} {
 
     ota_make_mos MS4 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH2B VOP}
     ota_make_mos MS9 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAN PH2B VON}
+    ota_make_mos MS11 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH1B VCMO}
+    ota_make_mos MS12 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBP PH1B VCR}
+    ota_make_mos MS13 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBP PH2B CMFB}
+    ota_make_mos MS14 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAN PH1B VCMO}
+    ota_make_mos MS15 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBN PH1B VCR}
+    ota_make_mos MS16 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBN PH2B CMFB}
     ota_make_mos MB9 sg13_lv_pmos bpc_foot [ota_param bpc_foot_ng] p {BPM VBPC VDD}
     ota_make_mos MB8 sg13_lv_pmos bpc [ota_param bpc_ng] p {VBPC VBPC BPM}
     ota_make_mos MB3 sg13_lv_pmos bp [ota_param bp_ng] p {VBP VBP VDD}
@@ -898,6 +907,17 @@ proc draw_ota {width {drops {}}} {
         erase *
         erase labels
         select clear
+        # Back to the staging column first, since an instance moved onto the
+        # spot where an identical one still stands from the last placement
+        # is dropped
+        set index 0
+        foreach inst [dict keys $ota_items] {
+            select cell $inst
+            box values {*}[select bbox]
+            move to 0um [expr {-100.0 - 40.0 * $index}]um
+            select clear
+            incr index
+        }
         set width [expr {$width + 2.0}]
         puts "$message; the OTA is drawn again [ota_snap $width] um wide"
     }

@@ -266,7 +266,7 @@ def noise_deck(netlist_path, header_path, params):
         "vd d 0 dc 0 ac 1",
         "eip VIP cmi d 0 0.5",
         "ein VIN cmi d 0 -0.5",
-        "x1 VDD 0 VIP VIN VOP VON IBIAS VCMO 0 0 VDD ota",
+        "x1 VDD 0 VIP VIN VOP VON IBIAS VCMO 0 VDD 0 VDD ota",
         "",
         "* DC MODEL OF THE CMFB",
         "* The switched-capacitor loop has no DC path, so the control node follows the output common mode.",

@@ -361,9 +361,14 @@ def search(lookup, capacitors, base, corners, targets, context, log=None):
 
 # SWITCHES
 # The switch sizes of the hand design; their on resistance against the phase
-# window is reported, and the phase-2 loop carries the sampling path's.
+# window is reported, and the phase-2 loop carries the sampling path's. The
+# CMFB switches are transmission gates. At ss, -20 C and 1.08 V a 0.5 um nmos
+# alone passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm, and
+# the switched capacitors behind it left a 6 ns tail on the settling step. The
+# pmos is twice the nmos, which keeps their charge injection from moving the
+# clocked output common mode (docs/integrator1.md).
 SWITCHES = {
-    "sw_cm_n": (0.5, 0.13, 1), "sw_cm_p": (1.0, 0.13, 1), "sw_top_n": (2.0, 0.13, 1), "sw_top_p": (4.0, 0.13, 2),
+    "sw_cm_n": (1.0, 0.13, 1), "sw_cm_p": (2.0, 0.13, 1), "sw_top_n": (2.0, 0.13, 1), "sw_top_p": (4.0, 0.13, 2),
     "sw_in_n": (1.0, 0.13, 1), "sw_in_p": (2.0, 0.13, 1), "sw_ref_n": (1.0, 0.13, 1), "sw_ref_p": (2.0, 0.13, 1),
     "inv_n": (0.5, 0.13, 1), "inv_p": (1.0, 0.13, 1),
 }

@@ -10,7 +10,7 @@ vcmo VCMO 0 0.55
 ib VDD IBIAS 15u
 vip VIP cmi dc 0 ac 0.5
 eim VIN cmi VIP cmi -1
-x1 VDD 0 VIP VIN VOP VON IBIAS VCMO 0 0 VDD ota
+x1 VDD 0 VIP VIN VOP VON IBIAS VCMO 0 VDD 0 VDD ota
 
 * DC model of the CMFB: the control node follows the output common mode.
 * The real loop is switched-capacitor and has no DC path in an .op run.

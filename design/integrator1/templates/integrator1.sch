@@ -43,6 +43,7 @@ C {lab_pin.sym} 1280 -190 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 1120 -240 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 1120 -220 0 0 {name=l1 lab=VCMO}
 C {lab_pin.sym} 1120 -180 0 0 {name=l1 lab=PH1}
+C {lab_pin.sym} 1120 -160 0 0 {name=l1 lab=PH1B}
 C {lab_pin.sym} 1120 -140 0 0 {name=l1 lab=PH2}
 C {lab_pin.sym} 1120 -120 0 0 {name=l1 lab=PH2B}
 C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=CIP model=cap_cmim w="tcleval([set p_unit_w]u)" l="tcleval([set p_unit_l]u)" m="tcleval($p_integrating_units)" spiceprefix=X}

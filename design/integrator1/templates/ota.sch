@@ -9,6 +9,7 @@ T {CORE} 0 -80 0 0 0.3 0.3 {}
 T {BIAS} 0 420 0 0 0.3 0.3 {}
 T {CMFB} 0 920 0 0 0.3 0.3 {}
 T {VCR is a replica of M0C at its share of the tail current, so the output common mode lands on VCMO} 0 1250 0 0 0.25 0.25 {}
+T {Every CMFB switch is a transmission gate: at ss, -20 C and 1.08 V an nmos alone barely passes VCMO, VCR or CMFB} 0 1450 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -320 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -300 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -280 0 0 {name=p3 lab=VIP}
@@ -18,6 +19,7 @@ C {opin.sym} 150 -300 0 0 {name=p6 lab=VON}
 C {iopin.sym} 150 -280 0 0 {name=p7 lab=IBIAS}
 C {ipin.sym} 150 -260 0 0 {name=p8 lab=VCMO}
 C {ipin.sym} 300 -320 0 0 {name=p9 lab=PH1}
+C {ipin.sym} 300 -300 0 0 {name=p10 lab=PH1B}
 C {ipin.sym} 300 -280 0 0 {name=p11 lab=PH2}
 C {ipin.sym} 300 -260 0 0 {name=p12 lab=PH2B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1 l="tcleval([set p_in_l]u)" w="tcleval([set p_in_w]u)" ng="tcleval($p_in_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,3 +199,33 @@ C {lab_pin.sym} 920 1320 0 1 {name=l1 lab=CMBN}
 C {lab_pin.sym} 880 1350 0 0 {name=l1 lab=PH2}
 C {lab_pin.sym} 920 1380 0 1 {name=l1 lab=CMFB}
 C {lab_pin.sym} 920 1350 0 1 {name=l1 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1550 0 0 {name=MS11 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1580 0 1 {name=l1 lab=CMAP}
+C {lab_pin.sym} 80 1550 0 0 {name=l1 lab=PH1B}
+C {lab_pin.sym} 120 1520 0 1 {name=l1 lab=VCMO}
+C {lab_pin.sym} 120 1550 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1550 0 0 {name=MS12 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1580 0 1 {name=l1 lab=CMBP}
+C {lab_pin.sym} 280 1550 0 0 {name=l1 lab=PH1B}
+C {lab_pin.sym} 320 1520 0 1 {name=l1 lab=VCR}
+C {lab_pin.sym} 320 1550 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1550 0 0 {name=MS13 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1580 0 1 {name=l1 lab=CMBP}
+C {lab_pin.sym} 880 1550 0 0 {name=l1 lab=PH2B}
+C {lab_pin.sym} 920 1520 0 1 {name=l1 lab=CMFB}
+C {lab_pin.sym} 920 1550 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1750 0 0 {name=MS14 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1780 0 1 {name=l1 lab=CMAN}
+C {lab_pin.sym} 80 1750 0 0 {name=l1 lab=PH1B}
+C {lab_pin.sym} 120 1720 0 1 {name=l1 lab=VCMO}
+C {lab_pin.sym} 120 1750 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1750 0 0 {name=MS15 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1780 0 1 {name=l1 lab=CMBN}
+C {lab_pin.sym} 280 1750 0 0 {name=l1 lab=PH1B}
+C {lab_pin.sym} 320 1720 0 1 {name=l1 lab=VCR}
+C {lab_pin.sym} 320 1750 0 1 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1750 0 0 {name=MS16 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1780 0 1 {name=l1 lab=CMBN}
+C {lab_pin.sym} 880 1750 0 0 {name=l1 lab=PH2B}
+C {lab_pin.sym} 920 1720 0 1 {name=l1 lab=CMFB}
+C {lab_pin.sym} 920 1750 0 1 {name=l1 lab=VDD}

@@ -2,7 +2,7 @@
 
 # integrator1 at the crossings of the specification ranges
 
-The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is 1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, loopgain and stability) on the RC-extracted layout at its four crossings, outside CI. The configuration is `signoff/integrator1-crossings.toml`, and its rows restate the limits of `signoff/integrator1.limits.toml`.
+The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is 1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, loopgain and stability) on the RC-extracted layout at its four crossings, outside CI. The configuration is `signoff/integrator1-crossings.toml`, and its rows restate the limits of `signoff/integrator1.limits.toml`. The block is the one drawn from `design/integrator1/params.toml`, the tool's sizing of `cases/column.toml`.
 
 | corner | process | resistors, capacitors | VDD | temperature |
 | --- | --- | --- | --- | --- |
@@ -15,42 +15,42 @@ We pair the slow devices with the cold end and the fast devices with the hot end
 
 ## Figures
 
-`make crossings` ran `signoff run signoff/integrator1-crossings.toml` and this script (signoff 1.6c, verdict FAIL, 1850 s for the benches).
+`make crossings` ran `signoff run signoff/integrator1-crossings.toml` and this script (signoff 1.6c, verdict FAIL, 961 s for the benches).
 
 | row | limit | ss, -20 C, 1.08 V | ss, -20 C, 1.32 V | ff, 85 C, 1.32 V | ff, 85 C, 1.08 V |
 | --- | --- | --- | --- | --- | --- |
-| `settling` | <= 22 ns | 15.67 | 11.08 | 9.433 | 9.718 |
-| `settling_step` | 0.285 to 0.315 V | 0.2857 | 0.2942 | 0.2981 | 0.2941 |
-| `ota_current` | <= 350 uA | 230.8 | 246.2 | 257.8 | 247.4 |
-| `loop_gain` (at 1.2 V) | >= 45 dB | 50.57 | 50.57 | 45.73 | 45.73 |
-| `loop_gain_supply` | none (dB) | 46.48 | 52.81 | 49.45 | 35.39 |
-| `output_cm` | -20 to 20 mV | -0.2327 | 9.579 | 1.934 | -7.526 |
-| `phase_margin_2` | >= 45 deg | 74.17 | 77.19 | 70.92 | 76.14 |
-| `phase_margin_1` | >= 45 deg | 40.6, missed | 37.08, missed | 41.29, missed | 49.16 |
-| `cm_phase_margin_2` | >= 45 deg | 92.46 | 81.82 | 82.48 | 89.28 |
-| `cm_phase_margin_1` | >= 45 deg | 83.05 | 78.31 | 81.96 | 94.96 |
+| `settling` | <= 22 ns | 19.62 | 13 | 13 | 14.78 |
+| `settling_step` | 0.285 to 0.315 V | 0.298 | 0.2991 | 0.2991 | 0.2974 |
+| `ota_current` | <= 350 uA | 179.1 | 191.3 | 202 | 192.9 |
+| `loop_gain` (at 1.2 V) | >= 45 dB | 51.01 | 51.01 | 48.49 | 48.49 |
+| `loop_gain_supply` | none (dB) | 48.57 | 52.78 | 50.49 | 45.36 |
+| `output_cm` | -20 to 20 mV | -2.597 | 9.478 | 5.469 | -5.242 |
+| `output_cm_clocked` | -20 to 20 mV | -3.94 | 16.13 | 8.51 | -9.468 |
+| `phase_margin_2` | >= 45 deg | 93.64 | 87.21 | 81.55 | 83.67 |
+| `phase_margin_1` | >= 45 deg | 63.62 | 61.45 | 64.14 | 65.88 |
+| `cm_phase_margin_2` | >= 45 deg | 94.96 | 89.32 | 89.09 | 89.8 |
+| `cm_phase_margin_1` | >= 45 deg | 90.73 | 88.59 | 90.13 | 91.35 |
 
 The loop-gain row is judged at 1.2 V, so it is the same point at both supplies of each temperature. `loop_gain_supply` is the same probe at the corner's own supply and is recorded only. `settling_step` is the step that the settling time is read on, and the bench gives no settle time when the step is more than 15 mV from 0.3 V.
 
-`loop_gain_supply` runs from 35.39 dB at ff_hot_1v08 to 52.81 dB at ss_cold_1v32.
+`loop_gain_supply` runs from 45.36 dB at ff_hot_1v08 to 52.78 dB at ss_cold_1v32.
 
 ## Margins
 
-Missed: `phase_margin_1` 37.08 deg at ss_cold_1v32 (>= 45 deg).
-
-Within 10% of the limit (of half the band for a two-sided row): `loop_gain` 45.73 dB at ff_hot_1v32 vdd=1.2, 0.727 dB inside >= 45 dB; `settling_step` 0.2857 V at ss_cold_1v08, 0.000696 V inside 0.285 to 0.315 V.
+Within 10% of the limit (of half the band for a two-sided row): `loop_gain` 48.49 dB at ff_hot_1v32 vdd=1.2, 3.49 dB inside >= 45 dB.
 
 | row | nearest point | value | inside the limit by |
 | --- | --- | --- | --- |
-| `phase_margin_1` | ss_cold_1v32 | 37.08 deg | -7.92 deg |
-| `loop_gain` | ff_hot_1v32 vdd=1.2 | 45.73 dB | 0.727 dB |
-| `settling_step` | ss_cold_1v08 | 0.2857 V | 0.000696 V |
-| `ota_current` | ff_hot_1v32 | 257.8 uA | 92.2 uA |
-| `settling` | ss_cold_1v08 | 15.67 ns | 6.33 ns |
-| `output_cm` | ss_cold_1v32 | 9.579 mV | 10.4 mV |
-| `phase_margin_2` | ff_hot_1v32 | 70.92 deg | 25.9 deg |
-| `cm_phase_margin_1` | ss_cold_1v32 | 78.31 deg | 33.3 deg |
-| `cm_phase_margin_2` | ss_cold_1v32 | 81.82 deg | 36.8 deg |
+| `loop_gain` | ff_hot_1v32 vdd=1.2 | 48.49 dB | 3.49 dB |
+| `settling` | ss_cold_1v08 | 19.62 ns | 2.38 ns |
+| `output_cm_clocked` | ss_cold_1v32 | 16.13 mV | 3.87 mV |
+| `phase_margin_1` | ss_cold_1v32 | 61.45 deg | 16.4 deg |
+| `ota_current` | ff_hot_1v32 | 202 uA | 148 uA |
+| `output_cm` | ss_cold_1v32 | 9.478 mV | 10.5 mV |
+| `phase_margin_2` | ff_hot_1v32 | 81.55 deg | 36.5 deg |
+| `settling_step` | ff_hot_1v08 | 0.2974 V | 0.0124 V |
+| `cm_phase_margin_1` | ss_cold_1v32 | 88.59 deg | 43.6 deg |
+| `cm_phase_margin_2` | ff_hot_1v32 | 89.09 deg | 44.1 deg |
 
 ## Input common mode
 
@@ -58,8 +58,9 @@ The column hands its signal over differentially around VCM, within 0.1 V of nomi
 
 | row | limit | VCM = 0.6 V | VCM = 0.5 V | VCM = 0.7 V |
 | --- | --- | --- | --- | --- |
-| `settling` | <= 22 ns | 9.213 | 8.042 | 9.946 |
-| `settling_step` | 0.285 to 0.315 V | 0.2965 | 0.2964 | 0.2966 |
-| `ota_current` | <= 350 uA | 246.7 | 246.7 | 246.7 |
+| `settling` | <= 22 ns | 13.43 | 13.09 | 13.69 |
+| `settling_step` | 0.285 to 0.315 V | 0.2986 | 0.2986 | 0.2987 |
+| `ota_current` | <= 350 uA | 191.8 | 191.8 | 191.8 |
+| `output_cm_clocked` | -20 to 20 mV | 4.481 | -4.107 | 13.93 |
 
 The loopgain and stability benches hold the OTA inputs at VCMI through their DC paths and never read p_vcm, so they are not run at these two corners.

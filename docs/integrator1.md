@@ -47,7 +47,7 @@ The CMFB uses two sense capacitors of 6 um x 6 um (54 fF) from the outputs to th
 
 ## OTA
 
-The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 90 uA in the tail, 90 uA in each pmos source and 45 uA in each folded branch. The CMFB acts on half of the tail (M0C, 12 um / 1 um), not on the output sinks, so the control node sees 12 um^2 of gate instead of the 240 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error, which is the gate voltage that M0C needs less VCR.
+The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 90 uA in the tail, 90 uA in each pmos source and 45 uA in each folded branch. The CMFB acts on half of the tail (M0C, 12 um / 1 um), not on the output sinks, so the control node sees 12 um^2 of gate instead of the 240 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error, which is the gate voltage that M0C needs less VCR. Every CMFB switch is a transmission gate. An nmos alone barely conducts at ss, -20 C and 1.08 V on these nodes (VCMO, VCR and CMFB at 0.45 V to 0.55 V), so the switched capacitors no longer refreshed VCMO, the output common mode drifted upward by 2 to 4 mV a cycle, and they hung on the outputs and the CMFB net through tens to hundreds of kohm, which left a tail with a time constant of about 6 ns on the settling step.
 
 | device | role | W / L (um) | fingers | current |
 | --- | --- | --- | --- | --- |
@@ -176,7 +176,7 @@ The replica's error (the gate voltage that M0C needs less VCR) is -1.6 mV to +10
 | input, one per unit | transmission gate on PH1 | 1 um | 2 um |
 | reference, two in series per path | pmos to REFP, nmos to REFN | 1 um | 2 um |
 | top plate to VCMI and to the OTA input | transmission gate on PH1E, PH2E | 2 um | 4 um |
-| CMFB | nmos, transmission gate to the outputs | 0.5 um | 1 um |
+| CMFB | transmission gate on PH1 or PH2 | 0.5 um (tool's sizing 1 um) | 1 um (tool's sizing 2 um) |
 | D inverter | | 0.5 um | 1 um |
 
 All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alone is nearly off at ss and -20 C, so they are transmission gates. REFP (0.8 V) and REFN (0.4 V) are each passed by the device type that stays on at that level.
@@ -223,7 +223,7 @@ The generators needed some care:
 - The width of `magic::gencell` is per finger.
 - At full coverage the source and drain via strips end 0.15 um from the gate contact's metal2 (rule M2.b), so the OTA script shortens them, and the 0.5 um switches get their own pads.
 - With several fingers and separate gates, the gate pads of neighbouring fingers stand 0.08 um apart (metal1 needs 0.18 um), so the slices and top-plate switches use one-finger devices.
-- Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement.
+- Magic drops an instance placed exactly on an identical one, so the OTA script checks that every instance survives placement, and before it places the OTA again at a larger width it moves every instance back to its own spot in the staging column. The CMFB switches are identical cells, and one moved onto the spot that another still held from the last placement was lost.
 - `upsidedown` turns a cell over from where it stands, so a placement that is drawn again keeps a note of the pmos devices it has turned.
 - Magic's own rules keep via4 0.81 um from a MIM (its MIM.i), which the kit's KLayout deck does not check. The array keeps it, at 3.6 um of height.
 - A 0.2 um via whose centre falls between two points of the 5 nm grid loses 5 nm when its edges are snapped one by one. Magic writes no cut to GDS for a via that small, but its own database still holds the via, so only an extraction of the GDS shows the open. The helpers snap a via's centre before they draw it, and the OTA script snaps its strap rows, gate stubs and capacitor tabs. At the tool's sizing of `cases/column.toml` (tailc 8.1 um in two fingers, so the drain strap stood 1.0125 um above the channel) this had left both drains of M0C off TAIL.
@@ -236,9 +236,9 @@ The OTA is drawn as wide as the array right of the slice buses (38.2 um), and it
 | side | groups, in order |
 | --- | --- |
 | nmos | M0; M9 M10; MB2 MB1 MB7; M0C MB11 MB5 MB6; M7, the input pair, M8; MS1 MS2 MS3 MS5 and MS6 MS7 MS8 MS10 |
-| pmos | M3 M4; M5 M6; MS4 MS9 and CS1 CS2; CC1 CC2; MB9 MB8 MB10 MB3 MB4 |
+| pmos | MS4 MS11 MS12 MS13 and MS9 MS14 MS15 MS16; M3 M4; M5 M6; CS1 CS2; CC1 CC2; MB9 MB8 MB10 MB3 MB4 |
 
-At the hand sizing this gives eight nmos rows and five pmos rows, so pairs that do not fit side by side (M9 and M10, M3 and M4) sit in neighbouring rows. The input pair is interdigitated (A B B A, with half of in_ng fingers a unit). The CMFB sense capacitors sit on the pmos side, because the input nets may not pass under a capacitor of another net, and above the input pair they closed every column. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows and n+ well ties between its pmos rows. The well ties keep every p+ diffusion within the 20 um of rule LU.a, and each has its own VDD stub. The top-plate switches have their own ring.
+Pairs that do not fit side by side at the hand sizing (M9 and M10, M3 and M4) sit in neighbouring rows. The pmos CMFB switches take the pmos row next to the channel, so the stubs of their gates (PH1B, PH2B) and of the switched nodes run one row. From a row further up, each gate stub runs beside a switched-node stub for about 30 um, and that clock coupling on CMAP, CMBP and CMFB moves the clocked output common mode by tens of mV. The input pair is interdigitated (A B B A, with half of in_ng fingers a unit). The CMFB sense capacitors sit on the pmos side, because the input nets may not pass under a capacitor of another net, and above the input pair they closed every column. A 1.2 um p+ ring on VSS runs round the OTA, with p+ strips between its nmos rows and n+ well ties between its pmos rows. The well ties keep every p+ diffusion within the 20 um of rule LU.a, and each has its own VDD stub. The top-plate switches have their own ring.
 
 Every device terminal is a metal3 bar, and a vertical metal4 stub on a 0.45 um grid joins it to its net's track in the channel or to a supply rail. The router plans every stub before it draws one:
 
@@ -256,7 +256,7 @@ We drew four sizings: the hand sizing (`first_cut.toml`), an earlier tool sizing
 | hand | 44.35 um x 289.14 um |
 | earlier tool sizing | 44.35 um x 293.45 um |
 | 48 um / 2 um cascode | 44.35 um x 306.49 um |
-| current tool sizing | 46.01 um x 289.29 um |
+| current tool sizing | 46.01 um x 287.67 um |
 
 `tests/test_layout_ota.py` draws each of these sizings at k = 2 and fails when the generator stops or writes no GDS. Whether the drawn block matches its schematic is left to the sign-off's LVS, which caught the missing via2 of the tailc drain.
 
@@ -320,10 +320,10 @@ The extracted netlist has about 2,000 resistors and 3,900 capacitors, and ngspic
 
 The extraction ties some pieces of VSS, VDD and a few other nets through resistors of up to 5e14 ohm. In the loopgain bench ngspice then sometimes warns of a singular matrix at some such piece and solves the operating point by gmin stepping, and which piece it names changes between two extractions of the same layout. The loopgain script reports the warning and does not fail on it, because the point it reaches must still pass the script's own checks (every node within the supplies, the DC paths carrying no current, the differential output near zero and a flat loop gain around the read-out). It fails when source stepping fails too, which a node on capacitors alone causes (`tests/test_loopgain.py`).
 
-The settling bench's first operating point used to fall back to ngspice's transient operating point after gmin and source stepping failed. The cause is the Newton iteration limit. At the bench's reltol of 1e-5 the operating point of the RC-extracted block needs 1584 iterations at tt, about 110 at ss and 180 at ff (counted with `rusage` on the bench's deck with `itl1` raised), against ngspice's default of 100. With reltol at 1e-4 it needs 75, the schematic 36 and the extraction with its resistors merged 34, so the resistor network and the tight tolerance together are what slow it. The transient fallback drops the `.ic`, so the summing nodes started 88 mV under VCMI and came back over several cycles. The deck now sets `itl1=5000`, the operating point converges with every `.ic` met (the summing nodes at VCMI, the output at zero), and at tt the settle time moved from 14.370 ns to 14.371 ns and the clocked output common mode from 4.46 mV to 4.52 mV.
+The settling bench's first operating point used to fall back to ngspice's transient operating point after gmin and source stepping failed. The cause is the Newton iteration limit. At the bench's reltol of 1e-5 the operating point of the RC-extracted block needs 1584 iterations at tt, about 110 at ss and 180 at ff (counted with `rusage` on the bench's deck with `itl1` raised), against ngspice's default of 100. With reltol at 1e-4 it needs 75, the schematic 36 and the extraction with its resistors merged 34, so the resistor network and the tight tolerance together are what slow it. The transient fallback drops the `.ic`, so the summing nodes started 88 mV under VCMI and came back over several cycles. The deck now sets `itl1=5000`, and at the sign-off corners the operating point converges with every `.ic` met (the summing nodes at VCMI, the output at zero), and at tt the settle time moved from 14.370 ns to 14.371 ns and the clocked output common mode from 4.46 mV to 4.52 mV. At ss, -20 C and 1.08 V (`make crossings`) gmin and source stepping still fail and the transient operating point is used, so the `.ic` is dropped there and the 15 hold cycles before the step bring the summing nodes and the CMFB back (step 0.298 V).
 
 The step's precondition reaches -0.141 V at tt instead of the intended -0.15 V. It is the extracted coupling capacitors, not a floating node or an `.ic` that misses a net's pieces. Three-cycle runs of the same deck from the converged operating point gave, after the first transfer, -0.1496 V on the schematic, -0.1457 V on the extraction, -0.1511 V on the extraction without its coupling capacitors and -0.1440 V on the extraction with its resistors merged. The coupling of the outputs to the summing nodes (8.4 fF and 16.5 fF) adds to Ci, and the extraction then drifts by about 1.5 mV, 0.7 mV and less in the hold cycles that follow, against 0.12 mV a cycle on the schematic. The step itself reads 0.2972 V at tt, inside its 15 mV guard, and the settle time is measured from wherever the step starts.
 
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there the phase-1 margin misses at three of the four crossings, as at tt and ff. The width stretch row is missed by 4.35 um, which the capacitor array (43.7 um) sets. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there every row holds on the tool's sizing, the settling row with the least room (19.62 ns at ss, -20 C, 1.08 V). The width stretch row is missed by 4.35 um, which the capacitor array (43.7 um) sets. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.

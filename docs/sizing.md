@@ -98,29 +98,29 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 
 ## Sign-off of the tool's sizing
 
-`make build` and `signoff run signoff/integrator1.toml` at 9862834 (the devices and capacitors of the current `params.toml`; only the wiring terms of `[load]` have changed since): DRC, LVS and extraction pass, the three planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
+`make build` and `signoff run signoff/integrator1.toml` of 2026-12-23 (13:54 to 14:09, on the tree of the commit that made the CMFB switches transmission gates): DRC, LVS and extraction pass, the four planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
 
 | row | corner | predicted | measured | error |
 | --- | --- | --- | --- | --- |
-| loop_gain | tt | 49.99 | 49.89 | +0.2 % |
-| loop_gain | ss | 49.2 | 48.83 | +0.8 % |
-| loop_gain | ff | 50.47 | 50.55 | -0.2 % |
-| settling | tt | 14.02 | 14.37 | -2.4 % |
-| settling | ss | 16.69 | 21.28 | -21.6 % |
-| settling | ff | 12.02 | 10.67 | +12.6 % |
-| ota_current | tt | 180.3 | 190.9 | -5.5 % |
-| ota_current | ss | 180.3 | 182.8 | -1.4 % |
-| ota_current | ff | 180.3 | 200.6 | -10.1 % |
-| phase_margin_2 | tt | 78.2 | 86.3 | -9.4 % |
-| phase_margin_2 | ss | 79.8 | 92.7 | -13.9 % |
-| phase_margin_2 | ff | 76.7 | 81.8 | -6.2 % |
-| phase_margin_1 | tt | 61.1 | 63.2 | -3.4 % |
-| phase_margin_1 | ss | 62.4 | 66.0 | -5.5 % |
-| phase_margin_1 | ff | 59.8 | 60.6 | -1.3 % |
+| loop_gain | tt | 49.99 | 49.8687 | +0.2 % |
+| loop_gain | ss | 49.2 | 48.8102 | +0.8 % |
+| loop_gain | ff | 50.47 | 50.5332 | -0.1 % |
+| settling | tt | 14.05 | 13.4334 | +4.6 % |
+| settling | ss | 16.73 | 18.8852 | -11.4 % |
+| settling | ff | 12.04 | 9.9161 | +21.4 % |
+| ota_current | tt | 180.3 | 191.783 | -6.0 % |
+| ota_current | ss | 180.3 | 183.603 | -1.8 % |
+| ota_current | ff | 180.3 | 201.691 | -10.6 % |
+| phase_margin_2 | tt | 78.2 | 85.0083 | -8.0 % |
+| phase_margin_2 | ss | 79.8 | 91.4625 | -12.8 % |
+| phase_margin_2 | ff | 76.7 | 81.0347 | -5.3 % |
+| phase_margin_1 | tt | 61.1 | 63.4462 | -3.7 % |
+| phase_margin_1 | ss | 62.5 | 66.1835 | -5.6 % |
+| phase_margin_1 | ff | 59.9 | 60.9188 | -1.7 % |
 
-The rows the model does not predict read: common-mode phase margins 88.8 to 93.0 deg, input common mode 0 mV (by construction of the loopgain bench, which that row then read), output common mode -0.37, -7.69 and +4.51 mV held and +4.49, -1.16 and +13.41 mV clocked, and a block 46.01 um wide (13312 um^2), against 81.27 um for the hand sizing's first layout. The settle time at ss is the closest row, 21.28 ns against 22 ns, and the model is 22 % short there, so the next sizing should hold more settling margin at ss than the 0.8 share it has.
+The rows the model does not predict read: common-mode phase margins 88.4 to 91.5 deg, the input common mode +0.23, -0.01 and +0.49 mV at the PH2E fall and +5.20, +3.04 and +8.18 mV in phase 1, the output common mode +2.46, -4.68 and +7.21 mV held and +4.48, -7.09 and +12.10 mV clocked, a largest clock coupling difference of 0.051 fF, and a block 46.01 um wide (13237 um^2). Every settle time is within 25 % of its prediction, and ss, the closest row, reads 18.89 ns against 22 ns.
 
-After that run the layout gained a VSS shield between the XN bar and the switch controls (docs/integrator1.md, Layout), which took the PH2E coupling to XN from 0.69 fF to 0.13 fF, and the input common mode rows moved to the settling bench. `signoff run` on that layout read loop gain 49.87, 48.82 and 50.54 dB, settle times 14.36, 21.30 and 10.64 ns, currents 190.9, 182.8 and 200.6 uA, the input common mode +0.35, +0.01 and +0.65 mV at the PH2E fall and +8.66, +6.94 and +11.94 mV in phase 1, and the clocked output common mode +4.35, -0.86 and +13.09 mV (tt, ss, ff). The phase margins did not change.
+The CMFB switches are transmission gates of 1 um nmos and 2 um pmos (`SWITCHES` in `hodac/backend/size.py`). An nmos alone does not serve at ss, -20 C and 1.08 V, where a 0.5 um one passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm (docs/integrator1.md, OTA).
 
 The loopgain bench needed one change for this sizing: ngspice found no operating point by gmin or source stepping at tt (it fell back to a transient operating point, which the bench refuses), until the CMFB gates were hung on their net through the 0 V source that the stability bench's common-mode probe uses. The circuit is the same, and the tt loop gain then read 49.89 dB against 49.99 dB predicted.
 
@@ -176,6 +176,7 @@ The unit is 3.35 um against 4 um, and the CMFB capacitors are 6.35 um and 4.5 um
 ## Limits
 
 - The settle time is a single-pole estimate after the slew. On the extracted tool sizing it reads 2 % to 22 % away, short at ss, and 19 % to 22 % on the extracted hand sizing.
+- The CMFB switches enter the model only as capacitance on the outputs. Their resistance, which sets how fast the switched capacitors follow the step at ss, -20 C and 1.08 V, is not in the settle time, so `make crossings` is what holds the settling row there.
 - The phase margins are 2 to 16 deg pessimistic, so the sizing buys more phase-1 margin than it needs.
 - The bias network is solved with the main branches at their mirror currents. The CMFB's share of the tail is what the mirrors leave, and at ff the schematic's pair carries 14 % more gm than the model gives.
 - The wiring terms (`output_wiring`, `summing_wiring`, `folding_wiring`) come from the extraction of the tool's drawn sizing. `python -m hodac.backend.wiring NETLIST --extraction` reads them from an extracted netlist, counting a capacitor between the two nets of a pair twice. A sizing that changes the layout much should be extracted and fed back again.
