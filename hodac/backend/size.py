@@ -360,9 +360,9 @@ def search(lookup, capacitors, base, corners, targets, context, log=None):
 
 
 # SWITCHES
-# The switch sizes of the hand design; their on resistance against the phase
-# window is reported, and the phase-2 loop carries the sampling path's. The
-# CMFB switches are transmission gates. At ss, -20 C and 1.08 V a 0.5 um nmos
+# The switch sizes of the hand design but for the CMFB; their on resistance
+# against the phase window is reported, and the phase-2 loop carries the
+# sampling path's. The CMFB switches are transmission gates. At ss, -20 C and 1.08 V a 0.5 um nmos
 # alone passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm, and
 # the switched capacitors behind it left a 6 ns tail on the settling step. The
 # pmos is twice the nmos, which keeps their charge injection from moving the

@@ -47,7 +47,7 @@ The CMFB uses two sense capacitors of 6 um x 6 um (54 fF) from the outputs to th
 
 ## OTA
 
-The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 90 uA in the tail, 90 uA in each pmos source and 45 uA in each folded branch. The CMFB acts on half of the tail (M0C, 12 um / 1 um), not on the output sinks, so the control node sees 12 um^2 of gate instead of the 240 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error, which is the gate voltage that M0C needs less VCR. Every CMFB switch is a transmission gate. An nmos alone barely conducts at ss, -20 C and 1.08 V on these nodes (VCMO, VCR and CMFB at 0.45 V to 0.55 V), so the switched capacitors no longer refreshed VCMO, the output common mode drifted upward by 2 to 4 mV a cycle, and they hung on the outputs and the CMFB net through tens to hundreds of kohm, which left a tail with a time constant of about 6 ns on the settling step.
+The OTA is a folded cascode with an nmos input pair, because a pmos pair does not fit at ss and 1.08 V (its |VGS| is about 0.49 V cold, DR-10). The currents are 90 uA in the tail, 90 uA in each pmos source and 45 uA in each folded branch. The CMFB acts on half of the tail (M0C, 12 um / 1 um), not on the output sinks, so the control node sees 12 um^2 of gate instead of the 240 um^2 of the sinks, and the ro of the controlled device does not load the outputs. VCR is a replica of M0C, and the switched capacitors refresh the voltage between VCR and VCMO onto the sense capacitors, so the output common mode lands on VCMO up to the replica's error, which is the gate voltage that M0C needs less VCR. Every CMFB switch is a transmission gate. An nmos alone barely conducts at ss, -20 C and 1.08 V on these nodes (VCMO, VCR and CMFB at 0.45 V to 0.55 V), so the switched capacitors no longer refreshed VCMO, the output common mode drifted upward by 2 to 4 mV a cycle, and they hung on the outputs and the CMFB net through tens to hundreds of kohm, which left a tail with a time constant of about 6 ns on the settling step (the settling deck of `make crossings` on the extracted layout with nmos-only switches, run of 2026-12-23 with its waveform written out, not kept).
 
 | device | role | W / L (um) | fingers | current |
 | --- | --- | --- | --- | --- |

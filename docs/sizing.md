@@ -120,7 +120,7 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 
 The rows the model does not predict read: common-mode phase margins 88.4 to 91.5 deg, the input common mode +0.23, -0.01 and +0.49 mV at the PH2E fall and +5.20, +3.04 and +8.18 mV in phase 1, the output common mode +2.46, -4.68 and +7.21 mV held and +4.48, -7.09 and +12.10 mV clocked, a largest clock coupling difference of 0.051 fF, and a block 46.01 um wide (13237 um^2). Every settle time is within 25 % of its prediction, and ss, the closest row, reads 18.89 ns against 22 ns.
 
-The CMFB switches are transmission gates of 1 um nmos and 2 um pmos (`SWITCHES` in `hodac/backend/size.py`). An nmos alone does not serve at ss, -20 C and 1.08 V, where a 0.5 um one passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm (docs/integrator1.md, OTA).
+The CMFB switches are transmission gates of 1 um nmos and 2 um pmos (`SWITCHES` in `hodac/backend/size.py`). An nmos alone does not serve at ss, -20 C and 1.08 V, where a 0.5 um one passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm (DC operating points of one device with 1 mV across it, 2026-12-23, not kept; docs/integrator1.md, OTA).
 
 The loopgain bench needed one change for this sizing: ngspice found no operating point by gmin or source stepping at tt (it fell back to a transient operating point, which the bench refuses), until the CMFB gates were hung on their net through the 0 V source that the stability bench's common-mode probe uses. The circuit is the same, and the tt loop gain then read 49.89 dB against 49.99 dB predicted.
 
