@@ -56,10 +56,30 @@ def read_values(path):
     return values
 
 
+def combinations(row):
+    """Each combination of the row's conditions, as sorted (name, value) pairs; a list in at gives one a value."""
+    combos = [()]
+    for name, given in sorted(row.get("at", {}).items()):
+        choices = given if isinstance(given, list) else [given]
+        combos = [combo + ((name.lower(), value),) for combo in combos for value in choices]
+    return combos
+
+
 def places(row, corners):
-    """The run's name of each point of the row, as signoff writes it: the corner, then the row's conditions."""
-    conditions = "".join(f" {name.lower()}={value}" for name, value in sorted(row.get("at", {}).items()))
-    return {corner: corner + conditions for corner in row.get("corners", corners)}
+    """(corner, combination, the run's name of the point) for each point of the row, named as signoff writes it:
+    the corner, then the row's conditions."""
+    return [(corner, combo, corner + "".join(f" {name}={value}" for name, value in combo))
+            for combo in combinations(row) for corner in row.get("corners", corners)]
+
+
+def row_label(row, combo):
+    """The row's name in a table, with the conditions that set it apart from its other lines."""
+    unit = {"vdd": "V", "temp": "C"}
+    label = f"`{row['name']}`"
+    if combo:
+        label += " (at " + ", ".join(f"{value:g} {unit[name]}" if name in unit else f"{name}={value:g}"
+                                     for name, value in combo) + ")"
+    return label
 
 
 def limit_text(row):
@@ -103,24 +123,23 @@ def describe(corner):
 def table(rows, corners, names, values, missing, heading):
     lines = [f"| row | limit | {' | '.join(heading)} |", "| --- | --- |" + " --- |" * len(names)]
     for row in rows:
-        where = places(row, list(corners))
-        if not any(name in where for name in names):
-            continue
-        cells = []
-        for name in names:
-            if name not in where:
-                cells.append("")
-            elif (row["name"], where[name]) not in values:
-                cells.append("no figure")
-                missing.append((row["name"], where[name]))
-            else:
-                value = values[row["name"], where[name]]
-                inside, _ = margin(row, value)
-                cells.append(f"{value:.4g}" + ", missed" * (inside is not None and inside < 0))
-        label = f"`{row['name']}`"
-        if "vdd" in row.get("at", {}):
-            label += f" (at {row['at']['vdd']:g} V)"
-        lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} |")
+        points = places(row, list(corners))
+        for combo in combinations(row):
+            where = {corner: name for corner, given, name in points if given == combo}
+            if not any(name in where for name in names):
+                continue
+            cells = []
+            for name in names:
+                if name not in where:
+                    cells.append("")
+                elif (row["name"], where[name]) not in values:
+                    cells.append("no figure")
+                    missing.append((row["name"], where[name]))
+                else:
+                    value = values[row["name"], where[name]]
+                    inside, _ = margin(row, value)
+                    cells.append(f"{value:.4g}" + ", missed" * (inside is not None and inside < 0))
+            lines.append(f"| {row_label(row, combo)} | {limit_text(row)} | {' | '.join(cells)} |")
     return lines
 
 
@@ -130,7 +149,7 @@ def closest(rows, corners, values):
     for row in rows:
         if row.get("stretch"):
             continue
-        points = [(values[row["name"], where], where) for where in places(row, list(corners)).values()
+        points = [(values[row["name"], where], where) for _, _, where in places(row, list(corners))
                   if (row["name"], where) in values]
         if points:
             value, where = min(points, key=lambda point: margin(row, point[0])[0])
@@ -143,7 +162,7 @@ def recorded(rows, corners, values):
     """A sentence on the range of each row that has no limit."""
     lines = []
     for row in rows:
-        points = sorted((values[row["name"], where], where) for where in places(row, list(corners)).values()
+        points = sorted((values[row["name"], where], where) for _, _, where in places(row, list(corners))
                         if (row["name"], where) in values)
         if margin(row, 0)[0] is None and len(points) > 1:
             (low, low_at), (high, high_at) = points[0], points[-1]
@@ -204,7 +223,8 @@ def write(run, out):
         "",
         "The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is "
         "1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, "
-        "loopgain and stability) on the RC-extracted layout at its four crossings, outside CI. The configuration is "
+        "loopgain and stability) on the RC-extracted layout at its four crossings, outside CI, and the settling_swing "
+        "bench at ss, -20 C and 1.08 V. The configuration is "
         f"`{CONFIG}`, and its rows restate the limits of `signoff/integrator1.limits.toml`. The block is the one "
         f"drawn from `{PARAMS}`, {sizing_text(PARAMS)}.",
         "",
@@ -231,7 +251,9 @@ def write(run, out):
         "The loop-gain row is judged at 1.2 V, so it is the same point at both supplies of each temperature. "
         "`loop_gain_supply` is the same probe at the corner's own supply and is recorded only. `settling_step` is "
         "the step that the settling time is read on, and the bench gives no settle time when the step is more "
-        "than 15 mV from 0.3 V.",
+        "than 15 mV from 0.3 V. The rows of the settling_swing bench step 0.3 V from the state v_hold, which 15 "
+        "clock cycles hold, to v_end (V), and that bench gives no settle time when the held state is more than "
+        "60 mV from v_hold or the step more than 15 mV from its target.",
         "",
         *recorded(rows, corners, values),
         "## Margins",

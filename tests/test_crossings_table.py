@@ -17,7 +17,8 @@ script.loader.exec_module(crossings)
 
 PROBED = ("ss_cold_1v08", "ss_cold_1v32", "ff_hot_1v32", "ff_hot_1v08")
 EVERY = ("tt", *PROBED, "tt_vcm+0.1", "tt_vcm-0.1")
-UNITS = {"settling": "ns", "settling_step": "V", "loop_gain": "dB", "loop_gain_supply": "dB"}
+UNITS = {"settling": "ns", "settling_step": "V", "loop_gain": "dB", "loop_gain_supply": "dB", "settling_to_zero": "ns"}
+FROM_PLUS, FROM_MINUS = "ss_cold_1v08 v_end=0.0 v_hold=0.3", "ss_cold_1v08 v_end=0.0 v_hold=-0.3"
 
 # Every point more than 10 % inside its limit
 VALUES = {
@@ -25,6 +26,8 @@ VALUES = {
     **{("settling_step", where): value for where, value in zip(EVERY, (0.298, 0.296, 0.294, 0.299, 0.297, 0.300, 0.301))},
     **{("loop_gain", f"{where} vdd=1.2"): value for where, value in zip(PROBED, (55.0, 56.0, 52.0, 53.0))},
     **{("loop_gain_supply", where): value for where, value in zip(PROBED, (50.0, 53.0, 48.0, 40.0))},
+    ("settling_to_zero", FROM_PLUS): 16.0,
+    ("settling_to_zero", FROM_MINUS): 17.0,
 }
 REPORT = {
     "version": "1.6c",
@@ -161,6 +164,40 @@ def test_recorded_row_runs_from_least_to_greatest(low_at, high_at):
     assert lines == [f"`loop_gain_supply` runs from 30 dB at {low_at} to 60 dB at {high_at}.", ""]
 
 
+# ROWS AT SEVERAL CONDITIONS
+def test_each_combination_of_a_row_is_a_point():
+    rows, corners = setting()
+    row = next(row for row in rows if row["name"] == "settling_to_zero")
+
+    assert crossings.combinations(row) == [(("v_end", 0.0), ("v_hold", 0.3)), (("v_end", 0.0), ("v_hold", -0.3))]
+    assert [where for _, _, where in crossings.places(row, list(corners))] == [FROM_PLUS, FROM_MINUS]
+    assert crossings.combinations({"name": "plain"}) == [()]
+
+
+@pytest.mark.parametrize("where,other", [(FROM_PLUS, FROM_MINUS), (FROM_MINUS, FROM_PLUS)])
+@pytest.mark.parametrize("value,missed", [(21.99, False), (22.01, True)])
+def test_combination_just_past_its_limit_is_missed(project, where, other, value, missed):
+    text, _ = document(project, {**VALUES, ("settling_to_zero", where): value, ("settling_to_zero", other): 15.0})
+
+    label = "`settling_to_zero` (at v_end=0, v_hold=" + where.rsplit("=", 1)[1] + ")"
+    line = next(line for line in text.splitlines() if line.startswith(f"| {label} |"))
+    assert line.split("|")[3].strip() == f"{value:.4g}" + ", missed" * missed
+    assert (f"Missed: `settling_to_zero` {value:.4g} ns at {where} (<= 22 ns)." in text) == missed
+    nearest = block(text, "| row | nearest point | value | inside the limit by |")
+    assert any(line.startswith(f"| `settling_to_zero` | {where} | {value:.4g} ns |") for line in nearest)
+
+
+@pytest.mark.parametrize("where", [FROM_PLUS, FROM_MINUS])
+def test_combination_without_a_figure_is_listed_and_fails(project, capsys, where):
+    values = {key: value for key, value in VALUES.items() if key != ("settling_to_zero", where)}
+    run = make_run(project, values)
+    out = project / "crossings.md"
+
+    assert crossings.main(["crossings_table.py", str(run), str(out)]) == 1
+    assert capsys.readouterr().err == f"crossings: 1 points have no figure: settling_to_zero at {where}\n"
+    assert out.read_text().endswith(f"- `settling_to_zero` at {where}: no value in values.csv\n")
+
+
 # INPUTS THAT CANNOT BE USED
 def test_missing_report_fails(project, capsys):
     run = make_run(project)
@@ -286,6 +323,8 @@ def test_whole_run_writes_tables_and_margins(project):
         "| `settling_step` | 0.285 to 0.315 V | 0.296 | 0.294 | 0.299 | 0.297 |",
         "| `loop_gain` (at 1.2 V) | >= 45 dB | 55 | 56 | 46 | 53 |",
         "| `loop_gain_supply` | none (dB) | 50 | 53 | 48 | 40 |",
+        "| `settling_to_zero` (at v_end=0, v_hold=0.3) | <= 22 ns | 16 |  |  |  |",
+        "| `settling_to_zero` (at v_end=0, v_hold=-0.3) | <= 22 ns | 17 |  |  |  |",
     ]
     assert "`loop_gain_supply` runs from 40 dB at ff_hot_1v08 to 53 dB at ss_cold_1v32." in text.splitlines()
     assert "Missed: `settling` 22.5 ns at ss_cold_1v08 (<= 22 ns)." in text.splitlines()
@@ -294,6 +333,7 @@ def test_whole_run_writes_tables_and_margins(project):
     assert block(text, "| row | nearest point | value | inside the limit by |")[2:] == [
         "| `settling` | ss_cold_1v08 | 22.5 ns | -0.5 ns |",
         "| `loop_gain` | ff_hot_1v32 vdd=1.2 | 46 dB | 1 dB |",
+        f"| `settling_to_zero` | {FROM_MINUS} | 17 ns | 5 ns |",
         "| `settling_step` | ss_cold_1v32 | 0.294 V | 0.009 V |",
     ]
     assert "operating.vcm (0.6 V)" in text

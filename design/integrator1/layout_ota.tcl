@@ -866,7 +866,7 @@ proc draw_ota {width {drops {}}} {
 
     ota_make_mos MS1 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH1 VCMO}
     ota_make_mos MS2 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH1 VCR}
-    ota_make_mos MS3 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAP PH2 VOP}
+    ota_make_mos MS3 sg13_lv_nmos sw_cmo_n [ota_param sw_cmo_n_ng] n {CMAP PH2 VOP}
     ota_make_mos MS5 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBP PH2 CMFB}
     ota_make_cap CS1 cmfb_switched {CMBP CMAP}
     ota_make_cap CC1 cmfb_sense {CMFB VOP}
@@ -874,11 +874,11 @@ proc draw_ota {width {drops {}}} {
     ota_make_cap CS2 cmfb_switched {CMBN CMAN}
     ota_make_mos MS6 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH1 VCMO}
     ota_make_mos MS7 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH1 VCR}
-    ota_make_mos MS8 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMAN PH2 VON}
+    ota_make_mos MS8 sg13_lv_nmos sw_cmo_n [ota_param sw_cmo_n_ng] n {CMAN PH2 VON}
     ota_make_mos MS10 sg13_lv_nmos sw_cm_n [ota_param sw_cm_n_ng] n {CMBN PH2 CMFB}
 
-    ota_make_mos MS4 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH2B VOP}
-    ota_make_mos MS9 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAN PH2B VON}
+    ota_make_mos MS4 sg13_lv_pmos sw_cmo_p [ota_param sw_cmo_p_ng] p {CMAP PH2B VOP}
+    ota_make_mos MS9 sg13_lv_pmos sw_cmo_p [ota_param sw_cmo_p_ng] p {CMAN PH2B VON}
     ota_make_mos MS11 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMAP PH1B VCMO}
     ota_make_mos MS12 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBP PH1B VCR}
     ota_make_mos MS13 sg13_lv_pmos sw_cm_p [ota_param sw_cm_p_ng] p {CMBP PH2B CMFB}

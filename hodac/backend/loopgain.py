@@ -259,7 +259,7 @@ def bench_text(ports, devices, carried, drive, params, switches, header, read_hz
         for device, slot in slots:
             device.nodes[slot] = "LG_GCM"
 
-    switch_n, switch_p = switches["sw_top_n"], switches["sw_top_p"]
+    switch_n, switch_p = switches["sw_load_n"], switches["sw_load_p"]
     lines = [
         "* loop gain of the integrating phase",
         f'.include "{header}"',

@@ -268,11 +268,14 @@ def switch_capacitance(lookup, design, condition, names):
 
 
 # Switches on each node. Each output carries the gates to the next stage and the
-# adder and the CMFB gate, and in phase 2 the far side of the two load gates and
-# their reset gates. The summing node carries the top-plate gate, and in phase 2
-# the top plates' own node with its other side and the gate to VCMI.
+# adder (sw_load, the next stage's own) and the CMFB gate (sw_cmo), and in phase 2
+# the far side of the two load gates and their reset gates. The summing node
+# carries the top-plate gate, and in phase 2 the top plates' own node with its
+# other side and the gate to VCMI.
 GATE = ("sw_top_n", "sw_top_p")
-OUTPUT_SWITCHES = {1: GATE * 2 + ("sw_cm_n", "sw_cm_p"), 2: GATE * 4 + ("sw_cm_n", "sw_cm_p")}
+LOAD_GATE = ("sw_load_n", "sw_load_p")
+CMFB_GATE = ("sw_cmo_n", "sw_cmo_p")
+OUTPUT_SWITCHES = {1: LOAD_GATE * 2 + CMFB_GATE, 2: LOAD_GATE * 4 + CMFB_GATE}
 SUMMING_SWITCHES = {1: GATE, 2: GATE * 3}
 
 

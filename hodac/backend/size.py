@@ -360,15 +360,22 @@ def search(lookup, capacitors, base, corners, targets, context, log=None):
 
 
 # SWITCHES
-# The switch sizes of the hand design but for the CMFB; their on resistance
-# against the phase window is reported, and the phase-2 loop carries the
-# sampling path's. The CMFB switches are transmission gates. At ss, -20 C and 1.08 V a 0.5 um nmos
-# alone passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm, and
-# the switched capacitors behind it left a 6 ns tail on the settling step. The
-# pmos is twice the nmos, which keeps their charge injection from moving the
-# clocked output common mode (docs/integrator1.md).
+# The switch sizes of the hand design but for the CMFB and the next stage; their
+# on resistance against the phase window is reported, and the phase-2 loop
+# carries the sampling path's. The CMFB switches are transmission gates. At ss,
+# -20 C and 1.08 V a 0.5 um nmos alone passes VCR and CMFB (about 0.45 V) at
+# 40 kohm and VCMO at 660 kohm, and the switched capacitors behind it left a
+# 6 ns tail on the settling step. The CMFB gates on the outputs (sw_cmo) and the
+# next stage's gates (sw_load, not drawn here) pass the common mode, where both
+# devices of a gate are near threshold at that corner, so they are twice the
+# other CMFB gates (sw_cm) and the top-plate gates: with all of them at
+# 1 um / 2 um and 2 um / 4 um a 0.3 V step that ended at 0 V settled in 25 ns
+# (docs/integrator1.md, Settling). The gates on the CMBP and CMBN side stay
+# small, because their charge injection lands on the CMFB net and moves the
+# clocked output common mode. The pmos is twice the nmos.
 SWITCHES = {
-    "sw_cm_n": (1.0, 0.13, 1), "sw_cm_p": (2.0, 0.13, 1), "sw_top_n": (2.0, 0.13, 1), "sw_top_p": (4.0, 0.13, 2),
+    "sw_cm_n": (1.0, 0.13, 1), "sw_cm_p": (2.0, 0.13, 1), "sw_cmo_n": (2.0, 0.13, 1), "sw_cmo_p": (4.0, 0.13, 2),
+    "sw_top_n": (2.0, 0.13, 1), "sw_top_p": (4.0, 0.13, 2), "sw_load_n": (4.0, 0.13, 2), "sw_load_p": (8.0, 0.13, 4),
     "sw_in_n": (1.0, 0.13, 1), "sw_in_p": (2.0, 0.13, 1), "sw_ref_n": (1.0, 0.13, 1), "sw_ref_p": (2.0, 0.13, 1),
     "inv_n": (0.5, 0.13, 1), "inv_p": (1.0, 0.13, 1),
 }

@@ -159,12 +159,12 @@ C {lab_pin.sym} 320 1120 0 1 {name=l1 lab=CMBP}
 C {lab_pin.sym} 280 1150 0 0 {name=l1 lab=PH1}
 C {lab_pin.sym} 320 1180 0 1 {name=l1 lab=VCR}
 C {lab_pin.sym} 320 1150 0 1 {name=l1 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=MS3 l="tcleval([set p_sw_cm_n_l]u)" w="tcleval([set p_sw_cm_n_w]u)" ng="tcleval($p_sw_cm_n_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=MS3 l="tcleval([set p_sw_cmo_n_l]u)" w="tcleval([set p_sw_cmo_n_w]u)" ng="tcleval($p_sw_cmo_n_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1120 0 1 {name=l1 lab=CMAP}
 C {lab_pin.sym} 480 1150 0 0 {name=l1 lab=PH2}
 C {lab_pin.sym} 520 1180 0 1 {name=l1 lab=VOP}
 C {lab_pin.sym} 520 1150 0 1 {name=l1 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1150 0 0 {name=MS4 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1150 0 0 {name=MS4 l="tcleval([set p_sw_cmo_p_l]u)" w="tcleval([set p_sw_cmo_p_w]u)" ng="tcleval($p_sw_cmo_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1180 0 1 {name=l1 lab=CMAP}
 C {lab_pin.sym} 680 1150 0 0 {name=l1 lab=PH2B}
 C {lab_pin.sym} 720 1120 0 1 {name=l1 lab=VOP}
@@ -184,12 +184,12 @@ C {lab_pin.sym} 320 1320 0 1 {name=l1 lab=CMBN}
 C {lab_pin.sym} 280 1350 0 0 {name=l1 lab=PH1}
 C {lab_pin.sym} 320 1380 0 1 {name=l1 lab=VCR}
 C {lab_pin.sym} 320 1350 0 1 {name=l1 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=MS8 l="tcleval([set p_sw_cm_n_l]u)" w="tcleval([set p_sw_cm_n_w]u)" ng="tcleval($p_sw_cm_n_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=MS8 l="tcleval([set p_sw_cmo_n_l]u)" w="tcleval([set p_sw_cmo_n_w]u)" ng="tcleval($p_sw_cmo_n_ng)" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1320 0 1 {name=l1 lab=CMAN}
 C {lab_pin.sym} 480 1350 0 0 {name=l1 lab=PH2}
 C {lab_pin.sym} 520 1380 0 1 {name=l1 lab=VON}
 C {lab_pin.sym} 520 1350 0 1 {name=l1 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1350 0 0 {name=MS9 l="tcleval([set p_sw_cm_p_l]u)" w="tcleval([set p_sw_cm_p_w]u)" ng="tcleval($p_sw_cm_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1350 0 0 {name=MS9 l="tcleval([set p_sw_cmo_p_l]u)" w="tcleval([set p_sw_cmo_p_w]u)" ng="tcleval($p_sw_cmo_p_ng)" m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1380 0 1 {name=l1 lab=CMAN}
 C {lab_pin.sym} 680 1350 0 0 {name=l1 lab=PH2B}
 C {lab_pin.sym} 720 1320 0 1 {name=l1 lab=VON}

@@ -100,6 +100,14 @@ with beta near 0.5 at the crossing frequency, where the Miller gain is small. 0.
 
 The first differential error at the OTA input is about beta times the 0.3 V output step, beyond the input pair's linear range, so the output first slews on the 90 uA tail.
 
+#### Steps that end near the common mode
+
+The settling bench steps from -0.15 V to +0.15 V, so its outputs end 75 mV either side of the output common mode. A 0.3 V step that ends at 0 V leaves both outputs at the common mode (about 0.53 V at ss, -20 C and 1.08 V), where both devices of a transmission gate that passes it are near threshold: the nmos has 0.55 V of VGS with 0.53 V of source-bulk voltage, the pmos 0.53 V of VSG. Two sets of such gates hang on the outputs in phase 2, the CMFB gates that join the switched capacitors to the outputs (MS3, MS4, MS8, MS9) and the next stage's and the adder's sampling gates. Through their resistance the switched capacitors and the load settle after the OTA's own loop, and the differential output carries that tail. With those gates at the size of the other CMFB gates (1 um / 2 um) and of the top-plate gates (2 um / 4 um), the extracted block settled a step from +0.3 V to 0 V in 24.55 ns and one from -0.3 V to 0 V in 25.18 ns at that corner, against 22 ns (`signoff sim signoff/integrator1-crossings.toml settling_swing --corner ss_cold_1v08` on the layout of commit b2a4d82, 2026-12-24).
+
+The CMFB gates on the outputs (`sw_cmo`) are therefore 2 um / 4 um, and **the next stage and the adder must each sample integrator1's outputs through transmission gates of at least 4 um nmos and 8 um pmos, 0.13 um long** (`sw_load` in `design/integrator1/params.toml`). The benches keep that load: `common.inc` draws it for the deck benches, and the loopgain and stability benches read the same sizes. The other CMFB gates stay at 1 um / 2 um, because their charge injection lands on the CMFB net, which sets the output common mode: with every CMFB gate at 2 um / 4 um the clocked output common mode moved down by 8 to 12 mV, to -21.8 mV at ff, 85 C, 1.08 V (a scratch copy of this tree, `signoff sim` of the settling bench of the crossings configuration, not kept), while the gates on the outputs alone left it within -12.4 mV to +11.8 mV.
+
+The settling_swing bench (`design/integrator1/benches/settling_swing.sp`) holds a state v_hold for 15 cycles and steps 0.3 V to v_end, and `make crossings` runs it at ss, -20 C and 1.08 V from held states of +0.3, +0.15, 0 and -0.3 V, up and down, beside the settling bench's own step from -0.15 V (`docs/crossings.md`, rows `settling_to_zero`, `settling_from_zero` and `settling_down`). With these gates the steps to 0 V settle in 19.82 ns from +0.3 V and 20.3 ns from -0.3 V, the steps from 0 V in 17.28 ns and 16.77 ns, the step from +0.15 V in 17.65 ns and the bench's own step in 17.94 ns, all inside 22 ns.
+
 ### Stability
 
 The stability bench (`hodac/backend/stability.py`, a command bench beside loopgain) breaks the differential loop at the input-pair gates and the common-mode loop at the gates on the CMFB net, and injects a voltage and a current at each break as the loopgain bench does. It sweeps 10 kHz to 10 GHz at 40 points a decade in both clock phases: phase 2 with the next-stage load switched in, and phase 1 with PH1 and PH1E high, Ci alone in the feedback and the load behind the open PH2 gates. It prints the phase margin, the unity-gain frequency and the gain margin of each loop in each phase, and four rows of `signoff/integrator1.toml` hold each phase margin at 45 degrees or more.
@@ -176,8 +184,10 @@ The replica's error (the gate voltage that M0C needs less VCR) is -1.6 mV to +10
 | input, one per unit | transmission gate on PH1 | 1 um | 2 um |
 | reference, two in series per path | pmos to REFP, nmos to REFN | 1 um | 2 um |
 | top plate to VCMI and to the OTA input | transmission gate on PH1E, PH2E | 2 um | 4 um |
-| CMFB | transmission gate on PH1 or PH2 | 0.5 um (tool's sizing 1 um) | 1 um (tool's sizing 2 um) |
+| CMFB, to VCMO, VCR and the CMFB net | transmission gate on PH1 or PH2 | 0.5 um (tool's sizing 1 um) | 1 um (tool's sizing 2 um) |
+| CMFB, to the outputs (MS3, MS4, MS8, MS9) | transmission gate on PH2 | 0.5 um (tool's sizing 2 um) | 1 um (tool's sizing 4 um) |
 | D inverter | | 0.5 um | 1 um |
+| next stage and adder, on each output (the benches' load, not drawn here) | transmission gate on PH2, reset to VCMO on PH1 | 2 um (tool's sizing 4 um) | 4 um (tool's sizing 8 um) |
 
 All are 0.13 um long. The top-plate nodes sit at 0.7 V, where an nmos switch alone is nearly off at ss and -20 C, so they are transmission gates. REFP (0.8 V) and REFN (0.4 V) are each passed by the device type that stays on at that level.
 
@@ -202,19 +212,19 @@ The clock lines to the OTA run under the VSS dummy column, with a metal4 VSS lin
 
 The top-plate switch controls (PH1E, PH2E, PH1EB, PH2EB) and VCMI run on metal3 from the P-side switch to the right edge, 1.9 um above the XN bar, which is the top one of the four. Without a shield PH2E coupled 0.69 fF to XN and 0.09 fF to XP, and its rising edge added about 2.6 mV to the differential step that the settling bench reads (0.2998 V against 0.2972 V at tt). A VSS line on metal3 now runs between the bars and the switch controls, tied to the switches' VSS rail at its left end. It adds 1.3 fF to XN. The extracted coupling of each clock line to XP and XN, from the RC extraction of the sign-off run (`python -m hodac.backend.coupling NETLIST`, which is also the `coupling` bench of the row `clock_coupling`):
 
-| clock | 81.27 um block (68bb42d) | tool sizing, no shield (2e39896) | with the shield |
-| --- | --- | --- | --- |
-| PH1 | 3.146, 0.014 fF | 0.101, 0.094 fF | 0.101, 0.094 fF |
-| PH1B | 0, 0 | 0, 0 | 0, 0 |
-| PH1E | 0.088, 0.093 fF | 0.052, 0.092 fF | 0.052, 0.092 fF |
-| PH1EB | 0.074, 0.067 fF | 0.034, 0.065 fF | 0.034, 0.065 fF |
-| PH2 | 0.073, 0.034 fF | 0.088, 0.130 fF | 0.088, 0.130 fF |
-| PH2B | 0.002, 0 fF | 0.003, 0 fF | 0.003, 0 fF |
-| PH2E | 0.128, 0.497 fF | 0.086, 0.686 fF | 0.082, 0.133 fF |
-| PH2EB | 0.119, 0.110 fF | 0.073, 0.107 fF | 0.073, 0.107 fF |
-| largest difference | 3.132 fF (PH1) | 0.600 fF (PH2E) | 0.051 fF (PH2E) |
+| clock | 81.27 um block (68bb42d) | tool sizing, no shield (2e39896) | with the shield | 2 um / 4 um CMFB gates on the outputs (this layout) |
+| --- | --- | --- | --- | --- |
+| PH1 | 3.146, 0.014 fF | 0.101, 0.094 fF | 0.101, 0.094 fF | 0.367, 0.083 fF |
+| PH1B | 0, 0 | 0, 0 | 0, 0 | 0.002, 0 fF |
+| PH1E | 0.088, 0.093 fF | 0.052, 0.092 fF | 0.052, 0.092 fF | 0.052, 0.092 fF |
+| PH1EB | 0.074, 0.067 fF | 0.034, 0.065 fF | 0.034, 0.065 fF | 0.034, 0.065 fF |
+| PH2 | 0.073, 0.034 fF | 0.088, 0.130 fF | 0.088, 0.130 fF | 0.116, 0.150 fF |
+| PH2B | 0.002, 0 fF | 0.003, 0 fF | 0.003, 0 fF | 0.003, 0 fF |
+| PH2E | 0.128, 0.497 fF | 0.086, 0.686 fF | 0.082, 0.133 fF | 0.082, 0.133 fF |
+| PH2EB | 0.119, 0.110 fF | 0.073, 0.107 fF | 0.073, 0.107 fF | 0.073, 0.107 fF |
+| largest difference | 3.132 fF (PH1) | 0.600 fF (PH2E) | 0.051 fF (PH2E) | 0.284 fF (PH1) |
 
-The first column comes from `signoff run --only pex` on a checkout of 68bb42d, the second from `signoff sim ... settling --corner tt` at 2e39896 and the third from `signoff run` on this layout. The row holds the largest difference to 0.5 fF, and the planted fault `clock_shield` (the shield left out) must fail it. One reading was checked by a second computation, a sum of the PH2E to XN capacitors of the extracted netlist with awk (4 x 0.1714 fF = 0.686 fF), and `tests/test_coupling.py` compares the script with the charge that ngspice moves through a held XN when PH2E steps by 1 V.
+The first column comes from `signoff run --only pex` on a checkout of 68bb42d, the second from `signoff sim ... settling --corner tt` at 2e39896, the third from `signoff run` on the shielded layout with 1 um / 2 um CMFB gates on the outputs and the fourth from `signoff run signoff/integrator1.toml` on this layout (2026-12-24). With the wider CMFB gates on the outputs PH1 couples 0.367 fF to XP against 0.101 fF before; where in the layout that coupling lies was not traced. The row holds the largest difference to 0.5 fF, and the planted fault `clock_shield` (the shield left out) must fail it. One reading was checked by a second computation, a sum of the PH2E to XN capacitors of the extracted netlist with awk (4 x 0.1714 fF = 0.686 fF), and `tests/test_coupling.py` compares the script with the charge that ngspice moves through a held XN when PH2E steps by 1 V.
 
 Two asymmetries larger than the clock couplings remain in the extraction of the tool's sizing. OUTN couples 16.5 fF to XN and OUTP 8.4 fF to XP, so the two halves of Ci differ by about 3 %, and OUTN couples 9.2 fF to the CMFB net against 1.9 fF from OUTP, so the common-mode sense leans towards OUTN. Neither is fixed in this layout.
 
@@ -256,7 +266,7 @@ We drew four sizings: the hand sizing (`first_cut.toml`), an earlier tool sizing
 | hand | 44.35 um x 289.14 um |
 | earlier tool sizing | 44.35 um x 293.45 um |
 | 48 um / 2 um cascode | 44.35 um x 306.49 um |
-| current tool sizing | 46.01 um x 287.67 um |
+| current tool sizing | 46.01 um x 288.70 um |
 
 `tests/test_layout_ota.py` draws each of these sizings at k = 2 and fails when the generator stops or writes no GDS. Whether the drawn block matches its schematic is left to the sign-off's LVS, which caught the missing via2 of the tailc drain.
 
@@ -320,10 +330,10 @@ The extracted netlist has about 2,000 resistors and 3,900 capacitors, and ngspic
 
 The extraction ties some pieces of VSS, VDD and a few other nets through resistors of up to 5e14 ohm. In the loopgain bench ngspice then sometimes warns of a singular matrix at some such piece and solves the operating point by gmin stepping, and which piece it names changes between two extractions of the same layout. The loopgain script reports the warning and does not fail on it, because the point it reaches must still pass the script's own checks (every node within the supplies, the DC paths carrying no current, the differential output near zero and a flat loop gain around the read-out). It fails when source stepping fails too, which a node on capacitors alone causes (`tests/test_loopgain.py`).
 
-The settling bench's first operating point used to fall back to ngspice's transient operating point after gmin and source stepping failed. The cause is the Newton iteration limit. At the bench's reltol of 1e-5 the operating point of the RC-extracted block needs 1584 iterations at tt, about 110 at ss and 180 at ff (counted with `rusage` on the bench's deck with `itl1` raised), against ngspice's default of 100. With reltol at 1e-4 it needs 75, the schematic 36 and the extraction with its resistors merged 34, so the resistor network and the tight tolerance together are what slow it. The transient fallback drops the `.ic`, so the summing nodes started 88 mV under VCMI and came back over several cycles. The deck now sets `itl1=5000`, and at the sign-off corners the operating point converges with every `.ic` met (the summing nodes at VCMI, the output at zero), and at tt the settle time moved from 14.370 ns to 14.371 ns and the clocked output common mode from 4.46 mV to 4.52 mV. At ss, -20 C and 1.08 V (`make crossings`) gmin and source stepping still fail and the transient operating point is used, so the `.ic` is dropped there and the 15 hold cycles before the step bring the summing nodes and the CMFB back (step 0.298 V).
+The settling bench's first operating point used to fall back to ngspice's transient operating point after gmin and source stepping failed. The cause is the Newton iteration limit. At the bench's reltol of 1e-5 the operating point of the RC-extracted block needs 1584 iterations at tt, about 110 at ss and 180 at ff (counted with `rusage` on the bench's deck with `itl1` raised), against ngspice's default of 100. With reltol at 1e-4 it needs 75, the schematic 36 and the extraction with its resistors merged 34, so the resistor network and the tight tolerance together are what slow it. The transient fallback drops the `.ic`, so the summing nodes started 88 mV under VCMI and came back over several cycles. The deck now sets `itl1=5000`, and at the sign-off corners the operating point converges with every `.ic` met (the summing nodes at VCMI, the output at zero), and at tt the settle time moved from 14.370 ns to 14.371 ns and the clocked output common mode from 4.46 mV to 4.52 mV. At ss, -20 C and 1.08 V (`make crossings`) gmin and source stepping still fail and the transient operating point is used, so the `.ic` is dropped there and the 15 hold cycles before the step bring the summing nodes and the CMFB back (step 0.291 V, `signoff sim signoff/integrator1-crossings.toml settling --corner ss_cold_1v08` of 2026-12-24, whose log shows the fallback).
 
 The step's precondition reaches -0.141 V at tt instead of the intended -0.15 V. It is the extracted coupling capacitors, not a floating node or an `.ic` that misses a net's pieces. Three-cycle runs of the same deck from the converged operating point gave, after the first transfer, -0.1496 V on the schematic, -0.1457 V on the extraction, -0.1511 V on the extraction without its coupling capacitors and -0.1440 V on the extraction with its resistors merged. The coupling of the outputs to the summing nodes (8.4 fF and 16.5 fF) adds to Ci, and the extraction then drifts by about 1.5 mV, 0.7 mV and less in the hold cycles that follow, against 0.12 mV a cycle on the schematic. The step itself reads 0.2972 V at tt, inside its 15 mV guard, and the settle time is measured from wherever the step starts.
 
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there every row holds on the tool's sizing, the settling row with the least room (19.62 ns at ss, -20 C, 1.08 V). The width stretch row is missed by 4.35 um, which the capacitor array (43.7 um) sets. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there every row holds on the tool's sizing, the `settling_to_zero` row with the least room (20.3 ns for the step from -0.3 V to 0 V at ss, -20 C, 1.08 V). The width stretch row is missed by 6.01 um on the tool's sizing, whose OTA routes only with rows 6 um wider and sets the width, and by 4.35 um on the hand sizing, where the capacitor array (43.7 um) sets it. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.

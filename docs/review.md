@@ -9,13 +9,13 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-1 | Step 2 kT/C bound ignores the overload level | `hodac/capacitors.py` sizes Cs1 = 8kT SNR / (OSR (OL Vref)^2) with OL of each (N, B); `test_ktc_bound_by_hand` checks it at OL = 0.958 and 0.5, and the kT/C gate (`tests/test_ktc_gate.py`) holds the simulated SNDR at the tool's Cs1 to the prediction at the tone amplitude (-0.02 dB, `docs/optimiser.md`) |
 | DR-2 | Held-phase benches have no real operating point and no place for the probe | loopgain `command` bench (`hodac/backend/loopgain.py`): splits the input-pair gate nets for a differential and a common-mode probe, gives the OTA inputs and the CMFB control net DC paths open at the read-out frequency, and checks its operating point; `tests/test_loopgain.py` holds it to A0 * beta on a known network; the [[goal]] rows hold the OTA input and output common modes within 20 mV of VCMI and VCMO |
 | DR-3 | The coefficient bench counts OTA offset as coefficient error | not built yet (coefficient bench) |
-| DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). `make crossings` runs current and settling at tt with the column common mode 0.1 V either side of nominal (settling 8.04 ns and 9.95 ns against 9.21 ns, `docs/crossings.md`). The loopgain and stability benches hold the OTA inputs at VCMI and do not take the offset yet, and the offset is run at tt only |
+| DR-4 | The OTA input common mode follows the references and the column, not VCM | integrator1 has separate VCMI and VCMO ports and its benches centre REFP and REFN on VCM (`docs/integrator1.md`, Operation). `make crossings` runs current and settling at tt with the column common mode 0.1 V either side of nominal (settling 13.27 ns and 13.93 ns against 13.64 ns, `docs/crossings.md`). The loopgain and stability benches hold the OTA inputs at VCMI and do not take the offset yet, and the offset is run at tt only |
 | DR-5 | sndr runs at three corners, budgeted for one | the 4096-point sndr bench runs in `signoff/integrator1-long.toml` (`make signoff-long`, outside CI) with `minutes = 300` from the measured time per period, and CI runs its short form on the schematic at tt as its own job (14.4 min, `docs/sndr.md`). No extracted run has finished: the deck's operating point does not converge with KLU (`integrator1:spec:sndr`) |
 | DR-6 | Wideband trnoise triples the sndr time, and trnoise does not repeat | the sndr deck takes one held `trrandom` sample per side and period, changing in phase 2, so the noise adds no time points and repeats with the seed; `tests/test_sndr_short.py` rebuilds the run's record from the samples it wrote and reads the same SNDR within 0.2 dB |
 | DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | `hodac/backend/coefficient.py` sizes the unit for a predicted 3 sigma of at most 0.42 %, 3.35 um and 0.415 % for the column case, and `tests/test_coefficient.py` holds one grid step less (3.30 um, 0.421 %) to fail. The coefficient bench is not built yet |
 | DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. `hodac size` predicts the settle time with the input pair W halved (`docs/sizing.md`). The input-pair fault is not built yet (`hodac:fault:input_pair`) |
 | DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
-| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout of the tool's sizing (settling 19.62 ns, `docs/crossings.md`). There nmos-only CMFB switches barely conducted, left a 6 ns settling tail and let the output common mode drift, so every CMFB switch is a transmission gate. The schematic crossing run before layout belongs to the tool's sizing |
+| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout of the tool's sizing (`docs/crossings.md`: settling 17.94 ns, steps ending at 0 V 20.3 ns at most). There nmos-only CMFB switches barely conducted, left a 6 ns settling tail and let the output common mode drift, so every CMFB switch is a transmission gate. Steps ending at 0 V, where the gates on the outputs pass the common mode, took 25.2 ns, so the CMFB gates on the outputs are 2 um / 4 um and the next stage must sample through 4 um / 8 um. The schematic crossing run before layout belongs to the tool's sizing |
 
 ## Second review
 

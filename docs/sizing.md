@@ -53,15 +53,15 @@ The choice: the input pair at 30 uA a side, L = 0.35 um, gm/ID 20 at tt, pmos ca
 | loop gain at 1.2 V (dB) | 49.99 | 49.20 | 50.47 | 51.08 |
 | DC gain A0 at 1.2 V (dB) | 56.94 | 55.75 | 57.90 | 57.88 |
 | gm1 (mS) | 0.603 | 0.515 | 0.699 | 0.687 |
-| GBW with the phase-2 load (MHz) | 157 | 127 | 190 | 172 |
-| phase-2 crossover (MHz), margin (deg) | 79, 78.2 | 66, 79.8 | 93, 76.7 | 89, 79.6 |
-| phase-1 crossover (MHz), margin (deg) | 178, 61.1 | 151, 62.4 | 206, 59.8 | 200, 59.9 |
-| slew rate (V/us) | 107 | 103 | 111 | 103 |
-| settle time (ns) | 14.02 | 16.69 | 12.02 | 12.56 |
-| settle time, input pair W halved (ns) | 16.30 | 19.33 | 14.01 | 14.69 |
+| GBW with the phase-2 load (MHz) | 150 | 122 | 182 | 165 |
+| phase-2 crossover (MHz), margin (deg) | 76, 78.6 | 63, 80.2 | 89, 77.2 | 86, 80.0 |
+| phase-1 crossover (MHz), margin (deg) | 172, 62.0 | 145, 63.3 | 199, 60.8 | 193, 60.9 |
+| slew rate (V/us) | 103 | 99 | 106 | 99 |
+| settle time (ns) | 14.60 | 17.38 | 12.52 | 13.07 |
+| settle time, input pair W halved (ns) | 16.99 | 20.14 | 14.61 | 15.30 |
 | input-referred noise in band (uV rms) | 18.0 | 21.7 | 15.1 | 16.8 |
-| sampled OTA noise at the modulator input (V^2) | 1.04e-8 | 1.20e-8 | 9.12e-9 | 8.16e-9 |
-| SNDR at -3 dBFS (dB) | 63.9 | 63.5 | 64.3 | 64.6 |
+| sampled OTA noise at the modulator input (V^2) | 9.99e-9 | 1.15e-8 | 8.75e-9 | 7.83e-9 |
+| SNDR at -3 dBFS (dB) | 64.0 | 63.6 | 64.4 | 64.7 |
 
 The settle time with the input pair W halved stays under 22 ns at every corner, so the model predicts that the planted input-pair fault does not fail settling on this sizing (design review DR-8).
 
@@ -98,29 +98,29 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 
 ## Sign-off of the tool's sizing
 
-`make build` and `signoff run signoff/integrator1.toml` of 2026-12-23 (13:54 to 14:09, on the tree of the commit that made the CMFB switches transmission gates): DRC, LVS and extraction pass, the four planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
+`make build` and `signoff run signoff/integrator1.toml` of 2026-12-24 (03:47 to 03:58, on the tree of the commit that widened the CMFB gates on the outputs and the next stage's switch): DRC, LVS and extraction pass, the four planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
 
 | row | corner | predicted | measured | error |
 | --- | --- | --- | --- | --- |
-| loop_gain | tt | 49.99 | 49.8687 | +0.2 % |
-| loop_gain | ss | 49.2 | 48.8102 | +0.8 % |
-| loop_gain | ff | 50.47 | 50.5332 | -0.1 % |
-| settling | tt | 14.05 | 13.4334 | +4.6 % |
-| settling | ss | 16.73 | 18.8852 | -11.4 % |
-| settling | ff | 12.04 | 9.9161 | +21.4 % |
-| ota_current | tt | 180.3 | 191.783 | -6.0 % |
-| ota_current | ss | 180.3 | 183.603 | -1.8 % |
-| ota_current | ff | 180.3 | 201.691 | -10.6 % |
-| phase_margin_2 | tt | 78.2 | 85.0083 | -8.0 % |
-| phase_margin_2 | ss | 79.8 | 91.4625 | -12.8 % |
-| phase_margin_2 | ff | 76.7 | 81.0347 | -5.3 % |
-| phase_margin_1 | tt | 61.1 | 63.4462 | -3.7 % |
-| phase_margin_1 | ss | 62.5 | 66.1835 | -5.6 % |
-| phase_margin_1 | ff | 59.9 | 60.9188 | -1.7 % |
+| loop_gain | tt | 49.99 | 49.8827 | +0.2 % |
+| loop_gain | ss | 49.2 | 48.8228 | +0.8 % |
+| loop_gain | ff | 50.47 | 50.5471 | -0.2 % |
+| settling | tt | 14.6 | 13.6403 | +7.0 % |
+| settling | ss | 17.38 | 18.6865 | -7.0 % |
+| settling | ff | 12.52 | 10.2647 | +22.0 % |
+| ota_current | tt | 180.3 | 191.781 | -6.0 % |
+| ota_current | ss | 180.3 | 183.602 | -1.8 % |
+| ota_current | ff | 180.3 | 201.687 | -10.6 % |
+| phase_margin_2 | tt | 78.6 | 83.301 | -5.6 % |
+| phase_margin_2 | ss | 80.2 | 88.0217 | -8.9 % |
+| phase_margin_2 | ff | 77.2 | 79.9766 | -3.5 % |
+| phase_margin_1 | tt | 62 | 62.3811 | -0.6 % |
+| phase_margin_1 | ss | 63.3 | 65.2255 | -3.0 % |
+| phase_margin_1 | ff | 60.8 | 59.7362 | +1.8 % |
 
-The rows the model does not predict read: common-mode phase margins 88.4 to 91.5 deg, the input common mode +0.23, -0.01 and +0.49 mV at the PH2E fall and +5.20, +3.04 and +8.18 mV in phase 1, the output common mode +2.46, -4.68 and +7.21 mV held and +4.48, -7.09 and +12.10 mV clocked, a largest clock coupling difference of 0.051 fF, and a block 46.01 um wide (13237 um^2). Every settle time is within 25 % of its prediction, and ss, the closest row, reads 18.89 ns against 22 ns.
+The rows the model does not predict read: common-mode phase margins 87.7 to 90.8 deg, the input common mode +0.85, +0.48 and +1.26 mV at the PH2E fall and -2.48, -2.09 and -2.01 mV in phase 1, the output common mode +2.49, -4.65 and +7.29 mV held and +0.67, -10.38 and +8.65 mV clocked, a largest clock coupling difference of 0.284 fF, and a block 46.01 um wide (13283 um^2). Every settle time is within 25 % of its prediction, and ss, the closest row, reads 18.69 ns against 22 ns.
 
-The CMFB switches are transmission gates of 1 um nmos and 2 um pmos (`SWITCHES` in `hodac/backend/size.py`). An nmos alone does not serve at ss, -20 C and 1.08 V, where a 0.5 um one passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm (DC operating points of one device with 1 mV across it, 2026-12-23, not kept; docs/integrator1.md, OTA).
+The CMFB switches are transmission gates of 1 um nmos and 2 um pmos, but for the four on the outputs, which are 2 um and 4 um, and the next stage's switches that the benches draw as the load are 4 um and 8 um (`SWITCHES` in `hodac/backend/size.py`; `docs/integrator1.md`, Settling). The phase-2 load of the model counts the drain capacitance of both. An nmos alone does not serve at ss, -20 C and 1.08 V, where a 0.5 um one passes VCR and CMFB (about 0.45 V) at 40 kohm and VCMO at 660 kohm (DC operating points of one device with 1 mV across it, 2026-12-23, not kept; docs/integrator1.md, OTA).
 
 The loopgain bench needed one change for this sizing: ngspice found no operating point by gmin or source stepping at tt (it fell back to a transient operating point, which the bench refuses), until the CMFB gates were hung on their net through the 0 V source that the stability bench's common-mode probe uses. The circuit is the same, and the tt loop gain then read 49.89 dB against 49.99 dB predicted.
 

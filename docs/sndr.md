@@ -21,9 +21,9 @@ So the loop realised is the delaying-integrator chain of the sizing, with no ext
 Transient simulation has no device noise. Each input side takes a held Gaussian sample per period from `trrandom`, which repeats with the run's seed, and the samples change in phase 2, when the input is not sampled. A held sample that is white at fs puts 1/OSR of its variance in band, so each source carries the whole sampled variance:
 
 - kT/C of Cs in the sampling phase and about as much again in phase 2 (second review, case 2), 4kT/Cs differential, 1.36e-7 V^2 at 27 C for Cs = 121.6 fF.
-- The OTA's thermal noise as the next stage samples it, which `hodac size` predicts from the phase-2 loop (`docs/sizing.md`) and writes into `[loop]` as the capacitance whose kT/C it equals at tt (12.4 fF, so 3.33e-7 V^2 at 27 C, referred to the input by 1/a1^2). Both terms scale with the absolute temperature in the deck.
+- The OTA's thermal noise as the next stage samples it, which `hodac size` predicts from the phase-2 loop (`docs/sizing.md`) and writes into `[loop]` as the capacitance whose kT/C it equals at tt (13.0 fF, so 3.20e-7 V^2 at 27 C, referred to the input by 1/a1^2). Both terms scale with the absolute temperature in the deck.
 
-The OTA's flicker noise does not fold, and its source is not built yet. The model puts it at about 16 uV rms in band at the input, against 65 uV of kT/C and 102 uV of sampled OTA noise.
+The OTA's flicker noise does not fold, and its source is not built yet. The model puts it at about 16 uV rms in band at the input, against 65 uV of kT/C and 100 uV of sampled OTA noise.
 
 `python -m hodac.backend.noise` is a command bench that runs `.noise` on integrator1 held in phase 2 (inputs at VCM, D at a mid code, the loads of `common.inc`) and integrates the differential output spectrum. Below 30 kHz the spectrum falls as 1/f^2, from the gate currents of the PH2 pmos switches and the input pair integrating on the summing nodes, so the bench fits A/f^2 + K/f + W between 100 Hz and 100 kHz (largest miss 0.03 % to 0.12 %) and integrates the thermal remainder up to 10 GHz. On the RC-extracted netlist (`signoff sim` of a temporary configuration, not kept):
 
@@ -33,7 +33,7 @@ The OTA's flicker noise does not fold, and its source is not built yet. The mode
 | ss | 1.64e-7 V^2 | 6.57e-7 V^2 | 73 MHz | 315 uV^2 |
 | ff | 9.77e-8 V^2 | 3.91e-7 V^2 | 129 MHz | 164 uV^2 |
 
-At tt the extracted figure is 1.49 times the 3.33e-7 V^2 that the sizing predicts and the deck injects. About 71 % of the thermal part comes from the OTA, 11 % from integrator1's switches, 9 % from the wiring resistance and 8 % from the load switches, and 21 % of it lies between 1 and 10 GHz, where the spectrum falls only as 1/f. The hand estimate 4/3 kT n_f/(beta C_eff) gives 6.8e-8 V^2 at the output. The static case, which would compare the injected sources with this spectrum, is not built (`hodac:noise:static`), so the deck still injects the sizing's figure.
+At tt the extracted figure is 1.49 times the 3.33e-7 V^2 that the sizing predicted for that layout. The layout has since had wider CMFB gates on the outputs and a wider next-stage switch (`docs/integrator1.md`, Settling), the sizing now predicts 3.20e-7 V^2 and the deck injects that, and the bench has not been run on the new layout. About 71 % of the thermal part comes from the OTA, 11 % from integrator1's switches, 9 % from the wiring resistance and 8 % from the load switches, and 21 % of it lies between 1 and 10 GHz, where the spectrum falls only as 1/f. The hand estimate 4/3 kT n_f/(beta C_eff) gives 6.8e-8 V^2 at the output. The static case, which would compare the injected sources with this spectrum, is not built (`hodac:noise:static`), so the deck still injects the sizing's figure.
 
 ## Record
 

@@ -69,20 +69,20 @@ Chosen for the least supply current that the model predicts to meet every row: p
 | input pair capacitance at DC, Miller included (fF) | 122 | 113 | 132 | 130 |
 | gm1 (mS) | 0.603 | 0.515 | 0.699 | 0.687 |
 | gm1/ID1 (1/V) | 20.0 | 17.1 | 23.2 | 22.8 |
-| GBW with the phase-2 load (MHz) | 156 | 127 | 189 | 172 |
-| phase-2 loop crossover (MHz) | 79 | 66 | 93 | 89 |
-| phase-2 phase margin (deg) | 78.2 | 79.8 | 76.7 | 79.6 |
-| phase-1 loop crossover (MHz) | 178 | 150 | 206 | 199 |
-| phase-1 phase margin (deg) | 61.1 | 62.5 | 59.9 | 60.0 |
+| GBW with the phase-2 load (MHz) | 150 | 122 | 182 | 165 |
+| phase-2 loop crossover (MHz) | 76 | 63 | 89 | 86 |
+| phase-2 phase margin (deg) | 78.6 | 80.2 | 77.2 | 80.0 |
+| phase-1 loop crossover (MHz) | 172 | 145 | 199 | 193 |
+| phase-1 phase margin (deg) | 62.0 | 63.3 | 60.8 | 60.9 |
 | folding-node pole (MHz) | 418 | 372 | 463 | 450 |
 | pmos cascode zero (MHz) | 2419 | 2209 | 2594 | 2568 |
-| slew rate (V/us) | 107 | 103 | 111 | 103 |
-| settle time, 0.3 V to 0.1 % (ns) | 14.05 | 16.73 | 12.04 | 12.59 |
-| settle time with the input pair W halved (ns) | 16.34 | 19.37 | 14.05 | 14.72 |
+| slew rate (V/us) | 103 | 99 | 106 | 99 |
+| settle time, 0.3 V to 0.1 % (ns) | 14.60 | 17.38 | 12.52 | 13.07 |
+| settle time with the input pair W halved (ns) | 16.99 | 20.14 | 14.61 | 15.30 |
 | input-referred noise in band, thermal and flicker (uV rms) | 18.03 | 21.71 | 15.10 | 16.75 |
 | the same (V^2) | 3.252e-10 | 4.715e-10 | 2.28e-10 | 2.806e-10 |
-| sampled OTA noise in band at the modulator input (V^2) | 1.04e-08 | 1.2e-08 | 9.1e-09 | 8.14e-09 |
-| SNDR at -3 dBFS from kT/C, OTA and quantisation noise (dB) | 63.9 | 63.5 | 64.3 | 64.6 |
+| sampled OTA noise in band at the modulator input (V^2) | 9.99e-09 | 1.15e-08 | 8.75e-09 | 7.83e-09 |
+| SNDR at -3 dBFS from kT/C, OTA and quantisation noise (dB) | 64.0 | 63.6 | 64.4 | 64.7 |
 | least VDS - VDSAT at VCMO (mV) | 43 | 51 | 37 | 37 |
 | tail node (V) | 0.352 | 0.335 | 0.372 | 0.277 |
 | sink drains (V) | 0.212 | 0.252 | 0.183 | 0.185 |
@@ -100,4 +100,4 @@ The window of a phase is 20.0 ns.
 
 ## Search
 
-- 2516 sizings screened, 132 passed the screen, 5 predicted with the bias network solved
+- 2545 sizings screened, 135 passed the screen, 4 predicted with the bias network solved
