@@ -223,8 +223,8 @@ def write(run, out):
         "",
         "The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is "
         "1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, "
-        "loopgain and stability) on the RC-extracted layout at its four crossings, outside CI, and the settling_swing "
-        "bench at ss, -20 C and 1.08 V. The configuration is "
+        "loopgain and stability) on the RC-extracted layout at its four crossings, outside CI, and the settling bench "
+        "from other held states at ss, -20 C and 1.08 V. The configuration is "
         f"`{CONFIG}`, and its rows restate the limits of `signoff/integrator1.limits.toml`. The block is the one "
         f"drawn from `{PARAMS}`, {sizing_text(PARAMS)}.",
         "",
@@ -251,9 +251,9 @@ def write(run, out):
         "The loop-gain row is judged at 1.2 V, so it is the same point at both supplies of each temperature. "
         "`loop_gain_supply` is the same probe at the corner's own supply and is recorded only. `settling_step` is "
         "the step that the settling time is read on, and the bench gives no settle time when the step is more "
-        "than 15 mV from 0.3 V. The rows of the settling_swing bench step 0.3 V from the state v_hold, which 15 "
-        "clock cycles hold, to v_end (V), and that bench gives no settle time when the held state is more than "
-        "60 mV from v_hold or the step more than 15 mV from its target.",
+        "than 15 mV from 0.3 V. The rows at v_hold and v_end step 0.3 V from the state v_hold, which 15 clock "
+        "cycles hold, to v_end (V), and the bench gives no settle time when the held state is more than 60 mV "
+        "from v_hold or the step more than 15 mV from its target.",
         "",
         *recorded(rows, corners, values),
         "## Margins",

@@ -82,7 +82,7 @@ corners = ["ss_cold_1v08", "ss_cold_1v32", "ff_hot_1v32", "ff_hot_1v08"]
 
 [[spec]]
 name = "settling_to_zero"
-figure = "settling_swing.settle_ns"
+figure = "settling.settle_ns"
 max = 22
 unit = "ns"
 at = {v_hold = [0.3, -0.3], v_end = 0.0}

@@ -19,7 +19,7 @@ make test
 
 The tests need ngspice 45 with its XSPICE code models on PATH, because the SQNR gate runs ideal behavioural modulators in ngspice. `make test` builds the device tables and the netlists first, so it also needs xschem and the IHP SG13G2 kit under `PDK_ROOT`. `make test-sndr` runs the short form of the sndr bench (integrator1's schematic in the closed loop at tt, 1152 periods, `docs/sndr.md`) through `signoff sim`, so it needs `signoff` too; `.ci/run` runs it beside `make test`.
 
-The block is built from source with `make build`: `make netlists` netlists the schematics in `design/integrator1/` with xschem in batch, and `make layout` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml`, runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners. `make crossings` runs the sign-off benches at the four crossings of the supply and temperature ranges and with the column common mode 0.1 V off nominal (`signoff/integrator1-crossings.toml`), outside CI, and writes `docs/crossings.md`; its benches took 1566 s on 8 cores in the run behind that file, with `make build` before them. `make tables` (part of `make build`) runs `.venv/bin/hodac characterise`, which writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -20 C, 27 C and 85 C to `build/devices/` in 20 to 30 s on 8 cores (`docs/devices.md`). `hodac.backend.devices` looks figures up in them.
+The block is built from source with `make build`: `make netlists` netlists the schematics in `design/integrator1/` with xschem in batch, and `make layout` writes `build/integrator1/params.tcl` from `design/integrator1/params.toml`, runs `design/integrator1/layout.tcl` in Magic and writes `build/integrator1/integrator1.gds`. Both need xschem, Magic and the IHP SG13G2 kit under `PDK_ROOT`, which must be set. `make char` runs the OTA's open-loop characterisation of `docs/integrator1.md` at five corners. `make crossings` runs the sign-off benches at the four crossings of the supply and temperature ranges and with the column common mode 0.1 V off nominal (`signoff/integrator1-crossings.toml`), outside CI, and writes `docs/crossings.md`; its benches took 1532 s on 8 cores in the run behind that file, with `make build` before them. `make tables` (part of `make build`) runs `.venv/bin/hodac characterise`, which writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff and -20 C, 27 C and 85 C to `build/devices/` in 20 to 30 s on 8 cores (`docs/devices.md`). `hodac.backend.devices` looks figures up in them.
 
 `.venv/bin/hodac size cases/column.toml` sizes integrator1's OTA, CMFB and capacitors from the device tables for the case's `[target]`, `[operating]` and `[load]` tables and the rows of `signoff/integrator1.toml`, and writes `params.toml`, `sizing.md` and `sizing.csv` to `build/size/CASE/` (or `--out`) in about a minute. `.venv/bin/hodac predict PARAMS` prints the same model's predictions for any params file. `.venv/bin/hodac emit PARAMS` writes integrator1's schematics, symbols and bench decks for a params file into `design/integrator1/` (or `--out`), and `make emit` does so for `design/integrator1/params.toml`. Those views are committed, with every size as a plain value, and `tests/test_emit.py` fails when they differ from a fresh emission. The drawings themselves are the templates in `design/integrator1/templates/`. A template gives each size as a `tcleval` expression on a `params.tcl` value (`w="tcleval([set p_in_w]u)"`, `ng="tcleval($p_in_ng)"`), so it opens in xschem with `--tcl 'source build/integrator1/params.tcl'`, and a bench template gives each value as a placeholder (`@{operating.vcmo}`, `@{device.sw_top_n.w}`). A change to a drawing is made in its template and followed by `make emit`. A params file with a missing, unused or garbled value, or with another number of DAC slices than the template draws, is rejected with the key, and nothing is written. `python -m hodac.backend.otabench PARAMS --corner tt` runs the stability bench and an open-loop noise run on the schematic of a params file (`docs/sizing.md`).
 

@@ -2,7 +2,7 @@
 
 # integrator1 at the crossings of the specification ranges
 
-The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is 1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, loopgain and stability) on the RC-extracted layout at its four crossings, outside CI, and the settling_swing bench at ss, -20 C and 1.08 V. The configuration is `signoff/integrator1-crossings.toml`, and its rows restate the limits of `signoff/integrator1.limits.toml`. The block is the one drawn from `design/integrator1/params.toml`, the tool's sizing of `cases/column.toml`.
+The sign-off corners pair ss with 1.08 V and 85 C and ff with 1.32 V and -20 C. The specification range is 1.08 V to 1.32 V and -20 C to 85 C, and `make crossings` runs the sign-off benches (current, settling, loopgain and stability) on the RC-extracted layout at its four crossings, outside CI, and the settling bench from other held states at ss, -20 C and 1.08 V. The configuration is `signoff/integrator1-crossings.toml`, and its rows restate the limits of `signoff/integrator1.limits.toml`. The block is the one drawn from `design/integrator1/params.toml`, the tool's sizing of `cases/column.toml`.
 
 | corner | process | resistors, capacitors | VDD | temperature |
 | --- | --- | --- | --- | --- |
@@ -15,47 +15,47 @@ We pair the slow devices with the cold end and the fast devices with the hot end
 
 ## Figures
 
-`make crossings` ran `signoff run signoff/integrator1-crossings.toml` and this script (signoff 1.6c, verdict PASS, 1566 s for the benches).
+`make crossings` ran `signoff run signoff/integrator1-crossings.toml` and this script (signoff 1.6c, verdict PASS, 1532 s for the benches).
 
 | row | limit | ss, -20 C, 1.08 V | ss, -20 C, 1.32 V | ff, 85 C, 1.32 V | ff, 85 C, 1.08 V |
 | --- | --- | --- | --- | --- | --- |
-| `settling` | <= 22 ns | 17.94 | 13.07 | 13.45 | 15.16 |
+| `settling` | <= 22 ns | 17.86 | 13.05 | 13.45 | 15.16 |
 | `settling_step` | 0.285 to 0.315 V | 0.2911 | 0.291 | 0.2898 | 0.2898 |
 | `ota_current` | <= 350 uA | 179.1 | 191.3 | 202 | 192.9 |
 | `settling_to_zero` (at v_end=0, v_hold=0.3) | <= 22 ns | 19.82 |  |  |  |
-| `settling_to_zero` (at v_end=0, v_hold=-0.3) | <= 22 ns | 20.3 |  |  |  |
+| `settling_to_zero` (at v_end=0, v_hold=-0.3) | <= 22 ns | 20.23 |  |  |  |
 | `settling_from_zero` (at v_end=0.3, v_hold=0) | <= 22 ns | 17.28 |  |  |  |
 | `settling_from_zero` (at v_end=-0.3, v_hold=0) | <= 22 ns | 16.77 |  |  |  |
 | `settling_down` (at v_end=-0.15, v_hold=0.15) | <= 22 ns | 17.65 |  |  |  |
 | `loop_gain` (at 1.2 V) | >= 45 dB | 51.02 | 51.02 | 48.5 | 48.5 |
 | `loop_gain_supply` | none (dB) | 48.58 | 52.79 | 50.5 | 45.37 |
-| `output_cm` | -20 to 20 mV | -2.57 | 9.508 | 5.496 | -5.217 |
-| `output_cm_clocked` | -20 to 20 mV | -7.604 | 11.81 | 6.025 | -12.39 |
+| `output_cm` | -20 to 20 mV | -2.57 | 9.507 | 5.496 | -5.217 |
+| `output_cm_clocked` | -20 to 20 mV | -7.417 | 11.63 | 6.035 | -12.38 |
 | `phase_margin_2` | >= 45 deg | 96.91 | 85.26 | 80.76 | 82.49 |
 | `phase_margin_1` | >= 45 deg | 62.59 | 60.3 | 63.06 | 64.89 |
 | `cm_phase_margin_2` | >= 45 deg | 91.77 | 88.6 | 88.41 | 89.06 |
 | `cm_phase_margin_1` | >= 45 deg | 90.06 | 87.94 | 89.35 | 90.53 |
 
-The loop-gain row is judged at 1.2 V, so it is the same point at both supplies of each temperature. `loop_gain_supply` is the same probe at the corner's own supply and is recorded only. `settling_step` is the step that the settling time is read on, and the bench gives no settle time when the step is more than 15 mV from 0.3 V. The rows of the settling_swing bench step 0.3 V from the state v_hold, which 15 clock cycles hold, to v_end (V), and that bench gives no settle time when the held state is more than 60 mV from v_hold or the step more than 15 mV from its target.
+The loop-gain row is judged at 1.2 V, so it is the same point at both supplies of each temperature. `loop_gain_supply` is the same probe at the corner's own supply and is recorded only. `settling_step` is the step that the settling time is read on, and the bench gives no settle time when the step is more than 15 mV from 0.3 V. The rows at v_hold and v_end step 0.3 V from the state v_hold, which 15 clock cycles hold, to v_end (V), and the bench gives no settle time when the held state is more than 60 mV from v_hold or the step more than 15 mV from its target.
 
 `loop_gain_supply` runs from 45.37 dB at ff_hot_1v08 to 52.79 dB at ss_cold_1v32.
 
 ## Margins
 
-Within 10% of the limit (of half the band for a two-sided row): `settling_to_zero` 20.3 ns at ss_cold_1v08 v_end=0.0 v_hold=-0.3, 1.7 ns inside <= 22 ns; `loop_gain` 48.5 dB at ff_hot_1v32 vdd=1.2, 3.5 dB inside >= 45 dB.
+Within 10% of the limit (of half the band for a two-sided row): `loop_gain` 48.5 dB at ff_hot_1v32 vdd=1.2, 3.5 dB inside >= 45 dB; `settling_to_zero` 20.23 ns at ss_cold_1v08 v_end=0.0 v_hold=-0.3, 1.77 ns inside <= 22 ns.
 
 | row | nearest point | value | inside the limit by |
 | --- | --- | --- | --- |
-| `settling_to_zero` | ss_cold_1v08 v_end=0.0 v_hold=-0.3 | 20.3 ns | 1.7 ns |
 | `loop_gain` | ff_hot_1v32 vdd=1.2 | 48.5 dB | 3.5 dB |
-| `settling` | ss_cold_1v08 | 17.94 ns | 4.06 ns |
+| `settling_to_zero` | ss_cold_1v08 v_end=0.0 v_hold=-0.3 | 20.23 ns | 1.77 ns |
+| `settling` | ss_cold_1v08 | 17.86 ns | 4.14 ns |
 | `settling_down` | ss_cold_1v08 v_end=-0.15 v_hold=0.15 | 17.65 ns | 4.35 ns |
 | `settling_from_zero` | ss_cold_1v08 v_end=0.3 v_hold=0.0 | 17.28 ns | 4.72 ns |
-| `settling_step` | ff_hot_1v32 | 0.2898 V | 0.00481 V |
+| `settling_step` | ff_hot_1v32 | 0.2898 V | 0.00479 V |
 | `phase_margin_1` | ss_cold_1v32 | 60.3 deg | 15.3 deg |
-| `output_cm_clocked` | ff_hot_1v08 | -12.39 mV | 7.61 mV |
+| `output_cm_clocked` | ff_hot_1v08 | -12.38 mV | 7.62 mV |
 | `ota_current` | ff_hot_1v32 | 202 uA | 148 uA |
-| `output_cm` | ss_cold_1v32 | 9.508 mV | 10.5 mV |
+| `output_cm` | ss_cold_1v32 | 9.507 mV | 10.5 mV |
 | `phase_margin_2` | ff_hot_1v32 | 80.76 deg | 35.8 deg |
 | `cm_phase_margin_1` | ss_cold_1v32 | 87.94 deg | 42.9 deg |
 | `cm_phase_margin_2` | ff_hot_1v32 | 88.41 deg | 43.4 deg |
@@ -69,6 +69,6 @@ The column hands its signal over differentially around VCM, within 0.1 V of nomi
 | `settling` | <= 22 ns | 13.64 | 13.27 | 13.93 |
 | `settling_step` | 0.285 to 0.315 V | 0.2905 | 0.2905 | 0.2906 |
 | `ota_current` | <= 350 uA | 191.8 | 191.8 | 191.8 |
-| `output_cm_clocked` | -20 to 20 mV | 0.6621 | -7.654 | 9.808 |
+| `output_cm_clocked` | -20 to 20 mV | 0.6648 | -7.651 | 9.81 |
 
 The loopgain and stability benches hold the OTA inputs at VCMI through their DC paths and never read p_vcm, so they are not run at these two corners.

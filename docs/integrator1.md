@@ -102,11 +102,11 @@ The first differential error at the OTA input is about beta times the 0.3 V outp
 
 #### Steps that end near the common mode
 
-The settling bench steps from -0.15 V to +0.15 V, so its outputs end 75 mV either side of the output common mode. A 0.3 V step that ends at 0 V leaves both outputs at the common mode (about 0.53 V at ss, -20 C and 1.08 V), where both devices of a transmission gate that passes it are near threshold: the nmos has 0.55 V of VGS with 0.53 V of source-bulk voltage, the pmos 0.53 V of VSG. Two sets of such gates hang on the outputs in phase 2, the CMFB gates that join the switched capacitors to the outputs (MS3, MS4, MS8, MS9) and the next stage's and the adder's sampling gates. Through their resistance the switched capacitors and the load settle after the OTA's own loop, and the differential output carries that tail. With those gates at the size of the other CMFB gates (1 um / 2 um) and of the top-plate gates (2 um / 4 um), the extracted block settled a step from +0.3 V to 0 V in 24.55 ns and one from -0.3 V to 0 V in 25.18 ns at that corner, against 22 ns (`signoff sim signoff/integrator1-crossings.toml settling_swing --corner ss_cold_1v08` on the layout of commit b2a4d82, 2026-12-24).
+The settling bench's sign-off step runs from -0.15 V to +0.15 V, so its outputs end 75 mV either side of the output common mode. A 0.3 V step that ends at 0 V leaves both outputs at the common mode (0.537 V to 0.544 V at ss, -20 C and 1.08 V in the settling runs of `make crossings` behind `docs/crossings.md`), where both devices of a transmission gate that passes it are near threshold: the nmos has about 0.54 V of VGS with 0.54 V of source-bulk voltage, and the pmos the same VSG and bulk-source voltage. Two sets of such gates hang on the outputs in phase 2, the CMFB gates that join the switched capacitors to the outputs (MS3, MS4, MS8, MS9) and the next stage's and the adder's sampling gates. Through their resistance the switched capacitors and the load settle after the OTA's own loop, and the differential output carries that tail. With those gates at the size of the other CMFB gates (1 um / 2 um) and of the top-plate gates (2 um / 4 um), the extracted block settled a step from +0.3 V to 0 V in 24.55 ns and one from -0.3 V to 0 V in 25.18 ns at that corner, against 22 ns (`signoff sim` at ss_cold_1v08 of the crossings configuration with the step parameters of commit 298ef47, on the layout of commit b2a4d82, 2026-12-24).
 
-The CMFB gates on the outputs (`sw_cmo`) are therefore 2 um / 4 um, and **the next stage and the adder must each sample integrator1's outputs through transmission gates of at least 4 um nmos and 8 um pmos, 0.13 um long** (`sw_load` in `design/integrator1/params.toml`). The benches keep that load: `common.inc` draws it for the deck benches, and the loopgain and stability benches read the same sizes. The other CMFB gates stay at 1 um / 2 um, because their charge injection lands on the CMFB net, which sets the output common mode: with every CMFB gate at 2 um / 4 um the clocked output common mode moved down by 8 to 12 mV, to -21.8 mV at ff, 85 C, 1.08 V (a scratch copy of this tree, `signoff sim` of the settling bench of the crossings configuration, not kept), while the gates on the outputs alone left it within -12.4 mV to +11.8 mV.
+The CMFB gates on the outputs (`sw_cmo`) are therefore 2 um / 4 um, and **the next stage and the adder must each sample integrator1's outputs through transmission gates of at least 4 um nmos and 8 um pmos, 0.13 um long** (`sw_load` in `design/integrator1/params.toml`). The benches keep that load: `common.inc` draws it for the deck benches, and the loopgain and stability benches read the same sizes. The other CMFB gates stay at 1 um / 2 um, because their charge injection lands on the CMFB net, which sets the output common mode: with every CMFB gate at 2 um / 4 um the clocked output common mode moved down by 8 to 12 mV, to -21.8 mV at ff, 85 C, 1.08 V (a scratch copy of this tree, `signoff sim` of the settling bench of the crossings configuration, not kept), while the gates on the outputs alone left it within -12.4 mV to +11.6 mV (`docs/crossings.md`).
 
-The settling_swing bench (`design/integrator1/benches/settling_swing.sp`) holds a state v_hold for 15 cycles and steps 0.3 V to v_end, and `make crossings` runs it at ss, -20 C and 1.08 V from held states of +0.3, +0.15, 0 and -0.3 V, up and down, beside the settling bench's own step from -0.15 V (`docs/crossings.md`, rows `settling_to_zero`, `settling_from_zero` and `settling_down`). With these gates the steps to 0 V settle in 19.82 ns from +0.3 V and 20.3 ns from -0.3 V, the steps from 0 V in 17.28 ns and 16.77 ns, the step from +0.15 V in 17.65 ns and the bench's own step in 17.94 ns, all inside 22 ns.
+The settling bench (`design/integrator1/benches/settling.sp`) holds a state v_hold (-0.15 V unless set) for 15 cycles and steps 0.3 V to v_end, and `make crossings` also runs it at ss, -20 C and 1.08 V from held states of +0.3, +0.15, 0 and -0.3 V, up and down (`docs/crossings.md`, rows `settling_to_zero`, `settling_from_zero` and `settling_down`). With these gates the steps to 0 V settle in 19.82 ns from +0.3 V and 20.23 ns from -0.3 V, the steps from 0 V in 17.28 ns and 16.77 ns, the step from +0.15 V in 17.65 ns and the sign-off step in 17.86 ns, all inside 22 ns.
 
 ### Stability
 
@@ -336,4 +336,4 @@ The step's precondition reaches -0.141 V at tt instead of the intended -0.15 V. 
 
 ## What is not in the first cut
 
-The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there every row holds on the tool's sizing, the `settling_to_zero` row with the least room (20.3 ns for the step from -0.3 V to 0 V at ss, -20 C, 1.08 V). The width stretch row is missed by 6.01 um on the tool's sizing, whose OTA routes only with rows 6 um wider and sets the width, and by 4.35 um on the hand sizing, where the capacitor array (43.7 um) sets it. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.
+The sizing rests on the hand calculation and short ngspice runs of the schematic and the extracted netlist, not on the tool's gm/ID tables (`docs/devices.md`), which were built after it. The sndr and coefficient benches, the noise benches, the input-pair fault and the guard-ring rule are later work, and each has its row in `signoff/pending`. The crossings of the specification ranges and the input common mode 0.1 V off nominal are run by `make crossings` outside CI (`docs/crossings.md`), and there every row holds on the tool's sizing, the `settling_to_zero` row with the least room (20.23 ns for the step from -0.3 V to 0 V at ss, -20 C, 1.08 V). The width stretch row is missed by 6.01 um on the tool's sizing, whose OTA routes only with rows 6 um wider and sets the width, and by 4.35 um on the hand sizing, where the capacitor array (43.7 um) sets it. Both stretch rows stand in `signoff/pending` as `hodac:stretch:width` and `hodac:stretch:sndr`.

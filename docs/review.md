@@ -15,7 +15,7 @@ This is the project's copy of the design-review table. Each finding names the te
 | DR-7 | Cu sized exactly to the coefficient limit fails about half the time with 40 samples | `hodac/backend/coefficient.py` sizes the unit for a predicted 3 sigma of at most 0.42 %, 3.35 um and 0.415 % for the column case, and `tests/test_coefficient.py` holds one grid step less (3.30 um, 0.421 %) to fail. The coefficient bench is not built yet |
 | DR-8 | Halving the input pair W may not fail settling, and the settling read-out hides 1.5 ns | the settling bench reads the final value from a phase 2 held at least 10 tau longer and times from the PH2 edge. `hodac size` predicts the settle time with the input pair W halved (`docs/sizing.md`). The input-pair fault is not built yet (`hodac:fault:input_pair`) |
 | DR-9 | The kT/C fault shifts the behavioural gate by less than 3 dB | the gate case has its kT/C bound at least 3 times both other bounds and quantisation noise at most 1 % of the thermal noise (`test_gate_case_is_thermal_limited`), seeded trrandom noise, 256 in-band bins, the tone 6 dB below OL and a 1.5 dB tolerance; the `ktc_factor` fault of `signoff/integrator1.toml` moves it by -3.04 dB and is caught |
-| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout of the tool's sizing (`docs/crossings.md`: settling 17.94 ns, steps ending at 0 V 20.3 ns at most). There nmos-only CMFB switches barely conducted, left a 6 ns settling tail and let the output common mode drift, so every CMFB switch is a transmission gate. Steps ending at 0 V, where the gates on the outputs pass the common mode, took 25.2 ns, so the CMFB gates on the outputs are 2 um / 4 um and the next stage must sample through 4 um / 8 um. The schematic crossing run before layout belongs to the tool's sizing |
+| DR-10 | ss cold at 1.08 V is the worst headroom case | nmos input pair; `make char` gives the OTA operating point at ss, -20 C and 1.08 V beside the other corners (`docs/integrator1.md`, Headroom). The device tables give the pmos |VGS| of 0.459 V to 0.479 V and the nmos 0.305 V to 0.318 V at ss, -20 C, 0.3 uA/um and |VDS| = 0.54 V (`docs/devices.md`). `make crossings` runs the benches at ss, -20 C, 1.08 V on the extracted layout of the tool's sizing (`docs/crossings.md`: settling 17.86 ns, steps ending at 0 V 20.23 ns at most). There nmos-only CMFB switches barely conducted, left a 6 ns settling tail and let the output common mode drift, so every CMFB switch is a transmission gate. Steps ending at 0 V took 25.2 ns (`signoff sim` on the layout of b2a4d82), so the CMFB gates on the outputs are 2 um / 4 um and the next stage must sample through 4 um / 8 um. The schematic crossing run before layout belongs to the tool's sizing |
 
 ## Second review
 

@@ -98,7 +98,7 @@ At ff the hold phase before the step is quiet: the step reads 0.2994 V from -0.1
 
 ## Sign-off of the tool's sizing
 
-`make build` and `signoff run signoff/integrator1.toml` of 2026-12-24 (03:47 to 03:58, on the tree of the commit that widened the CMFB gates on the outputs and the next stage's switch): DRC, LVS and extraction pass, the four planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
+`make build` and `signoff run signoff/integrator1.toml` of 2026-12-24 (03:47 to 03:58, on the tree committed as 298ef47): DRC, LVS and extraction pass, the four planted faults are caught, and every row with a bench is met at tt, ss and ff on the RC-extracted netlist. `python docs/sizing_table.py` against its `values.csv`:
 
 | row | corner | predicted | measured | error |
 | --- | --- | --- | --- | --- |
